@@ -1,0 +1,3 @@
+from ardent_sizer.errors import SizerError
+
+__all__ = ["SizerError"]

@@ -1,0 +1,426 @@
+import re
+from dataclasses import dataclass
+from functools import cached_property
+from pathlib import Path
+
+from ardent_sizer.errors import SizerError
+
+DIODE = "sky130_fd_pr__diode_pd2nw_05v5"
+CAP_MIM = "sky130_fd_pr__cap_mim_m3_1"
+RES_HIGH_PO = "sky130_fd_pr__res_high_po"
+
+
+def _need(path, what):
+    if not path.is_file():
+        raise SizerError(f"missing {what}: {path}")
+    return path
+
+
+def _read(path):
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise SizerError(f"{path}: cannot read ({error.strerror})") from None
+
+
+# RULE NAMES
+
+def canonical_rule(name):
+    """Magic spells some rule groups apart from the KLayout deck (diff/tap.3, met1.6)."""
+    name = name.strip().lower()
+    name = re.sub(r"^diff/tap\.", "difftap.", name)
+    return re.sub(r"^met(\d)\.", r"m\1.", name)
+
+
+@dataclass(frozen=True)
+class RuleValue:
+    value: float | None
+    maximum: bool     # a ceiling such as ct.1_b, where the smaller value is the stricter
+    source: str
+
+
+def _strictest(values):
+    stated = [v for v in values if v.value is not None]
+    if not stated:
+        return values[0]
+    ceilings = [v for v in stated if v.maximum]
+    floors = [v for v in stated if not v.maximum]
+    if floors:
+        return max(floors, key=lambda v: v.value)
+    return min(ceilings, key=lambda v: v.value)
+
+
+# KLAYOUT DECK
+
+_DECK_LAYER = re.compile(r"^\s*(\w+)\s*=\s*(?:input|polygons)\(\s*(\d+)\s*,\s*(\d+)\s*\)", re.M)
+_DECK_WILDCARD = re.compile(r"^\s*(\w+_wildcard)\s*=\s*\"(\d+)/(\d+)\"", re.M)
+_DECK_WILDCARD_LAYER = re.compile(r"^\s*(\w+)\s*=\s*(?:input|polygons)\(\s*(\w+_wildcard)\s*\)", re.M)
+_DECK_OUTPUT = re.compile(r"\.output\(\s*([\"'])([^\"']+)\1\s*,\s*([\"'])([^\"']*)\3\s*\)")
+_DECK_VALUE = re.compile(r":\s*(-?[0-9]*\.?[0-9]+)\s*um(?:²|\^2)?\s*$")
+
+
+def read_deck_layers(text, where):
+    layers = {}
+    for name, layer, datatype in _DECK_LAYER.findall(text):
+        layers[name] = (int(layer), int(datatype))
+    wildcards = {name: (int(layer), int(datatype)) for name, layer, datatype in _DECK_WILDCARD.findall(text)}
+    for name, wildcard in _DECK_WILDCARD_LAYER.findall(text):
+        if wildcard not in wildcards:
+            raise SizerError(f"{where}: layer {name} uses {wildcard}, which the deck never sets")
+        layers[name] = wildcards[wildcard]
+    return layers
+
+
+def read_deck_rules(text, where):
+    rules = {}
+    for _, name, _, message in _DECK_OUTPUT.findall(text):
+        found = _DECK_VALUE.search(message)
+        value = float(found.group(1)) if found else None
+        maximum = bool(re.search(r"\bmax", message, re.I))
+        rules.setdefault(canonical_rule(name), []).append(RuleValue(value, maximum, where))
+    return rules
+
+
+# KLAYOUT LAYER MAP
+
+def read_label_purposes(text):
+    """Label layer of every drawn layer, keyed by the drawn (layer, datatype)."""
+    drawn = {}
+    labels = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) != 4 or not fields[2].isdigit() or not fields[3].isdigit():
+            continue
+        name, purposes, layer, datatype = fields[0], fields[1].split(","), int(fields[2]), int(fields[3])
+        if name == "NAME":
+            for purpose in purposes:
+                owner, _, kind = purpose.partition("/")
+                if kind == "LABEL":
+                    labels[owner] = (layer, datatype)
+        elif "NET" in purposes:
+            drawn[name] = (layer, datatype)
+    return {drawn[name]: label for name, label in labels.items() if name in drawn}
+
+
+# MAGIC TECHNOLOGY FILE
+
+_MAGIC_NAME = re.compile(r"\(([A-Za-z0-9_./+]+(?: [A-Za-z0-9_./]+)?)\)\s*\"?\s*$")     # one name, as in (poly.9) or (P+ poly.1a)
+_MAGIC_STATED = re.compile(r"<\s*([0-9]*\.?[0-9]+)\s*um\b")
+_VALUE_FIELD = {      # field that holds the distance, after the keyword
+    "width": 1, "spacing": 2, "surround": 2, "overhang": 2, "extend": 2,
+    "area": 1, "widespacing": 3, "edge4way": 2, "maxwidth": 1,
+    "cifwidth": 1, "cifspacing": 2, "cifmaxwidth": 1,
+}
+_NO_VALUE = {"rect_only", "exact_overlap"}
+
+
+def _section(lines, opener):
+    inside = False
+    for line in lines:
+        stripped = line.strip()
+        if not inside:
+            inside = stripped == opener
+            continue
+        if stripped == "end":
+            return
+        yield stripped
+
+
+def _statements(lines):
+    pending = ""
+    for line in lines:
+        if line.startswith("#") and not pending:
+            continue
+        if line.endswith("\\"):
+            pending += line[:-1] + " "
+            continue
+        yield pending + line
+        pending = ""
+
+
+def _magic_unit_um(lines, where):
+    """DRC distances are in CIF units divided by the DRC scale factor."""
+    cif = next((line.split() for line in lines if re.match(r"\s*scalefactor\s+\d+\s+nanometers", line)), None)
+    drc = [line.split() for line in _section(lines, "drc") if line.startswith("scalefactor")]
+    if cif is None or not drc:
+        raise SizerError(f"{where}: no scalefactor for the CIF or DRC section")
+    return float(cif[1]) / float(drc[0][1]) / 1000.0
+
+
+def read_magic_rules(text, where):
+    lines = text.splitlines()
+    unit = _magic_unit_um(lines, where)
+    rules = {}
+    active = True
+    for statement in _statements(_section(lines, "drc")):
+        head, quote, message = statement.partition('"')
+        fields = head.split()
+        if not fields:
+            continue
+        keyword = fields[0]
+        if keyword in ("variants", "style"):
+            chosen = fields[fields.index("variants") + 1:] if "variants" in fields else []
+            active = not chosen or any(v in ("*", "(full)") for v in ",".join(chosen).split(","))
+            continue
+        if not quote or not active:
+            continue
+        named = _MAGIC_NAME.search(message)
+        if not named:
+            continue
+        value = None
+        stated = _MAGIC_STATED.search(message)
+        if stated:
+            value = float(stated.group(1))
+        elif keyword in _VALUE_FIELD:
+            index = 1 + _VALUE_FIELD[keyword]
+            if len(fields) <= index or not re.fullmatch(r"\d+", fields[index]):
+                raise SizerError(f"{where}: cannot read the value of '{statement.strip()}'")
+            value = int(fields[index]) * (unit * unit if keyword == "area" else unit)
+        elif keyword not in _NO_VALUE:
+            continue
+        maximum = keyword in ("maxwidth",)
+        rules.setdefault(canonical_rule(named.group(1)), []).append(
+            RuleValue(None if value is None else round(value, 9), maximum, where))
+    return rules
+
+
+# MAGIC MASK GENERATION
+
+@dataclass(frozen=True)
+class CifBlock:
+    output: bool        # a GDS layer rather than a temporary one
+    name: str
+    types: tuple
+    operations: tuple   # each a tuple of fields
+
+
+def read_cif_blocks(text, where, style="gdsii"):
+    """Blocks of one cifoutput style, which say how Magic builds each mask from its device types."""
+    lines = [line.split("#")[0].strip() for line in _section(text.splitlines(), "cifoutput")]
+    blocks = []
+    unit = None
+    inside = False
+    current = None
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == "style":
+            if inside:
+                break
+            inside = fields[1] == style
+            continue
+        if not inside:
+            continue
+        if fields[0] == "scalefactor":
+            unit = 0.001 if "nanometers" in fields else 0.01
+        elif fields[0] in ("layer", "templayer"):
+            types = tuple(fields[2].split(",")) if len(fields) > 2 else ()
+            current = CifBlock(fields[0] == "layer", fields[1], types, [])
+            blocks.append(current)
+        elif current is not None:
+            current.operations.append(tuple(fields))
+    if unit is None or not blocks:
+        raise SizerError(f"{where}: no cifoutput style {style}")
+    return unit, [CifBlock(b.output, b.name, b.types, tuple(b.operations)) for b in blocks]
+
+
+class Technology:
+    """Layers and rules of the kit, read from its KLayout deck, layer map and Magic technology file."""
+
+    def __init__(self, deck, layer_map, magic_tech):
+        deck_text = "\n".join(line for line in _read(deck).splitlines() if not line.lstrip().startswith("#"))
+        magic_text = _read(magic_tech)
+        self.magic_tech = magic_tech
+        self.layers = read_deck_layers(deck_text, deck)
+        self.labels = read_label_purposes(_read(layer_map))
+        found = {}
+        for source in (read_deck_rules(deck_text, deck), read_magic_rules(magic_text, magic_tech)):
+            for name, values in source.items():
+                found.setdefault(name, []).extend(values)
+        self.rules = {name: _strictest(values) for name, values in found.items()}
+
+        grids = {float(value) for value in re.findall(r"\.ongrid\(\s*([0-9.]+)\s*\)", deck_text)}
+        if not grids:
+            raise SizerError(f"{deck}: states no manufacturing grid (ongrid)")
+        self.grid_um = max(grids)
+        self.cif_unit_um, self.cif_blocks = read_cif_blocks(magic_text, magic_tech)
+        self.devices = set(re.findall(r"^\s*device\s+\w+\s+(\w+)", "\n".join(_section(magic_text.splitlines(), "extract")), re.M))
+
+    def layer(self, name):
+        if name not in self.layers:
+            raise SizerError(f"kit layer '{name}' is not defined in the KLayout DRC deck")
+        return self.layers[name]
+
+    def label(self, name):
+        drawn = self.layer(name)
+        if drawn not in self.labels:
+            raise SizerError(f"kit layer '{name}' ({drawn[0]}/{drawn[1]}) has no label purpose in the layer map")
+        return self.labels[drawn]
+
+    def mask_grow(self, mask, device_type):
+        """How far Magic grows a mask around a device type, for example RPM around xhrpoly."""
+        grow = self._grow_after(mask, device_type, output=True, seen=set())
+        if grow is None:
+            raise SizerError(f"{self.magic_tech}: no grow of mask {mask} around {device_type} in the GDS output")
+        return grow
+
+    def _grow_after(self, name, device_type, output, seen):
+        for block in self.cif_blocks:
+            if block.name != name or block.output != output or (name, output) in seen:
+                continue
+            mentioned = device_type in block.types
+            for operation in block.operations:
+                if mentioned and operation[0] == "grow":
+                    return int(operation[1]) * self.cif_unit_um
+                if operation[0] in ("or", "bloat-all", "bloat-or") and device_type in operation[1].split(","):
+                    mentioned = True
+            for source in block.types:
+                grow = self._grow_after(source, device_type, False, seen | {(name, output)})
+                if grow is not None:
+                    return grow
+        return None
+
+    def contact_slots(self, contact_type):
+        """Cut slots that Magic draws on a contact type: border, width, space across; border, length, space along."""
+        for block in self.cif_blocks:
+            if block.output and block.name == "CONT" and contact_type in block.types:
+                for operation in block.operations:
+                    if operation[0] == "slots" and len(operation) == 7:
+                        values = [int(v) * self.cif_unit_um for v in operation[1:]]
+                        return tuple(round(v, 9) for v in values)
+        raise SizerError(f"{self.magic_tech}: no contact slots for {contact_type} in the GDS output")
+
+    def has_rule(self, name):
+        return canonical_rule(name) in self.rules
+
+    def rule(self, name):
+        key = canonical_rule(name)
+        if key not in self.rules:
+            raise SizerError(f"kit rule '{name}' is stated neither in the KLayout deck nor in the Magic tech file")
+        found = self.rules[key]
+        if found.value is None:
+            raise SizerError(f"kit rule '{name}' states no value")
+        return found.value
+
+
+# DEVICE FIGURES
+
+def _nominal_params(text, where):
+    """Nominal value of each .param, the constant ahead of the corner term."""
+    params = {}
+    for name, body in re.findall(r"^\.param\s+(\w+)\s*=\s*\{([^}]*)\}", text, re.M):
+        number = re.match(r"\s*([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?\d+)?)", body)
+        if number:
+            params[name] = float(number.group(1))
+    return params
+
+
+def _subckt(text, name, where):
+    found = re.search(rf"^\.subckt\s+{re.escape(name)}\b(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not found:
+        raise SizerError(f"{where}: no subcircuit {name}")
+    return found.group(1)
+
+
+def _figure(pattern, text, where, what):
+    found = re.search(pattern, text)
+    if not found:
+        raise SizerError(f"{where}: cannot read {what}")
+    return float(found.group(1))
+
+
+def _param(params, name, where):
+    if name not in params:
+        raise SizerError(f"{where}: no .param {name}")
+    return params[name]
+
+
+_NUMBER = r"([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?\d+)?)"
+
+
+@dataclass(frozen=True)
+class MimFigures:
+    farad_per_um2: float
+    grow_um: float          # wc = w + dw, lc = l + dw
+
+    def farads(self, width_um, length_um):
+        return self.farad_per_um2 * (width_um + self.grow_um) * (length_um + self.grow_um)
+
+
+@dataclass(frozen=True)
+class ResHighPoFigures:
+    sheet_ohm: float
+    head_ohm: float          # head sheet times its width multiplier, over a head of unit length
+    head_grow_um: float      # the head is drawn weff + head_grow_um wide in the model
+    body_grow_um: float      # weff = w + body_grow_um at and above the narrow width
+    narrow_slope: float
+    narrow_width_um: float
+    length_grow_um: float    # leff = l + length_grow_um
+
+    def effective_width(self, width_um):
+        return width_um + self.body_grow_um - self.narrow_slope * max(self.narrow_width_um - width_um, 0.0)
+
+    def ohms(self, width_um, length_um):
+        weff = self.effective_width(width_um)
+        return self.head_ohm / (weff + self.head_grow_um) + self.sheet_ohm * (length_um + self.length_grow_um) / weff
+
+    def length(self, ohms, width_um):
+        weff = self.effective_width(width_um)
+        body = ohms - self.head_ohm / (weff + self.head_grow_um)
+        return body * weff / self.sheet_ohm - self.length_grow_um
+
+
+class Sky130:
+    name = "sky130"
+
+    def __init__(self, root):
+        self.root = Path(root) / "sky130A"
+        tech = self.root / "libs.tech"
+        self.model_lib = _need(tech / "combined" / "sky130.lib.spice", "kit model library")
+        self.model_dir = self.model_lib.parent / "continuous"
+        self.drc_deck = _need(tech / "klayout" / "drc" / "sky130A_mr.drc", "kit KLayout DRC deck")
+        self.layer_map = _need(tech / "klayout" / "tech" / "sky130A.map", "kit KLayout layer map")
+        self.magic_tech = _need(tech / "magic" / "sky130A.tech", "kit Magic technology file")
+        self.xschemrc = _need(tech / "xschem" / "xschemrc", "kit xschemrc")
+        self.xschem_lib = tech / "xschem"
+        self.xschem_devices = self.xschem_lib / "sky130_fd_pr"
+        if not self.xschem_devices.is_dir():
+            raise SizerError(f"missing kit xschem device symbols: {self.xschem_devices}")
+
+    def model_file(self, name):
+        return _need(self.model_dir / name, "kit model file")
+
+    @cached_property
+    def tech(self):
+        return Technology(self.drc_deck, self.layer_map, self.magic_tech)
+
+    @cached_property
+    def mim(self):
+        where = self.model_file("parameters_cap_nom.spice")
+        params = _nominal_params(_read(where), where)
+        model = self.model_file("models_capacitors.spice")
+        body = _subckt(_read(model), CAP_MIM, model)
+        scale = _figure(r"wc\s*=\s*\{\s*w\s*\+\s*sw_cap_mim_dw\s*\*\s*" + _NUMBER, body, model, "the MIM width grow")
+        return MimFigures(farad_per_um2=_param(params, "sw_cap_mim_ca", where),
+                          grow_um=_param(params, "sw_cap_mim_dw", where) * scale)
+
+    @cached_property
+    def res_high_po(self):
+        where = self.model_file("parameters_res_nom.spice")
+        params = _nominal_params(_read(where), where)
+        model = self.model_file("models_resistors.spice")
+        body = _subckt(_read(model), RES_HIGH_PO, model)
+        head_sheet = _figure(r"rhead_ps\s*=\s*" + _NUMBER, body, model, "rhead_ps")
+        body_dw = _figure(r"rbody_dw\s*=\s*\{\s*" + _NUMBER, body, model, "rbody_dw")
+        narrow = re.search(r"weff\s*=\s*\{w\+rbody_dw-" + _NUMBER + r"\*max\(" + _NUMBER + r"-w,0\)", body)
+        if not narrow:
+            raise SizerError(f"{model}: cannot read the narrow-width term of weff")
+        return ResHighPoFigures(
+            sheet_ohm=_param(params, "sw_sky130_fd_pr__res_high_po_rs", where),
+            head_ohm=head_sheet * params.get("sw_poly_head_res", 1.0),
+            head_grow_um=_figure(r"rhead\s.*?w\s*=\s*\{\s*weff\s*\+\s*" + _NUMBER, body, model, "the head width"),
+            body_grow_um=body_dw,
+            narrow_slope=float(narrow.group(1)),
+            narrow_width_um=float(narrow.group(2)),
+            length_grow_um=_figure(r"leff\s*=\s*\{\s*l\s*\+\s*" + _NUMBER, body, model, "leff"))

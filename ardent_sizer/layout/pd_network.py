@@ -1,0 +1,126 @@
+from pathlib import Path
+
+import klayout.db as db
+
+from ardent_sizer.errors import SizerError
+from ardent_sizer.layout.primitives import (
+    Rules, diode_array, label, mim_cap, mim_side_um, new_layout, place, rect, resistor_string,
+    substrate_tap, via_stack, via_stack_least)
+
+TOP = "pd_network"
+BLOCK_GAP_UM = 1.0      # clearance between primitives that share no rule
+STACK_UM = 2.0          # side of a via stack from metal 1 to metal 4
+
+
+def _center_x(box, x):
+    return x - box.center().x
+
+
+def _square(left, bottom, side):
+    return db.Box(left, bottom, left + side, bottom + side)
+
+
+def build(spec, kit, out_gds):
+    """Draw pd_network from the [network] sizes and write it as one flat GDS cell."""
+    network = spec.network
+    layout = new_layout()
+    rules = Rules(kit, layout)
+    top = layout.create_cell(TOP)
+    gap = rules.up(rules.dbu(BLOCK_GAP_UM))
+    stack = rules.up(rules.dbu(STACK_UM))
+
+    # PRIMITIVES
+    cb_side = mim_side_um(kit, network.cb_pf * 1e-12 / network.cb_units)
+    cdec_side = mim_side_um(kit, network.cdec_pf * 1e-12 / network.cdec_units)
+    cb1 = mim_cap(layout, kit, cb_side, network.cb_units, landing="west", name="pd_cb1")
+    cb2 = mim_cap(layout, kit, cb_side, network.cb_units, landing="east", name="pd_cb2")
+    cdec = mim_cap(layout, kit, cdec_side, network.cdec_units, columns=network.cdec_units,
+                   landing="north", name="pd_cdec")
+    diode = diode_array(layout, kit, network.anode_um, network.anode_count, name="pd_diode")
+    rb = resistor_string(layout, kit, network.rb_ohm, network.rb_segments, network.rb_width_um, name="pd_rb")
+
+    # RF PATH
+    # Cb1 and Cb2 sit side by side, so the RF path is the shared metal 4 top plate (A).
+    plate_gap = max(rules("capm.2b"), rules("capm.11") - rules("capm.3"))
+    cb1_at = place(top, cb1, -cb1.bbox.left, -cb1.bbox.bottom)
+    cb2_at = place(top, cb2, cb1_at.bbox.right + plate_gap - cb2.bbox.left, -cb2.bbox.bottom)
+    top1, top2 = cb1_at.port("top"), cb2_at.port("top")
+    rect(top, rules, "m4", db.Box(top1.right - stack, top1.bottom, top2.left + stack, top1.top))
+    middle = rules.down((cb1_at.bbox.right + cb2_at.bbox.left) // 2)
+
+    # DIODE AND ANODE NODE
+    anode = diode.port("anode")
+    clear = max(rules("capm.2b"), rules("capm.11"))
+    diode_at = place(top, diode, rules.down(_center_x(anode, middle)), -clear - diode.bbox.top)
+    anode = diode_at.port("anode")
+    side = max(min(stack, anode.width(), anode.height()), via_stack_least(rules))
+    center = anode.center()
+    a_stack = _square(rules.down(center.x - side // 2), rules.down(center.y - side // 2), side)
+    via_stack(top, rules, a_stack, "m1", "m4")
+    rect(top, rules, "m4", db.Box(a_stack.left, a_stack.bottom, a_stack.right, top1.bottom + stack))
+
+    # BIAS RESISTOR
+    # The string hangs mirrored below the anode exit, so a long Rb never reaches under Cb.
+    exit_box = diode_at.port("exit")
+    start = rb.port("start")
+    dy = min(exit_box.center().y + start.center().y, -clear + rb.bbox.bottom)
+    rb_at = place(top, rb, diode_at.bbox.right + gap - rb.bbox.left, rules.down(dy), mirror=True)
+    start, end = rb_at.port("start"), rb_at.port("end")
+    if start.center().y == exit_box.center().y:
+        rect(top, rules, "m1", db.Box(exit_box.left, exit_box.bottom, start.right, exit_box.top))
+    else:
+        track = rules.down(diode_at.bbox.right + gap // 2 - exit_box.height() // 2)
+        bottom = rules.down(start.center().y - exit_box.height() // 2)
+        rect(top, rules, "m1", db.Box(exit_box.left, exit_box.bottom, track + exit_box.height(), exit_box.top))
+        rect(top, rules, "m1", db.Box(track, bottom, track + exit_box.height(), exit_box.top))
+        rect(top, rules, "m1", db.Box(track, bottom, start.right, bottom + exit_box.height()))
+    bias_stack = _square(rb_at.bbox.right + gap, rules.down(end.center().y - stack // 2), stack)
+    bias_pad = rect(top, rules, "m1", db.Box(end.left, bias_stack.bottom, bias_stack.right, bias_stack.top))
+    via_stack(top, rules, bias_stack, "m1", "m4")
+
+    # SUBSTRATE TIE
+    row_bottom = min(diode_at.bbox.bottom, rb_at.bbox.bottom, bias_stack.bottom)
+    tie = substrate_tap(layout, kit, rules.um(bias_stack.right - diode_at.bbox.left), name="pd_tie")
+    tie_at = place(top, tie, diode_at.bbox.left - tie.bbox.left, row_bottom - gap - tie.bbox.top)
+    tie_metal = tie_at.port("tie")
+    ring = diode_at.port("cathode")
+    rect(top, rules, "m1", db.Box(middle - stack // 2, tie_metal.bottom, middle + stack // 2, ring.top))
+
+    # DECOUPLING
+    # Cdec is centred under the network, moved east if its top plate would miss the BIAS stack.
+    landing, cdec_top = cdec.port("bottom"), cdec.port("top")
+    dx = rules.down(_center_x(cdec.bbox, middle))
+    dx = max(dx, bias_stack.right + stack - cdec_top.right)
+    if cdec_top.left + dx > bias_stack.left:
+        raise SizerError("the Cdec top plate is too narrow to reach the BIAS stack")
+    cdec_at = place(top, cdec, dx, tie_at.bbox.bottom - gap - landing.top)
+    landing, cdec_top = cdec_at.port("bottom"), cdec_at.port("top")
+    rect(top, rules, "m4", db.Box(bias_stack.left, cdec_top.top - stack, bias_stack.right, bias_stack.top))
+    left = max(tie_metal.left, landing.left)
+    vss_stack = db.Box(left, landing.bottom, left + 2 * stack, landing.top)
+    if vss_stack.right > min(tie_metal.right, landing.right):
+        raise SizerError("the substrate tie and the Cdec landing overlap too little for the VSS stack")
+    vss_pad = rect(top, rules, "m1", db.Box(vss_stack.left, vss_stack.bottom, vss_stack.right, tie_metal.top))
+    via_stack(top, rules, vss_stack, "m1", "m3")
+
+    # PORT LABELS
+    rfin = rect(top, rules, "m3", cb1_at.port("bottom"))
+    rfout = rect(top, rules, "m3", cb2_at.port("bottom"))
+    label(top, rules, "m3", rfin, "RFIN")
+    label(top, rules, "m3", rfout, "RFOUT")
+    label(top, rules, "m1", bias_pad, "BIAS")
+    label(top, rules, "m1", vss_pad, "VSS")
+
+    top.flatten(True)
+    out_gds = Path(out_gds)
+    out_gds.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out_gds))
+    box = top.dbbox()
+    return {
+        "gds": out_gds, "width_um": round(box.width(), 3), "height_um": round(box.height(), 3),
+        "cb_side_um": cb_side, "cdec_side_um": cdec_side,
+        "cb_farads": cb1.figures["farads"], "cdec_farads": cdec.figures["farads"],
+        "diode_area_um2": diode.figures["area_um2"], "diode_perim_um": diode.figures["perim_um"],
+        "rb_device": rb.figures["device"], "rb_length_um": rb.figures["length_um"],
+        "rb_ohm": rb.figures["total_ohm"],
+    }

@@ -1,0 +1,266 @@
+import math
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from ardent_sizer import SizerError
+from ardent_sizer.kits import get_kit
+from ardent_sizer.layout import (
+    diode_array, mim_cap, mim_side_um, new_layout, resistor_string, segment_length_um, substrate_tap)
+from ardent_sizer.layout import pd_network
+from ardent_sizer.spec import load_spec
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return get_kit("sky130")
+
+
+def drawn(tmp_path, draw):
+    """Draw one primitive, write it and read it back, so every check sees the GDS."""
+    layout = new_layout()
+    block = draw(layout)
+    path = tmp_path / f"{block.cell.name}.gds"
+    layout.write(str(path))
+    again = db.Layout()
+    again.read(str(path))
+    return block, again, again.cell(block.cell.name)
+
+
+def region(layout, cell, pair):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*pair)))
+
+
+def boxes(layout, cell, pair):
+    return [polygon.bbox() for polygon in region(layout, cell, pair).each()]
+
+
+# TECHNOLOGY TABLE
+
+def test_layers_come_from_the_deck_and_the_map(kit):
+    tech = kit.tech
+    assert tech.layer("diff") == (65, 20)
+    assert tech.layer("areaid_de") == (81, 23)
+    assert tech.layer("poly_rs") == (66, 13)
+    assert tech.layer("nsdm") == (93, 44)
+    assert tech.layer("m1") == (68, 20)
+    assert [tech.label(name) for name in ("li", "m1", "m2", "m3", "m4")] == [
+        (67, 5), (68, 5), (69, 5), (70, 5), (71, 5)]
+
+
+def test_rules_are_read_by_name(kit):
+    tech = kit.tech
+    assert tech.rule("difftap.3") == pytest.approx(0.27)
+    assert tech.rule("diff/tap.3") == pytest.approx(0.27)
+    assert tech.rule("poly.9") == pytest.approx(0.48)
+    assert tech.rule("licon.1c") == pytest.approx(2.0)
+    assert tech.has_rule("nwell.4")
+
+
+def test_the_strictest_statement_wins(kit):
+    # The deck asks 0.5 um for capm.11, Magic 1.34 um.
+    assert kit.tech.rule("capm.11") == pytest.approx(1.34)
+
+
+def test_a_missing_rule_or_layer_raises(kit):
+    with pytest.raises(SizerError, match="difftap.99"):
+        kit.tech.rule("difftap.99")
+    with pytest.raises(SizerError, match="nolayer"):
+        kit.tech.layer("nolayer")
+
+
+def test_device_figures_come_from_the_model_files(kit):
+    assert kit.mim.farad_per_um2 == pytest.approx(2e-15)
+    assert kit.mim.grow_um == pytest.approx(0.15)
+    res = kit.res_high_po
+    assert res.sheet_ohm == pytest.approx(325.0)
+    assert res.head_ohm == pytest.approx(345.8312)
+    assert res.effective_width(0.69) == pytest.approx(0.689)
+    assert res.ohms(0.69, 3.0) == pytest.approx(345.8312 / 0.8448 + 325 * 3.247 / 0.689)
+
+
+# DIODE ARRAY
+
+def test_diode_area_and_perimeter_from_the_anodes(kit, tmp_path):
+    block, layout, cell = drawn(tmp_path, lambda layout: diode_array(layout, kit, 10.0))
+    anodes = region(layout, cell, (65, 20)) & region(layout, cell, (81, 23))
+    assert anodes.area() * 1e-6 == pytest.approx(10.0 * 10.0)
+    assert anodes.perimeter() * 1e-3 == pytest.approx(4 * 10.0)
+    assert block.figures["area_um2"] == pytest.approx(100.0)
+    assert block.figures["perim_um"] == pytest.approx(40.0)
+
+
+def test_diode_array_of_four(kit, tmp_path):
+    _, layout, cell = drawn(tmp_path, lambda layout: diode_array(layout, kit, 5.0, count=4))
+    anodes = region(layout, cell, (65, 20)) & region(layout, cell, (81, 23))
+    assert anodes.count() == 4
+    assert anodes.area() * 1e-6 == pytest.approx(4 * 25.0)
+    assert anodes.perimeter() * 1e-3 == pytest.approx(4 * 20.0)
+
+
+def test_anodes_sit_in_one_well_inside_the_cathode_ring(kit, tmp_path):
+    _, layout, cell = drawn(tmp_path, lambda layout: diode_array(layout, kit, 10.0))
+    well = region(layout, cell, (64, 20))
+    tap = region(layout, cell, (65, 44))
+    anode = region(layout, cell, (65, 20))
+    assert well.count() == 1
+    assert (anode - well).is_empty() and (tap - well).is_empty()
+    assert tap.count() == 1 and tap.holes().count() == 1
+    assert (tap.holes() & anode).area() == anode.area()
+    assert (region(layout, cell, (93, 44)) & anode).is_empty()
+
+
+def test_anode_just_under_the_contact_width_raises(kit):
+    # One licon (licon.1) with li.5 of li on each side: 0.17 + 2 x 0.08 um.
+    least = kit.tech.rule("licon.1") + 2 * kit.tech.rule("li.5")
+    diode_array(new_layout(), kit, round(least, 3))
+    with pytest.raises(SizerError, match="licon.5c"):
+        diode_array(new_layout(), kit, round(least - 0.005, 3))
+
+
+def test_anode_off_the_grid_raises(kit):
+    with pytest.raises(SizerError, match="grid"):
+        diode_array(new_layout(), kit, 10.002)
+
+
+# RESISTOR STRING
+
+def test_resistor_squares_give_the_target_ohms(kit, tmp_path):
+    block, layout, cell = drawn(tmp_path, lambda layout: resistor_string(layout, kit, 4000.0, 2, 0.69))
+    bodies = boxes(layout, cell, (66, 13))
+    assert len(bodies) == 2
+    for body in bodies:
+        width, length = body.width() * 1e-3, body.height() * 1e-3
+        assert width == pytest.approx(0.69)
+        # One head of 345.8312 ohm over weff + 0.1558 um, and 325 ohm a square over leff / weff
+        weff = width - 0.001
+        squares = (length + 0.247) / weff
+        ohms = 345.8312 / (weff + 0.1558) + 325.0 * squares
+        assert ohms == pytest.approx(2000.0, abs=1.0)
+    assert block.figures["total_ohm"] == pytest.approx(4000.0, abs=2.0)
+    assert block.figures["device"] == "sky130_fd_pr__res_high_po_0p69"
+
+
+def test_resistor_heads_carry_the_kit_slots(kit, tmp_path):
+    _, layout, cell = drawn(tmp_path, lambda layout: resistor_string(layout, kit, 4000.0, 2, 0.69))
+    slots = boxes(layout, cell, (66, 44))
+    assert len(slots) == 4
+    for slot in slots:
+        assert (slot.width() * 1e-3, slot.height() * 1e-3) == (pytest.approx(0.19), pytest.approx(2.0))
+    poly = region(layout, cell, (66, 20))
+    body = region(layout, cell, (66, 13))
+    heads = poly - body
+    assert heads.count() == 4
+    for layer in ((86, 20), (94, 20), (95, 20)):
+        assert (poly - region(layout, cell, layer)).is_empty()
+
+
+def test_resistor_segment_length_from_the_model(kit):
+    # 2000 ohm: (2000 - 345.8312 / 0.8448) x 0.689 / 325 - 0.247 = 3.1251 um, on the 5 nm grid
+    assert segment_length_um(kit, 2000.0, 0.69) == pytest.approx(3.125)
+
+
+def test_resistor_width_off_the_kit_list_raises(kit):
+    with pytest.raises(SizerError, match="0.7 um"):
+        resistor_string(new_layout(), kit, 4000.0, 2, 0.70)
+
+
+def test_resistor_just_too_short_raises(kit):
+    # The body between the heads must hold P+ poly.1a (0.35 um) plus the 0.08 um slot border each side.
+    least = 0.35 + 2 * 0.08
+    ohms = kit.res_high_po.ohms(0.69, least)
+    resistor_string(new_layout(), kit, ohms, 1, 0.69)
+    with pytest.raises(SizerError, match="P\\+ poly.1a"):
+        resistor_string(new_layout(), kit, kit.res_high_po.ohms(0.69, least - 0.005), 1, 0.69)
+
+
+def test_resistor_needs_a_segment(kit):
+    with pytest.raises(SizerError, match="segment"):
+        resistor_string(new_layout(), kit, 4000.0, 0, 0.69)
+
+
+# MIM CAPACITOR
+
+def test_mim_area_gives_the_farads(kit, tmp_path):
+    side = mim_side_um(kit, 7.4e-12 / 4)
+    assert side == pytest.approx(30.26)
+    block, layout, cell = drawn(tmp_path, lambda layout: mim_cap(layout, kit, side, 4))
+    units = boxes(layout, cell, (89, 44))
+    assert len(units) == 4
+    farads = 0.0
+    for unit in units:
+        width, length = unit.width() * 1e-3, unit.height() * 1e-3
+        assert (width, length) == (pytest.approx(30.26), pytest.approx(30.26))
+        farads += 2e-15 * (width + 0.15) * (length + 0.15)
+    assert farads == pytest.approx(7.398e-12, rel=1e-4)
+    assert block.figures["farads"] == pytest.approx(farads)
+
+
+def test_mim_plates_and_vias(kit, tmp_path):
+    _, layout, cell = drawn(tmp_path, lambda layout: mim_cap(layout, kit, 29.85, 2, columns=2))
+    capm = region(layout, cell, (89, 44))
+    bottom = region(layout, cell, (70, 20))
+    top = region(layout, cell, (71, 20))
+    vias = region(layout, cell, (70, 44))
+    assert bottom.count() == 1 and top.count() == 1
+    assert (capm - bottom.sized(-140)).is_empty()
+    assert (vias - capm.sized(-140)).is_empty()
+    assert (vias - top).is_empty()
+    assert 2 * 2e-15 * (29.85 + 0.15) ** 2 == pytest.approx(3.6e-12)
+
+
+def test_mim_unit_just_under_capm1_raises(kit):
+    mim_cap(new_layout(), kit, 1.0, 1)
+    with pytest.raises(SizerError, match="capm.1"):
+        mim_cap(new_layout(), kit, 0.995, 1)
+
+
+def test_mim_landing_under_capm3_raises(kit):
+    with pytest.raises(SizerError, match="capm.3"):
+        mim_cap(new_layout(), kit, 10.0, 1, landing_um=0.135)
+
+
+# SUBSTRATE TIE
+
+def test_substrate_tap_is_p_plus_outside_any_well(kit, tmp_path):
+    _, layout, cell = drawn(tmp_path, lambda layout: substrate_tap(layout, kit, 20.0))
+    tap = region(layout, cell, (65, 44))
+    assert (tap - region(layout, cell, (94, 20))).is_empty()
+    assert region(layout, cell, (64, 20)).is_empty()
+    assert (region(layout, cell, (66, 44)) - tap).is_empty()
+    assert not region(layout, cell, (68, 20)).is_empty()
+
+
+def test_substrate_tap_just_too_short_raises(kit):
+    # A contacted strip is one licon with licon.7 on each side (0.41 um), which also holds psd.10b.
+    width = kit.tech.rule("licon.1") + 2 * kit.tech.rule("licon.7")
+    assert width == pytest.approx(0.41)
+    assert math.ceil(kit.tech.rule("psd.10b") / width / 0.005) * 0.005 < width
+    substrate_tap(new_layout(), kit, 0.41)
+    with pytest.raises(SizerError, match="psd.10b"):
+        substrate_tap(new_layout(), kit, 0.405)
+
+
+# ASSEMBLY
+
+def test_pd_network_labels_sit_on_their_metal(kit, tmp_path):
+    spec = load_spec(ROOT / "spec" / "sky130.toml")
+    result = pd_network.build(spec, kit, tmp_path / "pd_network.gds")
+    layout = db.Layout()
+    layout.read(str(tmp_path / "pd_network.gds"))
+    assert [cell.name for cell in layout.top_cells()] == ["pd_network"]
+    cell = layout.cell("pd_network")
+    assert cell.child_cells() == 0
+    found = {}
+    for label, drawn_layer in (((68, 5), (68, 20)), ((70, 5), (70, 20))):
+        metal = region(layout, cell, drawn_layer)
+        for shape in cell.shapes(layout.layer(*label)).each():
+            point = shape.text.trans.disp
+            assert metal.interacting(db.Region(db.Box(point.x, point.y, point.x + 1, point.y + 1))).count() == 1
+            found[shape.text.string] = label
+    assert found == {"RFIN": (70, 5), "RFOUT": (70, 5), "BIAS": (68, 5), "VSS": (68, 5)}
+    assert result["cb_farads"] == pytest.approx(7.398e-12, rel=1e-4)
+    assert result["rb_ohm"] == pytest.approx(4000.0, abs=2.0)

@@ -1,0 +1,127 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from ardent_sizer import SizerError
+from ardent_sizer.kits import get_kit
+from ardent_sizer.kits.sky130 import Sky130
+from ardent_sizer.spec import NETWORK_FIELDS, load_spec
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+DEFAULT = ROOT / "spec" / "sky130.toml"
+
+
+def run_cli(*arguments, env=None):
+    return subprocess.run([sys.executable, "-m", "ardent_sizer", *arguments], cwd=ROOT,
+                          capture_output=True, text=True, env=env, timeout=300)
+
+
+def one_line_error(result):
+    assert result.returncode == 2, result.stderr
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1, result.stderr
+    assert lines[0].startswith("ardent-sizer: error: ")
+    return lines[0]
+
+
+def with_network_value(tmp_path, key, value):
+    text = DEFAULT.read_text()
+    lines = [f"{key} = {value}" if line.split("=")[0].strip() == key else line
+             for line in text.splitlines()]
+    path = tmp_path / "spec.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# DEFAULT SPECIFICATION
+def test_default_spec_loads():
+    spec = load_spec(DEFAULT)
+    assert spec.kit == "sky130"
+    assert spec.network.anode_um == 10.0
+    assert spec.network.cb_pf == 7.4
+    assert spec.vref_v == (0.9, 1.5)
+
+
+# GARBLED AND MISSING INPUT
+def test_garbled_spec_fails_in_one_line():
+    line = one_line_error(run_cli("build", "sky130", "--spec", str(CASES / "garbled.toml"),
+                                  "--out", "build/test_garbled"))
+    assert "not valid TOML" in line
+
+
+def test_missing_spec_fails(tmp_path):
+    with pytest.raises(SizerError, match="cannot read"):
+        load_spec(tmp_path / "absent.toml")
+
+
+def test_missing_network_key_fails(tmp_path):
+    path = tmp_path / "spec.toml"
+    path.write_text("\n".join(line for line in DEFAULT.read_text().splitlines()
+                              if not line.startswith("rb_ohm")))
+    with pytest.raises(SizerError, match="missing key 'rb_ohm'"):
+        load_spec(path)
+
+
+def test_text_for_number_fails(tmp_path):
+    with pytest.raises(SizerError, match="must be a number"):
+        load_spec(with_network_value(tmp_path, "cb_pf", '"7.4"'))
+
+
+def test_fraction_for_count_fails(tmp_path):
+    with pytest.raises(SizerError, match="whole number"):
+        load_spec(with_network_value(tmp_path, "cb_units", "4.5"))
+
+
+@pytest.mark.parametrize("key", sorted(NETWORK_FIELDS))
+def test_value_just_past_each_range_fails(tmp_path, key):
+    kind, low, high = NETWORK_FIELDS[key]
+    step = 1 if kind is int else 1e-6 * max(abs(low), abs(high))
+    for value in (low - step, high + step):
+        with pytest.raises(SizerError, match="lies outside"):
+            load_spec(with_network_value(tmp_path, key, value))
+    for value in (low, high):
+        load_spec(with_network_value(tmp_path, key, value))
+
+
+def test_falling_vref_pair_fails(tmp_path):
+    path = tmp_path / "spec.toml"
+    path.write_text(DEFAULT.read_text().replace("vref_v = [0.9, 1.5]", "vref_v = [1.5, 0.9]"))
+    with pytest.raises(SizerError, match="must rise"):
+        load_spec(path)
+
+
+# KIT
+def test_unknown_kit_fails():
+    with pytest.raises(SizerError, match="unknown kit 'nokit'"):
+        get_kit("nokit")
+
+
+def test_unknown_kit_fails_at_the_command_line():
+    line = one_line_error(run_cli("build", "nokit", "--out", "build/test_nokit"))
+    assert "unknown kit 'nokit'" in line
+
+
+def test_spec_naming_another_kit_fails():
+    line = one_line_error(run_cli("build", "sky130", "--spec", str(CASES / "nokit.toml"),
+                                  "--out", "build/test_nokit"))
+    assert "names kit 'nokit'" in line
+
+
+def test_missing_model_file_fails(tmp_path):
+    kit_files = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech"
+    copy = tmp_path / "sky130A" / "libs.tech"
+    for folder in ("klayout", "magic", "xschem"):
+        (copy / folder).mkdir(parents=True)
+        (copy / folder).rmdir()
+        (copy / folder).symlink_to(kit_files / folder)
+    (copy / "combined").mkdir()
+    with pytest.raises(SizerError, match="missing kit model library"):
+        Sky130(tmp_path)
+
+    env = dict(os.environ, PDK_ROOT=str(tmp_path))
+    line = one_line_error(run_cli("build", "sky130", "--out", str(tmp_path / "build"), env=env))
+    assert "missing kit model library" in line

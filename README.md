@@ -1,0 +1,41 @@
+# ardent-sizer
+
+ardent-sizer sizes, draws and signs off the diode predistorter of "A Study on a Predistorter Using CMOS Process Technology" (section 2) for a 2.4 GHz transmit path. A p+/n-well diode is fed from the bias node through Rb, and two DC-block capacitors Cb place it as a shunt element between 50 ohm ports. As the drive rises the diode rectifies, its anode falls and the network loses less, so the gain expands ahead of the power amplifier.
+
+From a design specification (`spec/KIT.toml`) the tool writes the xschem schematic and symbol, netlists them with xschem, and draws the layout with its own klayout.db primitives into `build/KIT/`. The benches in `benches/` are plain ngspice decks.
+
+## Set-up on a fresh machine
+
+```
+make            # builds the SKY130 block from spec/sky130.toml and runs signoff on it
+make test       # builds, runs the tests and signoff, and prints signoff/pending
+```
+
+Both make a virtual environment in `.venv` with the Python packages the project imports (klayout, numpy, pytest) on first use. `.ci/run` also installs the Debian packages it needs and prints the time of every stage.
+
+## Tools the project needs
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's rows over corners |
+| ngspice | every simulation |
+| xschem | schematics and their netlists |
+| KLayout (Python module `klayout`) | layout |
+| Magic, netgen | extraction and LVS, run by signoff |
+| process kits under `$PDK_ROOT` | sky130A, with its models, decks and xschem symbols |
+
+Only the last line `SIGNOFF PASS` of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, cell, bench and fault not yet built or met.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `ardent_sizer/` | the Python package: specification, kit facts, schematic, layout |
+| `spec/` | design specifications, one per kit |
+| `benches/` | ngspice benches that signoff runs |
+| `signoff/` | signoff configurations, the locked limits and the pending list |
+| `studies/` | runs outside CI, each with its note in `doc/` |
+| `tests/` | pytest tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `doc/` | design notes and the table of the design review |
+
+The locked files under `signoff/` are copies of the specification, refreshed with `rsync -rl --exclude pending ../shared/lock/ .` and never edited here.
