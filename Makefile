@@ -6,7 +6,7 @@ export PYTHON
 
 SOURCES := $(wildcard ardent_sizer/*.py ardent_sizer/*/*.py)
 
-.PHONY: all build signoff test pytest pending clean
+.PHONY: all build signoff loss-check test pytest pending clean
 
 all: signoff
 
@@ -30,6 +30,13 @@ $(PYTHON):
 signoff: build
 	signoff run signoff/predistorter_$(KIT).toml
 
+# OWN CHECKS
+# The extracted network again with the diode card's 6e-12 ohm series term at 0, which
+# ngspice otherwise meets with rounding of about 0.1 dB (doc/design_review.rst, B1).
+loss-check: build
+	signoff extract signoff/predistorter_$(KIT).toml pd_network
+	$(PYTHON) -m ardent_sizer loss-check $(KIT) --netlist build/extracted/pd_network.spice
+
 # TESTS
 pytest: | $(PYTHON)
 	mkdir -p $(HOME)/.xschem
@@ -49,6 +56,7 @@ test:
 	@$(call timed,build)
 	@$(call timed,pytest)
 	@$(call timed,signoff)
+	@$(call timed,loss-check)
 	@$(MAKE) --no-print-directory pending
 
 clean:

@@ -34,6 +34,20 @@ def build(arguments):
     print(f"built pd_network for {kit.name} in {folder}")
 
 
+def loss_check(arguments):
+    from ardent_sizer import loss_check as check
+    kit = get_kit(arguments.kit)
+    limits = arguments.limits or f"signoff/predistorter_{kit.name}.limits.toml"
+    limit, results = check.run(kit, arguments.netlist, limits, arguments.bench, arguments.out,
+                               card_as_is=arguments.card_as_is)
+    for point, value in results.items():
+        print(f"il_db at {point.corner} vref={point.vref:g}: {value:.4f} dB")
+    met, point, value = check.verdict(results, limit)
+    word = "met" if met else "MISSED"
+    print(f"insertion_loss {word}: worst {value:.4f} dB at {point.corner} vref={point.vref:g} (at most {limit:g})")
+    return 0 if met else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ardent-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -42,13 +56,22 @@ def main(argv=None):
     command.add_argument("--spec", help="design specification (default spec/KIT.toml)")
     command.add_argument("--out", help="build folder (default build/KIT)")
     command.set_defaults(run=build)
+
+    command = commands.add_parser("loss-check", help="insertion loss of an extracted network, diode series term at 0")
+    command.add_argument("kit")
+    command.add_argument("--netlist", required=True, help="netlist of pd_network, as extracted")
+    command.add_argument("--limits", help="locked limits (default signoff/predistorter_KIT.limits.toml)")
+    command.add_argument("--bench", default="benches/sparam.sp")
+    command.add_argument("--out", default="build/loss_check", help="run folder")
+    command.add_argument("--card-as-is", action="store_true", help="keep the kit card's series term")
+    command.set_defaults(run=loss_check)
+
     arguments = parser.parse_args(argv)
     try:
-        arguments.run(arguments)
+        return arguments.run(arguments) or 0
     except SizerError as error:
         print(f"ardent-sizer: error: {error}", file=sys.stderr)
         return 2
-    return 0
 
 
 if __name__ == "__main__":

@@ -424,3 +424,27 @@ class Sky130:
             narrow_slope=float(narrow.group(1)),
             narrow_width_um=float(narrow.group(2)),
             length_grow_um=_figure(r"leff\s*=\s*\{\s*l\s*\+\s*" + _NUMBER, body, model, "leff"))
+
+    def corner_header(self, process, temp, res=None, cap=None):
+        """Model includes of one corner, with the process, resistor and capacitor corners apart."""
+        if process not in ("tt", "ss", "ff", "sf", "fs"):
+            raise SizerError(f"unknown sky130 process corner '{process}'")
+        for name, value in (("res", res), ("cap", cap)):
+            if value not in (None, "high", "low"):
+                raise SizerError(f"unknown sky130 {name} corner '{value}'")
+        combined = self.model_lib.parent
+        res_file, cap_file = res or "nom", cap or "nom"
+        rescap = f"res_{res or 'typical'}__cap_{cap or 'typical'}"
+        files = [self.model_file(f"parameters_fet_{process}.spice"),
+                 self.model_file(f"parameters_res_{res_file}.spice"),
+                 self.model_file(f"parameters_cap_{cap_file}.spice")]
+        files += [self.model_file(f"models_{kind}.spice")
+                  for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+        files += [_need(combined / "corners" / f"{process}.spice", "kit corner file"),
+                  _need(combined / "corners" / process / "specialized_cells.spice", "kit corner file"),
+                  _need(combined / "rescap" / f"{rescap}.spice", "kit corner file"),
+                  _need(combined / "rescap" / f"{rescap}__lin.spice", "kit corner file")]
+        lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+        lines += [f".include {path}" for path in files]
+        lines.append(f".temp {temp:g}")
+        return "\n".join(lines) + "\n"
