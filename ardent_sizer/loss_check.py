@@ -72,7 +72,7 @@ def verdict(results, limit):
     return value <= limit, point, value
 
 
-def run(kit, netlist, limits, bench, folder, card_as_is=False, workers=2):
+def run(kit, netlist, limits, bench, folder, card_as_is=False, workers=2, timeout_s=120):
     netlist = Path(netlist)
     try:
         text = netlist.read_text()
@@ -90,7 +90,7 @@ def run(kit, netlist, limits, bench, folder, card_as_is=False, workers=2):
     def simulate(point):
         corner, vref = point
         run_folder = folder / f"{corner['name']}_vref_{vref:g}"
-        values = spice.run(deck(kit, corner, vref, used, body), run_folder, ["il_db"])
+        values = spice.run(deck(kit, corner, vref, used, body), run_folder, ["il_db"], timeout_s)
         return Point(corner["name"], vref), values["il_db"]
 
     with ThreadPoolExecutor(max_workers=workers) as pool:

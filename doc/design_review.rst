@@ -104,7 +104,7 @@ Found while building
      - Fix or reason
      - Covered by
    * - B1
-     - The kit's sky130_fd_pr__diode_pd2nw_05v5 card sets rs_int = 600e-12 and ngspice divides it by the area in um^2, so a 10 um anode has 6e-12 ohm in series. Its conductance leaves about 1e-5 A of rounding in the DC solution. With the default solver the sparam run at ff_cold and VREF = 0.9 V found no DC point and ran on for over 10 minutes, and the other runs scatter by up to 0.1 dB against a scratch copy of the card with 6 ohm.
+     - The kit's sky130_fd_pr__diode_pd2nw_05v5 card sets rs_int = 600e-12 and ngspice divides it by the area in um^2, so a 10 um anode has 6e-12 ohm in series. Its conductance leaves about 1e-5 A of rounding in the DC solution. With the default solver the sparam run of the schematic netlist at ff_cold and VREF = 0.9 V found no DC point and ran for over 10 minutes. With KLU the same happened on the extracted netlist, while the schematic converged. Where both converge, the loss moves by up to 0.1 dB with the solver.
      - major
-     - Every signoff simulation uses the KLU solver (``[spice] options``), which converges at every corner. The scatter stays, so loss margins under 0.2 dB are not trusted. The anode recovery study places the diode with rs_int = 0, as the kit's ESD wrapper does, and repeats one point with the card's value.
-     - ``signoff run`` (sparam at six points). The scatter figure comes from scratch decks outside the project and is not rerun in CI.
+     - The signoff configuration keeps ngspice's default solver, which converges on the extracted netlist at all six points, and limits each sparam run to 2 minutes so that a hung run fails early. Our own loss check (``make loss-check``) runs the extracted netlist again with rs_int = 0, as the kit's ESD wrapper places the diode, and must meet the same limit. The anode recovery study places the diode the same way and repeats one point with the card's value.
+     - ``signoff run`` (sparam at six points after extraction), ``make loss-check``, and ``tests/test_loss_check.py::test_loss_without_the_series_term_matches_the_card``. The schematic case fails in ``tests/test_loss_check.py::test_card_finds_a_dc_point_on_the_schematic_at_ff_cold``, listed as ``misses:card_dc_point_ff_cold``.

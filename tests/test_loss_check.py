@@ -98,3 +98,26 @@ def test_loss_without_the_series_term_matches_the_card(kit, netlist, tmp_path):
     assert clean[point] == pytest.approx(card[point], abs=0.15)
     # The plan's scratch run of the same network gave 1.25 dB at tt.
     assert clean[point] == pytest.approx(1.25, abs=0.1)
+
+
+# LISTED MISS
+@pytest.mark.xfail(strict=True, raises=SizerError,
+                   reason="listed miss misses:card_dc_point_ff_cold in signoff/pending")
+def test_card_finds_a_dc_point_on_the_schematic_at_ff_cold(kit, netlist, tmp_path):
+    # With the card's 6e-12 ohm series term ngspice finds no DC point on this netlist and runs on.
+    limits = CASES / "limits_ff_cold.toml"
+    _, card = loss_check.run(kit, netlist, limits, BENCH, tmp_path, card_as_is=True, timeout_s=20)
+    assert card[Point("ff_cold", 0.9)] < 2.0
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SizerError, match="ngspice is not on PATH"):
+        spice.run((CASES / "silent.sp").read_text(), tmp_path, ["il_db"])
+
+
+def test_bench_without_a_title_fails(tmp_path):
+    bench = tmp_path / "bench.sp"
+    bench.write_text("Vsource source 0 dc 0 ac 1\n.end\n")
+    with pytest.raises(SizerError, match="no title line"):
+        loss_check.bench_body(bench)
