@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work. The first review found the nine faults below, each with a failing case that its reviewer ran in ngspice, and the plan already carries their fixes. The second review found three cases by reading the plan alone, and we ran the shortest simulation that shows each. Further rows are faults found while building.
+The plan was reviewed twice before design work. The first review found the nine faults below, each with a failing case that its reviewer ran in ngspice, and the plan already carries their fixes. The second review found three cases by reading the plan alone. We ran the shortest simulation for the first, and the other two concern parts not built yet. Further rows are faults found while building.
 
 Every row names the test or run that covers it. A row that nothing covers yet points at its line in ``signoff/pending``, which CI prints.
 
