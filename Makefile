@@ -31,11 +31,12 @@ signoff: build
 	signoff run signoff/predistorter_$(KIT).toml
 
 # OWN CHECKS
-# The extracted network again with the diode card's 6e-12 ohm series term at 0, which
-# ngspice otherwise meets with rounding of about 0.1 dB (doc/design_review.rst, B1).
+# The extracted network with the diode's series term at 0 (design review, B1), held to the
+# limit and to signoff's own figures.
 loss-check: build
 	signoff extract signoff/predistorter_$(KIT).toml pd_network
-	$(PYTHON) -m ardent_sizer loss-check $(KIT) --netlist build/extracted/pd_network.spice
+	$(PYTHON) -m ardent_sizer loss-check $(KIT) --netlist build/extracted/pd_network.spice \
+		--against build/signoff/predistorter_$(KIT)/spec/values.csv
 
 # TESTS
 pytest: | $(PYTHON)

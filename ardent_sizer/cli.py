@@ -45,7 +45,16 @@ def loss_check(arguments):
     met, point, value = check.verdict(results, limit)
     word = "met" if met else "MISSED"
     print(f"insertion_loss {word}: worst {value:.4f} dB at {point.corner} vref={point.vref:g} (at most {limit:g})")
-    return 0 if met else 1
+    agreed = True
+    if arguments.against:
+        differences = check.disagreements(results, check.read_signoff_values(arguments.against),
+                                          arguments.tolerance_db)
+        for line in differences:
+            print(f"disagrees with signoff at {line}")
+        agreed = not differences
+        if agreed:
+            print(f"agrees with signoff within {arguments.tolerance_db:g} dB at every point")
+    return 0 if met and agreed else 1
 
 
 def main(argv=None):
@@ -64,6 +73,8 @@ def main(argv=None):
     command.add_argument("--bench", default="benches/sparam.sp")
     command.add_argument("--out", default="build/loss_check", help="run folder")
     command.add_argument("--card-as-is", action="store_true", help="keep the kit card's series term")
+    command.add_argument("--against", help="signoff's spec/values.csv, to compare point by point")
+    command.add_argument("--tolerance-db", type=float, default=0.15)
     command.set_defaults(run=loss_check)
 
     arguments = parser.parse_args(argv)

@@ -1,3 +1,4 @@
+import csv
 import re
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -68,8 +69,48 @@ def worst(results):
 
 def verdict(results, limit):
     """(met, point, value) for the point of greatest loss against an upper limit."""
+    for point, value in results.items():
+        if value <= 0:
+            raise SizerError(f"il_db = {value:g} at {point.corner} vref={point.vref:g} is no loss; "
+                             "the bench's sense is wrong")
     point, value = worst(results)
     return value <= limit, point, value
+
+
+def read_signoff_values(path, row_name="insertion_loss"):
+    """Signoff's figures of one row from its spec/values.csv, keyed like our points."""
+    path = Path(path)
+    try:
+        rows = list(csv.DictReader(path.read_text().splitlines()))
+    except OSError:
+        raise SizerError(f"missing signoff figures {path}") from None
+    values = {}
+    for row in rows:
+        if row.get("row") != row_name:
+            continue
+        where = re.fullmatch(r"(\S+) vref=([0-9.]+)", row.get("where") or "")
+        try:
+            value = float(row.get("value") or "")
+        except ValueError:
+            raise SizerError(f"{path}: unreadable value in {row}") from None
+        if not where:
+            raise SizerError(f"{path}: unreadable place in {row}")
+        values[Point(where.group(1), float(where.group(2)))] = value
+    if not values:
+        raise SizerError(f"{path}: no figure of row {row_name}")
+    return values
+
+
+def disagreements(ours, theirs, tolerance_db):
+    """Points where the two runs differ by more than the tolerance, or that one run lacks."""
+    found = []
+    for point in sorted(set(ours) | set(theirs), key=lambda p: (p.corner, p.vref)):
+        if point not in ours or point not in theirs:
+            found.append(f"{point.corner} vref={point.vref:g} is missing from one run")
+        elif abs(ours[point] - theirs[point]) > tolerance_db:
+            found.append(f"{point.corner} vref={point.vref:g}: {ours[point]:.4f} dB here, "
+                         f"{theirs[point]:.4f} dB in signoff")
+    return found
 
 
 def run(kit, netlist, limits, bench, folder, card_as_is=False, workers=2, timeout_s=120):

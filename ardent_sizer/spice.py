@@ -28,7 +28,7 @@ def run(deck_text, folder, names, timeout_s=120):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "run.sp"
     deck.write_text(deck_text)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset rndseed=1\n")
     log = folder / "run.log"
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:

@@ -51,7 +51,7 @@ First review
      - A starved output lets BIAS sag at high drive, which looks like expansion.
      - major
      - Output device sized for the largest drive current at ss_hot, and bias_sag_mv held to 20 mV as a goal.
-     - Not built. Open under ``predistorter_sky130:goals:bias_sag_mv``.
+     - Not built. Open under ``predistorter_sky130:spec:gain_expansion``, whose tran bench will print bias_sag_mv for the goal.
    * - 8
      - Phase deviation positive at 25 um, about 0.02 degrees at 10 um and 4 kOhm.
      - minor
@@ -104,7 +104,12 @@ Found while building
      - Fix or reason
      - Covered by
    * - B1
-     - The kit's sky130_fd_pr__diode_pd2nw_05v5 card sets rs_int = 600e-12 and ngspice divides it by the area in um^2, so a 10 um anode has 6e-12 ohm in series. Its conductance leaves about 1e-5 A of rounding in the DC solution. With the default solver the sparam run of the schematic netlist at ff_cold and VREF = 0.9 V found no DC point and ran for over 10 minutes. With KLU the same happened on the extracted netlist, while the schematic converged. Where both converge, the loss moves by up to 0.1 dB with the solver.
+     - The kit's sky130_fd_pr__diode_pd2nw_05v5 card sets rs_int = 600e-12 and ngspice divides it by the area in um^2, so a 10 um anode has 6e-12 ohm in series. Its conductance leaves about 1e-5 A of error in the KCL of the DC solution. Whether ngspice then converges depends on the matrix order: the schematic netlist at ff_cold and VREF = 0.9 V found no DC point with the default solver, and the extracted netlist found none with KLU. Where it converges, the point can still be wrong. At that corner the accepted point of the extracted netlist carries 5.50 uA in the diode, against 9.36 uA with rs_int = 0, and the loss moves by up to 0.09 dB. The same card sits under every later bench (tran, op, loop).
      - major
-     - The signoff configuration keeps ngspice's default solver, which converges on the extracted netlist at all six points, and limits each sparam run to 2 minutes so that a hung run fails early. Our own loss check (``make loss-check``) runs the extracted netlist again with rs_int = 0, as the kit's ESD wrapper places the diode, and must meet the same limit. The anode recovery study places the diode the same way and repeats one point with the card's value.
-     - ``signoff run`` (sparam at six points after extraction), ``make loss-check``, and ``tests/test_loss_check.py::test_loss_without_the_series_term_matches_the_card``. The schematic case fails in ``tests/test_loss_check.py::test_card_finds_a_dc_point_on_the_schematic_at_ff_cold``, listed as ``misses:card_dc_point_ff_cold``.
+     - The signoff configuration keeps ngspice's default solver, which converges on the extracted netlist at all six points, and limits each sparam run to 2 minutes so that a hung run fails early. Our own loss check (``make loss-check``) runs the extracted netlist again with rs_int = 0, as the kit's ESD wrapper places the diode, holds it to the limit and to signoff's figures within 0.15 dB, and fails a loss of zero or less. The anode recovery study places the diode the same way and repeats one point with the card's value. The tran and op benches must be checked the same way when they are built.
+     - ``signoff run`` (sparam at six points after extraction), ``make loss-check``, and ``tests/test_loss_check.py::test_loss_without_the_series_term_matches_the_card``. The schematic case fails in ``tests/test_loss_check.py::test_card_finds_a_dc_point_on_the_schematic_at_ff_cold``, listed as ``misses:card_dc_point_ff_cold``. The diode currents above come from scratch decks of the review of this landing, outside the project.
+   * - B2
+     - The forward-biased p+ anode in its n-well is also the emitter of the vertical PNP to the substrate. In a scratch run of the kit's pnp_05v5 at 0.8 V and tt, 76.8 uA of 83.0 uA of emitter current went to the substrate, so most of the anode current returns through the p-substrate to the tie, not through the n+ ring. Neither that path nor the well's resistance is in the diode card, in LVS or in the extraction with "c".
+     - major
+     - Not fixed yet. The substrate tie must be placed close around the diode, and the substrate resistance estimated, before the tran bench is built.
+     - Not covered. Open under ``layout:primitives:sky130`` and ``predistorter_sky130:spec:gain_expansion``.

@@ -41,6 +41,11 @@ def test_limit_is_inclusive_and_a_step_past_fails():
     assert not loss_check.verdict({point: 2.0 + 1e-9}, 2.0)[0]
 
 
+def test_negative_loss_is_a_wrong_sense():
+    with pytest.raises(SizerError, match="sense is wrong"):
+        loss_check.verdict({Point("tt", 0.9): 0.6, Point("tt", 1.5): -1.3}, 2.0)
+
+
 def test_no_result_fails():
     with pytest.raises(SizerError, match="no loss"):
         loss_check.worst({})
@@ -67,9 +72,38 @@ def test_garbled_limits_fail(kit, netlist, tmp_path):
         loss_check.run(kit, netlist, CASES / "garbled.toml", BENCH, tmp_path)
 
 
-def test_limits_without_the_row_fail(kit, netlist, tmp_path):
-    with pytest.raises(SizerError, match="no row 'insertion_loss'"):
-        loss_check.run(kit, netlist, CASES / "nokit.toml", BENCH, tmp_path)
+@pytest.mark.parametrize("case, message", [
+    ("nokit.toml", "no row 'insertion_loss'"),
+    ("limits_no_vref.toml", "names no VREF"),
+    ("limits_no_corner.toml", r"no \[\[corner\]\]"),
+])
+def test_limits_without_what_the_check_needs_fail(kit, netlist, tmp_path, case, message):
+    with pytest.raises(SizerError, match=message):
+        loss_check.run(kit, netlist, CASES / case, BENCH, tmp_path)
+
+
+# SIGNOFF'S FIGURES
+def test_signoff_values_are_read_for_the_row():
+    values = loss_check.read_signoff_values(CASES / "signoff_values.csv")
+    assert values == {Point("tt", 0.9): 0.64235558172, Point("tt", 1.5): 1.333523978}
+
+
+def test_garbled_or_missing_signoff_values_fail(tmp_path):
+    with pytest.raises(SizerError, match="unreadable place"):
+        loss_check.read_signoff_values(CASES / "signoff_values_garbled.csv")
+    with pytest.raises(SizerError, match="missing signoff figures"):
+        loss_check.read_signoff_values(tmp_path / "values.csv")
+    with pytest.raises(SizerError, match="no figure of row"):
+        loss_check.read_signoff_values(CASES / "signoff_values.csv", "psrr_dc")
+
+
+def test_disagreement_just_past_the_tolerance_is_found():
+    point, other = Point("tt", 1.5), Point("tt", 0.9)
+    assert loss_check.disagreements({point: 1.30}, {point: 1.30 + 0.15 - 1e-9}, 0.15) == []
+    assert len(loss_check.disagreements({point: 1.30}, {point: 1.30 + 0.15 + 1e-6}, 0.15)) == 1
+    assert len(loss_check.disagreements({point: 1.30 + 0.15 + 1e-6}, {point: 1.30}, 0.15)) == 1
+    assert loss_check.disagreements({point: 1.3}, {point: 1.3, other: 0.6}, 0.15) == [
+        "tt vref=0.9 is missing from one run"]
 
 
 # NGSPICE RUNNER
@@ -89,8 +123,7 @@ def test_figures_keep_the_last_value():
 
 # SECOND SIMULATION
 def test_loss_without_the_series_term_matches_the_card(kit, netlist, tmp_path):
-    # The card's series term is 6e-12 ohm, so removing it can only move the loss by
-    # ngspice's rounding, which we have seen reach about 0.1 dB.
+    # Removing the card's series term moves the loss by ngspice's rounding alone (design review, B1).
     limits = CASES / "limits_tt.toml"
     _, clean = loss_check.run(kit, netlist, limits, BENCH, tmp_path / "clean")
     _, card = loss_check.run(kit, netlist, limits, BENCH, tmp_path / "card", card_as_is=True)
@@ -104,9 +137,14 @@ def test_loss_without_the_series_term_matches_the_card(kit, netlist, tmp_path):
 @pytest.mark.xfail(strict=True, raises=SizerError,
                    reason="listed miss misses:card_dc_point_ff_cold in signoff/pending")
 def test_card_finds_a_dc_point_on_the_schematic_at_ff_cold(kit, netlist, tmp_path):
-    # With the card's 6e-12 ohm series term ngspice finds no DC point on this netlist and runs on.
+    # Only the time-out counts as the miss; any other fault fails the test.
     limits = CASES / "limits_ff_cold.toml"
-    _, card = loss_check.run(kit, netlist, limits, BENCH, tmp_path, card_as_is=True, timeout_s=20)
+    try:
+        _, card = loss_check.run(kit, netlist, limits, BENCH, tmp_path, card_as_is=True, timeout_s=10)
+    except SizerError as error:
+        if "ran past" not in str(error):
+            pytest.fail(f"the case could not run: {error}")
+        raise
     assert card[Point("ff_cold", 0.9)] < 2.0
 
 

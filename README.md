@@ -24,7 +24,7 @@ Both make a virtual environment in `.venv` with the Python packages the project 
 | Magic, netgen | extraction and LVS, run by signoff |
 | process kits under `$PDK_ROOT` | sky130A, with its models, decks and xschem symbols |
 
-`make loss-check` is our own check that stands beside signoff's insertion-loss row. It runs the extracted network again with the diode card's series term at 0, because the kit's card puts 6e-12 ohm there and ngspice's DC solution then carries rounding (doc/design_review.rst, row B1).
+`make loss-check` is our own check beside signoff's insertion-loss row. It runs the extracted network again with the diode's series term at 0 (doc/design_review.rst, row B1), and holds the result to the limit and to signoff's figures.
 
 Only the last line `SIGNOFF PASS` of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, cell, bench and fault not yet built or met.
 

@@ -26,7 +26,7 @@ The cell is 128.92 um by 110.26 um (signoff's pd_network.area_um2 = 14214).
 
 ## Results
 
-From `make test` (signoff run signoff/predistorter_sky130.toml, then make loss-check) on the commit that added this note. drc, lvs (13 devices and 4 ports) and pex pass, and Magic extracts 957.7 fF of wiring capacitance. Magic counts about 0.33 pF of metal 4 over metal 3 beside each Cb, which is why the extracted loss is about 0.1 dB above the schematic's.
+From `make test` (signoff run signoff/predistorter_sky130.toml, then make loss-check) on the commit that added this note. drc, lvs (13 devices and 4 ports) and pex pass, and Magic extracts 957.7 fF of wiring capacitance. The extracted loss lies about 0.1 dB above the schematic's. In scratch decks outside the project, removing the two port capacitances to VSS (57 fF each, from the bottom plates) brought most of it back, while the 0.33 pF that Magic adds from A to each port (metal 4 over metal 3, probably counted again beside the MIM model) lowers the loss slightly.
 
 | corner | VREF | il_db after extraction (signoff) | il_db with rs_int = 0 (loss check) |
 |---|---|---|---|
@@ -39,4 +39,4 @@ From `make test` (signoff run signoff/predistorter_sky130.toml, then make loss-c
 
 The limit is 2 dB, so the worst point (ff_cold at 1.5 V) has 0.33 dB of margin. The Cb fault (`tests/faults/cb_tenth.patch`) raises the loss to between 6.38 dB and 9.06 dB and fails the row, as it must.
 
-The two columns differ only by the diode card's 6e-12 ohm series term, so their spread of up to 0.08 dB is ngspice's rounding (design review, row B1).
+The two columns differ only by the diode card's series term (design review, row B1), and `make loss-check` fails if any point differs by more than 0.15 dB.
