@@ -6,7 +6,7 @@ export PYTHON
 
 SOURCES := $(wildcard ardent_sizer/*.py ardent_sizer/*/*.py)
 
-.PHONY: all build signoff loss-check test pytest pending clean
+.PHONY: all build signoff test pytest pending clean
 
 all: signoff
 
@@ -30,14 +30,6 @@ $(PYTHON):
 signoff: build
 	signoff run signoff/predistorter_$(KIT).toml
 
-# OWN CHECKS
-# The extracted network with the diode's series term at 0 (design review, B1), held to the
-# limit and to signoff's own figures.
-loss-check: build
-	signoff extract signoff/predistorter_$(KIT).toml pd_network
-	$(PYTHON) -m ardent_sizer loss-check $(KIT) --netlist build/extracted/pd_network.spice \
-		--against build/signoff/predistorter_$(KIT)/spec/values.csv
-
 # TESTS
 pytest: | $(PYTHON)
 	mkdir -p $(HOME)/.xschem
@@ -57,7 +49,6 @@ test:
 	@$(call timed,build)
 	@$(call timed,pytest)
 	@$(call timed,signoff)
-	@$(call timed,loss-check)
 	@$(MAKE) --no-print-directory pending
 
 clean:

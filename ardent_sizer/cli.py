@@ -1,16 +1,18 @@
 import argparse
 import json
+import os
 import sys
 from dataclasses import asdict
 from pathlib import Path
 
-from ardent_sizer import network, schematic
 from ardent_sizer.errors import SizerError
-from ardent_sizer.kits import get_kit
-from ardent_sizer.spec import load_spec
 
 
 def build(arguments):
+    from ardent_sizer import network, schematic
+    from ardent_sizer.kits import get_kit
+    from ardent_sizer.spec import load_spec
+
     kit = get_kit(arguments.kit)
     spec = load_spec(arguments.spec or f"spec/{arguments.kit}.toml")
     if spec.kit != kit.name:
@@ -34,27 +36,25 @@ def build(arguments):
     print(f"built pd_network for {kit.name} in {folder}")
 
 
-def loss_check(arguments):
-    from ardent_sizer import loss_check as check
-    kit = get_kit(arguments.kit)
-    limits = arguments.limits or f"signoff/predistorter_{kit.name}.limits.toml"
-    limit, results = check.run(kit, arguments.netlist, limits, arguments.bench, arguments.out,
-                               card_as_is=arguments.card_as_is)
-    for point, value in results.items():
-        print(f"il_db at {point.corner} vref={point.vref:g}: {value:.4f} dB")
-    met, point, value = check.verdict(results, limit)
-    word = "met" if met else "MISSED"
-    print(f"insertion_loss {word}: worst {value:.4f} dB at {point.corner} vref={point.vref:g} (at most {limit:g})")
-    agreed = True
-    if arguments.against:
-        differences = check.disagreements(results, check.read_signoff_values(arguments.against),
-                                          arguments.tolerance_db)
-        for line in differences:
-            print(f"disagrees with signoff at {line}")
-        agreed = not differences
-        if agreed:
-            print(f"agrees with signoff within {arguments.tolerance_db:g} dB at every point")
-    return 0 if met and agreed else 1
+def signoff_environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SizerError(f"{missing[0]} is not set; signoff sets it for a command bench")
+    seed = os.environ.get("SIGNOFF_SEED") or "1"
+    if not seed.isdigit():
+        raise SizerError(f"SIGNOFF_SEED = '{seed}' is not a whole number")
+    return [os.environ[name] for name in names] + [int(seed)]
+
+
+def bench(arguments):
+    from ardent_sizer import spice
+
+    header, netlist, folder, seed = signoff_environment()
+    values = spice.run_bench(arguments.deck, header, netlist, folder, arguments.figures,
+                             timeout_s=arguments.timeout_s, seed=seed)
+    for name, value in values.items():
+        print(f"{name} = {value!r}")
 
 
 def main(argv=None):
@@ -66,16 +66,12 @@ def main(argv=None):
     command.add_argument("--out", help="build folder (default build/KIT)")
     command.set_defaults(run=build)
 
-    command = commands.add_parser("loss-check", help="insertion loss of an extracted network, diode series term at 0")
-    command.add_argument("kit")
-    command.add_argument("--netlist", required=True, help="netlist of pd_network, as extracted")
-    command.add_argument("--limits", help="locked limits (default signoff/predistorter_KIT.limits.toml)")
-    command.add_argument("--bench", default="benches/sparam.sp")
-    command.add_argument("--out", default="build/loss_check", help="run folder")
-    command.add_argument("--card-as-is", action="store_true", help="keep the kit card's series term")
-    command.add_argument("--against", help="signoff's spec/values.csv, to compare point by point")
-    command.add_argument("--tolerance-db", type=float, default=0.15)
-    command.set_defaults(run=loss_check)
+    command = commands.add_parser(
+        "bench", help="one run of a plain bench for signoff, on $SIGNOFF_NETLIST with the diode series term at 0")
+    command.add_argument("deck", help="plain ngspice bench, such as benches/sparam.sp")
+    command.add_argument("figures", nargs="+", help="figures that the run must print")
+    command.add_argument("--timeout-s", type=float, default=120.0)
+    command.set_defaults(run=bench)
 
     arguments = parser.parse_args(argv)
     try:

@@ -28,6 +28,9 @@ class Spec:
     network: Network
 
 
+# The sparam and tran benches and the Cb and Cdec sizes hold at this carrier alone.
+FREQUENCY_GHZ = 2.4
+
 # FIELD RANGES
 NETWORK_FIELDS = {
     "anode_um": (float, 1.0, 50.0),
@@ -74,6 +77,9 @@ def load_spec(path):
     if not isinstance(kit, str) or not kit:
         raise SizerError(f"{path}: 'kit' must name a process kit")
     frequency = _number(data, "frequency_ghz", float, 0.1, 20.0, path)
+    if frequency != FREQUENCY_GHZ:
+        raise SizerError(f"{path}: 'frequency_ghz' = {frequency:g}, but the sizes and benches are "
+                         f"made for {FREQUENCY_GHZ:g} GHz only")
 
     vref = data.get("vref_v")
     if (not isinstance(vref, list) or len(vref) != 2

@@ -2,6 +2,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 from ardent_sizer.errors import SizerError
@@ -9,6 +10,41 @@ from ardent_sizer.errors import SizerError
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|could not find|timestep too small|no such", re.I)
 
+# DC SOLUTION BOUNDS
+# Every own run and every bench that signoff hands us uses these counts.
+DC_COUNTS = {"itl1": 100, "itl2": 50, "gminsteps": 10, "srcsteps": 10}
+
+# When gmin and source stepping both fail, ngspice 45 falls back to a transient operating
+# point that no count bounds, and a shortened one can end at a wrong point. Such a run is
+# void whatever it printed, so it is stopped at the first of these lines.
+VOID = re.compile(r"Transient op started|source stepping failed", re.I)
+
+# SKY130 DIODE SERIES TERM
+# The pd2nw_05v5 card gives a 10 um anode 6e-12 ohm in series, which leaves ngspice with no
+# DC point or a wrong one. Every instance is placed with rs_int = 0, as the kit's own ESD
+# wrapper places it.
+DIODE = "sky130_fd_pr__diode_pd2nw_05v5"
+DIODE_LINE = re.compile(rf"^(x\S*\s[^\n]*?\b{DIODE}\b[^\n]*)$", re.I | re.M)
+SERIES_TERM = re.compile(r"\s+rs_int\s*=\s*\S+", re.I)
+
+
+def without_series_term(netlist_text):
+    """Place every pd2nw_05v5 diode with rs_int = 0, replacing any value it already has."""
+    def rewrite(match):
+        return SERIES_TERM.sub("", match.group(1)) + " rs_int=0"
+
+    rewritten, count = DIODE_LINE.subn(rewrite, netlist_text)
+    if count == 0:
+        raise SizerError(f"the netlist holds no {DIODE}")
+    return rewritten
+
+
+def diode_instances(netlist_text):
+    """Names of the pd2nw_05v5 instances, in netlist order."""
+    return [match.group(1).split()[0] for match in DIODE_LINE.finditer(netlist_text)]
+
+
+# RUNNER
 
 def figures(text):
     """Every 'name = number' line that ngspice printed, last value kept."""
@@ -20,26 +56,59 @@ def figures(text):
     return found
 
 
-def run(deck_text, folder, names, timeout_s=120):
-    """Run one deck in its own folder with one thread and return the named figures."""
+def dc_options():
+    return ".options " + " ".join(f"{name}={value}" for name, value in DC_COUNTS.items()) + "\n"
+
+
+def spiceinit(seed=1):
+    return f"set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset rndseed={seed}\n"
+
+
+def run(deck_text, folder, names, timeout_s=120, seed=1):
+    """Run one deck in its own folder with one thread and return the named figures.
+
+    The wall-clock guard is the bound of a .tran, for which ngspice has no count.
+    """
     if shutil.which("ngspice") is None:
         raise SizerError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "run.sp"
     deck.write_text(deck_text)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset rndseed=1\n")
+    (folder / ".spiceinit").write_text(spiceinit(seed))
     log = folder / "run.log"
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout_s, env=env)
-    except subprocess.TimeoutExpired:
-        raise SizerError(f"ngspice ran past {timeout_s} s; see {deck}") from None
-    output = result.stdout + result.stderr
+
+    # Both streams share one pipe. ngspice writes its stepping notes to stderr, unbuffered,
+    # so a void run is seen as it starts.
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True, errors="replace", env=env)
+    lines, void = [], []
+
+    def read():
+        for line in process.stdout:
+            lines.append(line)
+            if not void and VOID.search(line):
+                void.append(line.strip())
+                process.kill()
+
+    reader = threading.Thread(target=read, daemon=True)
+    reader.start()
+    reader.join(timeout_s)
+    timed_out = reader.is_alive()
+    if timed_out:
+        process.kill()
+        reader.join()
+    process.wait()
+    output = "".join(lines)
     log.write_text(output)
-    if result.returncode != 0:
-        raise SizerError(f"ngspice exited with {result.returncode}; see {log}")
+
+    if void:
+        raise SizerError(f"void run: ngspice found no DC point ('{void[0]}'); see {log}")
+    if timed_out:
+        raise SizerError(f"ngspice ran past {timeout_s} s; see {log}")
+    if process.returncode != 0:
+        raise SizerError(f"ngspice exited with {process.returncode}; see {log}")
     bad = [line for line in output.splitlines() if FAILURE.search(line)]
     if bad:
         raise SizerError(f"ngspice reported '{bad[0].strip()}'; see {log}")
@@ -48,3 +117,43 @@ def run(deck_text, folder, names, timeout_s=120):
     if missing:
         raise SizerError(f"ngspice printed no {missing[0]}; see {log}")
     return {name: values[name] for name in names}
+
+
+# BENCHES
+
+def bench_parts(bench_path):
+    """Title line and body of a plain bench deck, without its .end."""
+    path = Path(bench_path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError:
+        raise SizerError(f"missing bench {path}") from None
+    if not lines or not lines[0].startswith("*"):
+        raise SizerError(f"{path}: no title line")
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    return lines[0], "\n".join(body) + "\n"
+
+
+def bench_deck(bench_path, header_path, netlist_path):
+    title, body = bench_parts(bench_path)
+    return (f"{title}\n.include {Path(header_path).resolve()}\n{dc_options()}"
+            f".include {Path(netlist_path).resolve()}\n{body}.end\n")
+
+
+def run_bench(bench_path, header_path, netlist_path, folder, names, card_as_is=False, timeout_s=120, seed=1):
+    """Run a plain bench on a netlist, every pd2nw_05v5 placed with rs_int = 0 unless asked otherwise.
+
+    The netlist that ngspice reads is written into the run folder as netlist.spice.
+    """
+    netlist_path = Path(netlist_path)
+    try:
+        text = netlist_path.read_text()
+    except OSError:
+        raise SizerError(f"missing netlist {netlist_path}") from None
+    if not Path(header_path).is_file():
+        raise SizerError(f"missing header {header_path}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    used = folder / "netlist.spice"
+    used.write_text(text if card_as_is else without_series_term(text))
+    return run(bench_deck(bench_path, header_path, used), folder, names, timeout_s, seed)

@@ -125,3 +125,26 @@ def test_missing_model_file_fails(tmp_path):
     env = dict(os.environ, PDK_ROOT=str(tmp_path))
     line = one_line_error(run_cli("build", "sky130", "--out", str(tmp_path / "build"), env=env))
     assert "missing kit model library" in line
+
+
+# CARRIER FREQUENCY
+@pytest.mark.parametrize("value", [0.24, 4.8, 2.4001])
+def test_a_carrier_other_than_2p4_ghz_is_refused(tmp_path, value):
+    path = tmp_path / "spec.toml"
+    path.write_text(DEFAULT.read_text().replace("frequency_ghz = 2.4", f"frequency_ghz = {value}"))
+    with pytest.raises(SizerError, match="made for 2.4 GHz only"):
+        load_spec(path)
+
+
+def test_a_carrier_other_than_2p4_ghz_fails_at_the_command_line(tmp_path):
+    path = tmp_path / "spec.toml"
+    path.write_text(DEFAULT.read_text().replace("frequency_ghz = 2.4", "frequency_ghz = 4.8"))
+    line = one_line_error(run_cli("build", "sky130", "--spec", str(path), "--out", str(tmp_path / "out")))
+    assert "'frequency_ghz' = 4.8" in line
+    assert not (tmp_path / "out").exists()
+
+
+def test_the_2p4_ghz_carrier_is_taken(tmp_path):
+    path = tmp_path / "spec.toml"
+    path.write_text(DEFAULT.read_text().replace("frequency_ghz = 2.4", "frequency_ghz = 2.40"))
+    assert load_spec(path).frequency_ghz == 2.4
