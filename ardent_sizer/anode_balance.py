@@ -9,7 +9,7 @@ TOLERANCE = 0.01        # Rb current against diode current
 def deck(header_path, netlist_path, diodes):
     """One .op of pd_network from BIAS at {vref}, with the RF ports in 50 ohm."""
     currents = " + ".join(f"@d.xdut.{name.lower()}.d{spice.DIODE}[id]" for name in diodes)
-    return (f"* anode current law of pd_network\n.include {Path(header_path).resolve()}\n{spice.dc_options()}"
+    return (f"* anode current law of pd_network\n.include {Path(header_path).resolve()}\n"
             f".include {Path(netlist_path).resolve()}\n"
             "Vbias bias 0 {vref}\nRsource rfin 0 50\nRload rfout 0 50\n"
             "Xdut rfin rfout bias 0 pd_network\n"

@@ -11,7 +11,6 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d
 FAILURE = re.compile(r"^\s*(error|fatal)\b|could not find|timestep too small|no such", re.I)
 
 # DC SOLUTION BOUNDS
-# Every own run and every bench that signoff hands us uses these counts.
 DC_COUNTS = {"itl1": 100, "itl2": 50, "gminsteps": 10, "srcsteps": 10}
 
 # When gmin and source stepping both fail, ngspice 45 falls back to a transient operating
@@ -67,14 +66,16 @@ def spiceinit(seed=1):
 def run(deck_text, folder, names, timeout_s=120, seed=1):
     """Run one deck in its own folder with one thread and return the named figures.
 
-    The wall-clock guard is the bound of a .tran, for which ngspice has no count.
+    The DC counts are placed under the title line. The wall-clock guard is the bound
+    of a .tran, for which ngspice has no count.
     """
     if shutil.which("ngspice") is None:
         raise SizerError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    title, _, rest = deck_text.partition("\n")
     deck = folder / "run.sp"
-    deck.write_text(deck_text)
+    deck.write_text(f"{title}\n{dc_options()}{rest}")
     (folder / ".spiceinit").write_text(spiceinit(seed))
     log = folder / "run.log"
     env = dict(os.environ, OMP_NUM_THREADS="1")
@@ -136,7 +137,7 @@ def bench_parts(bench_path):
 
 def bench_deck(bench_path, header_path, netlist_path):
     title, body = bench_parts(bench_path)
-    return (f"{title}\n.include {Path(header_path).resolve()}\n{dc_options()}"
+    return (f"{title}\n.include {Path(header_path).resolve()}\n"
             f".include {Path(netlist_path).resolve()}\n{body}.end\n")
 
 

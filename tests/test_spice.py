@@ -42,12 +42,13 @@ def test_netlist_without_the_diode_fails():
 
 
 # NGSPICE RUNNER
-def test_dc_counts_reach_the_deck(tmp_path, netlist, kit):
-    header = corner_header(kit, "tt", 1.5, tmp_path / "header.spice")
-    deck = spice.bench_deck(BENCH, header, netlist)
-    assert spice.dc_options() in deck
+def test_dc_counts_reach_every_deck(tmp_path):
+    spice.run((CASES / "silent.sp").read_text().replace("op\n", "op\nlet va = v(a)\nprint va\n"), tmp_path, ["va"])
+    lines = (tmp_path / "run.sp").read_text().splitlines()
+    assert lines[0] == "* deck that prints no figure"
+    assert lines[1] == spice.dc_options().strip()
     for name, value in spice.DC_COUNTS.items():
-        assert f"{name}={value}" in deck
+        assert f" {name}={value}" in lines[1]
 
 
 def test_ngspice_error_fails(tmp_path):

@@ -11,7 +11,6 @@ Anode recovery of the SKY130 predistorter network under a two-tone envelope
 .param drive_dbm = 10           ; peak envelope available power
 .param rb_segment_l = 3.13      ; um, two segments give Rb = 4.0 kOhm at tt
 .param vref = 1.5
-.param diode_rs_int = 0         ; kit default 600e-12
 .param carrier = 2.4e9
 .param settle = 1e-6            ; start of the saved data
 .param window = 1e-6            ; length of the saved data
@@ -42,10 +41,9 @@ XCb2_2 a rfout sky130_fd_pr__cap_mim_m3_1 W=30.26 L=30.26
 XCb2_3 a rfout sky130_fd_pr__cap_mim_m3_1 W=30.26 L=30.26
 XCb2_4 a rfout sky130_fd_pr__cap_mim_m3_1 W=30.26 L=30.26
 
-* The diode is placed with rs_int = 0, as the kit's own ESD wrapper does.
-* The card's series term is micro-ohms here, yet at a 5 ps step it stalls
-* the Newton iteration, and run.py compares one run against the kit value.
-XD1 a 0 sky130_fd_pr__diode_pd2nw_05v5 area=100 perim=40 rs_int={diode_rs_int}
+* The project's runner places the diode with rs_int = 0, as the kit's own ESD
+* wrapper does, and run.py compares one run against the card as it stands.
+XD1 a 0 sky130_fd_pr__diode_pd2nw_05v5 area=100 perim=40
 
 XRb1 bias rb_mid 0 sky130_fd_pr__res_high_po_0p69 l={rb_segment_l}
 XRb2 rb_mid a 0 sky130_fd_pr__res_high_po_0p69 l={rb_segment_l}
@@ -53,8 +51,6 @@ Vbias bias 0 {vref}
 Rload rfout 0 50
 
 .control
-set num_threads=1
-set rndseed=1
 set noaskquit
 
 * OPERATING POINT
@@ -62,9 +58,9 @@ op
 let rb_ohm = (v(bias) - v(a))/(-i(vbias))
 let anode_op_v = v(a)
 let diode_op_ma = -i(vbias)*1e3
-echo "FIGURE rb_ohm $&rb_ohm"
-echo "FIGURE anode_op_v $&anode_op_v"
-echo "FIGURE diode_op_ma $&diode_op_ma"
+echo "rb_ohm = $&rb_ohm"
+echo "anode_op_v = $&anode_op_v"
+echo "diode_op_ma = $&diode_op_ma"
 
 * TRANSIENT
 tran 5p $&tstop $&tstart 5p
@@ -74,7 +70,7 @@ set wr_vecnames
 set numdgt=9
 wrdata envelope.dat v(a) v(rfout)
 let samples = length(time)
-echo "FIGURE samples $&samples"
+echo "samples = $&samples"
 quit
 .endc
 

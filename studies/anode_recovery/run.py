@@ -4,7 +4,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -14,6 +13,9 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
+sys.path.insert(0, str(ROOT))
+
+from ardent_sizer import SizerError, spice  # noqa: E402
 DECK = HERE / "envelope.sp"
 BUILD = ROOT / "build" / "studies" / "anode_recovery"
 
@@ -81,33 +83,15 @@ def run_deck(name, params, library):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / "kit.spice").write_text(f".lib {library} tt\n")
-    (folder / "envelope.sp").write_text(set_params(DECK.read_text(), params))
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    log = folder / "ngspice.log"
-    shown = log.relative_to(ROOT)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    deck = set_params(DECK.read_text(), {key: value for key, value in params.items() if key != "card_as_is"})
+    if not params.get("card_as_is"):
+        deck = spice.without_series_term(deck)
+    shown = (folder / "run.log").relative_to(ROOT)
 
     try:
-        with log.open("w") as handle:
-            result = subprocess.run(["ngspice", "-b", "envelope.sp"], cwd=folder, stdout=handle,
-                                    stderr=subprocess.STDOUT, env=environment, timeout=3600)
-    except FileNotFoundError:
-        raise StudyError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise StudyError(f"run {name} timed out, see {shown}") from None
-
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise StudyError(f"run {name} failed with ngspice exit {result.returncode}, see {shown}")
-    for line in text.splitlines():
-        if re.match(r"\s*error", line, re.I) or "timestep too small" in line.lower():
-            raise StudyError(f"run {name} failed ({line.strip()}), see {shown}")
-
-    figures = {m.group(1): float(m.group(2))
-               for m in re.finditer(r"^FIGURE (\w+) (\S+)\s*$", text, re.M)}
-    for key in ("rb_ohm", "anode_op_v", "diode_op_ma", "samples"):
-        if key not in figures:
-            raise StudyError(f"run {name} printed no {key}, see {shown}")
+        figures = spice.run(deck, folder, ["rb_ohm", "anode_op_v", "diode_op_ma", "samples"], timeout_s=3600)
+    except SizerError as error:
+        raise StudyError(f"run {name}: {error}") from None
 
     data_file = folder / "envelope.dat"
     if not data_file.is_file():
@@ -119,13 +103,13 @@ def run_deck(name, params, library):
     return Run(figures, data[:, 0], data[:, 1], data[:, 2])
 
 
-def single_params(rb, level, rs_int=0.0):
+def single_params(rb, level, card_as_is=False):
     return {
         "tones": 1,
         "spacing": 0,
         "drive_dbm": PEAK_DBM + 20 * math.log10(level),
         "rb_segment_l": SEGMENT_L[rb],
-        "diode_rs_int": rs_int,
+        "card_as_is": card_as_is,
         "settle": SINGLE_SETTLE,
         "window": SINGLE_WINDOW,
     }
@@ -143,7 +127,6 @@ def two_tone_params(rb, spacing):
         "spacing": spacing,
         "drive_dbm": PEAK_DBM,
         "rb_segment_l": SEGMENT_L[rb],
-        "diode_rs_int": 0.0,
         "settle": settle_time(rb, spacing) - MARGIN,
         "window": 2 / spacing + 2 * MARGIN,
     }
@@ -295,7 +278,7 @@ def main():
     for rb in sorted(SEGMENT_L):
         for level in LEVELS:
             jobs[("single", rb, level)] = (f"single_rb{rb // 1000}k_{level:.4f}", single_params(rb, level))
-    jobs[("kit_rs", 4000, 1.0)] = ("single_rb4k_1.0000_kit_rs", single_params(4000, 1.0, 600e-12))
+    jobs[("kit_rs", 4000, 1.0)] = ("single_rb4k_1.0000_kit_rs", single_params(4000, 1.0, card_as_is=True))
     for rb, spacing in TWO_TONE:
         jobs[("two", rb, spacing)] = (f"two_tone_rb{rb // 1000}k_{spacing / 1e6:g}mhz",
                                       two_tone_params(rb, spacing))

@@ -2,7 +2,7 @@
 
 ardent-sizer sizes, draws and signs off the diode predistorter of "A Study on a Predistorter Using CMOS Process Technology" (section 2) for a 2.4 GHz transmit path. A p+/n-well diode is fed from the bias node through Rb, and two DC-block capacitors Cb place it as a shunt element between 50 ohm ports. As the drive rises the diode rectifies, its anode falls and the network loses less, so the gain expands ahead of the power amplifier.
 
-From a design specification (`spec/KIT.toml`) the tool writes the xschem schematic and symbol, netlists them with xschem, and draws the layout with its own klayout.db primitives into `build/KIT/`. The benches in `benches/` are plain ngspice decks.
+From a design specification (`spec/KIT.toml`) the tool writes the xschem schematic and symbol, netlists them with xschem, and draws the layout with its own klayout.db primitives into `build/KIT/`. The benches in `benches/` are plain ngspice decks. They and the Cb and Cdec sizes hold at 2.4 GHz alone, so a specification with another `frequency_ghz` is refused.
 
 ## Set-up on a fresh machine
 
@@ -24,7 +24,7 @@ Both make a virtual environment in `.venv` with the Python packages the project 
 | Magic, netgen | extraction and LVS, run by signoff |
 | process kits under `$PDK_ROOT` | sky130A, with its models, decks and xschem symbols |
 
-`make loss-check` is our own check beside signoff's insertion-loss row. It runs the extracted network again with the diode's series term at 0 (doc/design_review.rst, row B1), and holds the result to the limit and to signoff's figures.
+signoff runs every bench through `python3 -m ardent_sizer bench DECK FIGURE...`, which takes the corner header and the extracted netlist that signoff hands it, places every sky130_fd_pr__diode_pd2nw_05v5 with rs_int = 0 (doc/design_review.rst, row B1), runs the plain deck from `benches/` in ngspice with one thread, and fails a run whose DC solution fell back to ngspice's transient operating point. The project's own runs go through the same runner (`ardent_sizer/spice.py`).
 
 Only the last line `SIGNOFF PASS` of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, cell, bench and fault not yet built or met.
 
@@ -34,7 +34,7 @@ Only the last line `SIGNOFF PASS` of `signoff run` is signed off. `SIGNOFF OPEN`
 |---|---|
 | `ardent_sizer/` | the Python package: specification, kit facts, schematic, layout |
 | `spec/` | design specifications, one per kit |
-| `benches/` | ngspice benches that signoff runs |
+| `benches/` | plain ngspice benches that signoff runs through `ardent-sizer bench` |
 | `signoff/` | signoff configurations, the locked limits and the pending list |
 | `studies/` | runs outside CI, each with its note in `doc/` |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |

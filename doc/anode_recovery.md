@@ -22,7 +22,7 @@ The segment lengths were set so that .op gives the target Rb at tt.
 | 4 kOhm | 3.130 um | 3999.7 ohm | 0.8037 V | 0.1741 mA | 59.2 ns |
 | 8 kOhm | 7.375 um | 7998.3 ohm | 0.7804 V | 0.0900 mA | 118.4 ns |
 
-The diode is placed with rs_int = 0, as the kit's own ESD wrapper does. The card's series term (rs_int = 600e-12, scaled by area) is far below a milliohm at this size, yet it holds the time step far below 5 ps. run.py repeats the +10 dBm single tone at 4 kOhm with the kit value. The mean anode moves by -0.23 mV and the gain by 0.0039 dB. The .op anode moves by -2.23 mV, which can only be numerical, because the series drop at 0.17 mA is far below a microvolt.
+Every run goes through the project's ngspice runner (`ardent_sizer/spice.py`), which places the diode with rs_int = 0, as the kit's own ESD wrapper does, and voids a run whose DC solution falls back to the transient operating point. The card's series term (rs_int = 600e-12, scaled by area) is far below a milliohm at this size, yet it holds the time step far below 5 ps. run.py repeats the +10 dBm single tone at 4 kOhm with the card as it stands. The mean anode moves by -0.23 mV and the gain by 0.0039 dB. The .op anode moves by -2.23 mV, which can only be numerical, because the series drop at 0.17 mA is far below a microvolt.
 
 ## Measures
 
@@ -102,4 +102,4 @@ The sizer should hold Rb x 2Cb x spacing at or below 0.12, the largest product t
 python3 studies/anode_recovery/run.py
 ```
 
-It makes 59 ngspice runs, two at once, and took about two and a half minutes. It prints every table above and writes the anode and gain traces as CSV files beside the run folders.
+It makes 59 ngspice runs, two at once, and took 2 min 15 s on the commit that moved it onto the project's runner, where it printed every figure above unchanged. It prints every table above and writes the anode and gain traces as CSV files beside the run folders.
