@@ -1,4 +1,3 @@
-import math
 from pathlib import Path
 
 import klayout.db as db
@@ -7,8 +6,9 @@ import pytest
 from ardent_sizer import SizerError
 from ardent_sizer.kits import get_kit
 from ardent_sizer.layout import (
-    diode_array, mim_cap, mim_side_um, new_layout, resistor_string, segment_length_um, substrate_tap)
+    diode_array, mim_cap, mim_side_um, new_layout, resistor_string, segment_length_um, substrate_ring)
 from ardent_sizer.layout import pd_network
+from ardent_sizer.layout.primitives import Rules
 from ardent_sizer.spec import load_spec
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -223,25 +223,102 @@ def test_mim_landing_under_capm3_raises(kit):
         mim_cap(new_layout(), kit, 10.0, 1, landing_um=0.135)
 
 
-# SUBSTRATE TIE
+# SUBSTRATE RING
 
-def test_substrate_tap_is_p_plus_outside_any_well(kit, tmp_path):
-    _, layout, cell = drawn(tmp_path, lambda layout: substrate_tap(layout, kit, 20.0))
-    tap = region(layout, cell, (65, 44))
-    assert (tap - region(layout, cell, (94, 20))).is_empty()
-    assert region(layout, cell, (64, 20)).is_empty()
-    assert (region(layout, cell, (66, 44)) - tap).is_empty()
-    assert not region(layout, cell, (68, 20)).is_empty()
+def least_anode_um(kit):
+    # One licon (licon.1) with li.5 of li on each side
+    return round(kit.tech.rule("licon.1") + 2 * kit.tech.rule("li.5"), 3)
 
 
-def test_substrate_tap_just_too_short_raises(kit):
-    # A contacted strip is one licon with licon.7 on each side (0.41 um), which also holds psd.10b.
-    width = kit.tech.rule("licon.1") + 2 * kit.tech.rule("licon.7")
-    assert width == pytest.approx(0.41)
-    assert math.ceil(kit.tech.rule("psd.10b") / width / 0.005) * 0.005 < width
-    substrate_tap(new_layout(), kit, 0.41)
-    with pytest.raises(SizerError, match="psd.10b"):
-        substrate_tap(new_layout(), kit, 0.405)
+def ringed(tmp_path, kit, anode_um, count=1):
+    """A diode array and a substrate ring around its well, written and read back as one cell."""
+    layout = new_layout()
+    diode = diode_array(layout, kit, anode_um, count)
+    exit_box = diode.port("exit")
+    ring = substrate_ring(layout, kit, diode.extent(Rules(kit, layout), "nwell"),
+                          openings=[("east", exit_box.bottom, exit_box.top)])
+    top = layout.create_cell("ringed")
+    for block in (diode, ring):
+        top.insert(db.CellInstArray(block.cell.cell_index(), db.Trans()))
+    path = tmp_path / "ringed.gds"
+    layout.write(str(path))
+    again = db.Layout()
+    again.read(str(path))
+    return ring, again, again.cell("ringed")
+
+
+def ring_gaps(well, ring):
+    """Spacing from the well to the ring on each side, in um."""
+    outer, hole = well.bbox(), ring.holes().bbox()
+    gaps = (outer.left - hole.left, outer.bottom - hole.bottom, hole.right - outer.right, hole.top - outer.top)
+    return [gap * 1e-3 for gap in gaps]
+
+
+def spec_diode():
+    network = load_spec(ROOT / "spec" / "sky130.toml").network
+    return network.anode_um, network.anode_count
+
+
+@pytest.mark.parametrize("size", ["least", "drawn"])
+def test_substrate_ring_is_closed_around_the_whole_well(kit, tmp_path, size):
+    anode_um, count = (least_anode_um(kit), 1) if size == "least" else spec_diode()
+    block, layout, cell = ringed(tmp_path, kit, anode_um, count)
+    well = region(layout, cell, (64, 20))
+    ring = (region(layout, cell, (65, 44)) - well).merged()
+    assert well.count() == 1
+    assert ring.count() == 1 and ring.holes().count() == 1
+    assert (well - ring.holes()).is_empty()
+
+    # We hold the spacing between difftap.11 and one 5 nm grid step more.
+    rule = kit.tech.rule("difftap.11")
+    assert rule == pytest.approx(0.13)
+    assert well.separation_check(ring, round(rule * 1000)).is_empty()
+    for gap in ring_gaps(well, ring):
+        assert rule - 1e-9 <= gap <= rule + kit.tech.grid_um + 1e-9
+    assert block.figures["gap_um"] == pytest.approx(rule)
+
+
+def test_substrate_ring_is_implanted_and_contacted(kit, tmp_path):
+    _, layout, cell = ringed(tmp_path, kit, 10.0)
+    well = region(layout, cell, (64, 20))
+    ring = (region(layout, cell, (65, 44)) - well).merged()
+    licon = region(layout, cell, (66, 44)) - well
+    assert (ring - region(layout, cell, (94, 20))).is_empty()
+    assert not licon.is_empty() and (licon - ring).is_empty()
+    assert not (region(layout, cell, (67, 44)) - well).is_empty()
+
+
+def test_substrate_ring_metal_opens_at_the_exit_while_li_stays_closed(kit, tmp_path):
+    _, layout, cell = ringed(tmp_path, kit, 10.0)
+    well = region(layout, cell, (64, 20))
+    li = (region(layout, cell, (67, 20)) - well).merged()
+    metal = (region(layout, cell, (68, 20)) - well).merged()
+    assert li.count() == 1 and li.holes().count() == 1
+    assert metal.count() == 1 and metal.holes().is_empty()
+
+
+def test_substrate_ring_figures(kit, tmp_path):
+    block, _, _ = ringed(tmp_path, kit, 10.0)
+    figures = block.figures
+    # One licon (licon.1) inside licon.7 of tap on each side
+    assert figures["width_um"] == pytest.approx(0.41)
+    inner = 2 * (figures["well_width_um"] + figures["well_height_um"]) + 8 * figures["gap_um"]
+    assert figures["inner_perim_um"] == pytest.approx(inner)
+    assert figures["squares"] == pytest.approx(figures["gap_um"] / inner)
+
+
+def test_substrate_ring_around_a_box_under_nwell1_raises(kit):
+    least = round(kit.tech.rule("nwell.1") * 1000)
+    substrate_ring(new_layout(), kit, db.Box(0, 0, least, least))
+    with pytest.raises(SizerError, match="nwell.1"):
+        substrate_ring(new_layout(), kit, db.Box(0, 0, least - 5, 2 * least))
+    with pytest.raises(SizerError, match="nwell.1"):
+        substrate_ring(new_layout(), kit, db.Box())
+
+
+def test_substrate_ring_opening_on_an_unknown_side_raises(kit):
+    with pytest.raises(SizerError, match="south, west, north, east"):
+        substrate_ring(new_layout(), kit, db.Box(0, 0, 5000, 5000), openings=[("middle", 1000, 1500)])
 
 
 # ASSEMBLY
@@ -264,3 +341,18 @@ def test_pd_network_labels_sit_on_their_metal(kit, tmp_path):
     assert found == {"RFIN": (70, 5), "RFOUT": (70, 5), "BIAS": (68, 5), "VSS": (68, 5)}
     assert result["cb_farads"] == pytest.approx(7.398e-12, rel=1e-4)
     assert result["rb_ohm"] == pytest.approx(4000.0, abs=2.0)
+
+
+def test_pd_network_rings_the_diode_well_with_its_substrate_tie(kit, tmp_path):
+    spec = load_spec(ROOT / "spec" / "sky130.toml")
+    result = pd_network.build(spec, kit, tmp_path / "pd_network.gds")
+    layout = db.Layout()
+    layout.read(str(tmp_path / "pd_network.gds"))
+    cell = layout.cell("pd_network")
+    well = region(layout, cell, (64, 20))
+    ring = (region(layout, cell, (65, 44)) - well).merged()
+    assert well.count() == 1
+    assert ring.count() == 1 and ring.holes().count() == 1
+    assert (well - ring.holes()).is_empty()
+    assert result["ring_gap_um"] == pytest.approx(kit.tech.rule("difftap.11"))
+    assert result["well_width_um"] == pytest.approx(well.bbox().width() * 1e-3)

@@ -5,7 +5,7 @@ import klayout.db as db
 from ardent_sizer.errors import SizerError
 from ardent_sizer.layout.primitives import (
     Rules, diode_array, label, mim_cap, mim_side_um, new_layout, place, rect, resistor_string,
-    substrate_tap, via_stack, via_stack_least)
+    substrate_ring, via_stack, via_stack_least)
 
 TOP = "pd_network"
 BLOCK_GAP_UM = 1.0      # clearance between primitives that share no rule
@@ -37,6 +37,9 @@ def build(spec, kit, out_gds):
     cdec = mim_cap(layout, kit, cdec_side, network.cdec_units, columns=network.cdec_units,
                    landing="north", name="pd_cdec")
     diode = diode_array(layout, kit, network.anode_um, network.anode_count, name="pd_diode")
+    exit_box = diode.port("exit")
+    ring = substrate_ring(layout, kit, diode.extent(rules, "nwell"),
+                          openings=[("east", exit_box.bottom, exit_box.top)], name="pd_ring")
     rb = resistor_string(layout, kit, network.rb_ohm, network.rb_segments, network.rb_width_um, name="pd_rb")
 
     # RF PATH
@@ -49,9 +52,12 @@ def build(spec, kit, out_gds):
     middle = rules.down((cb1_at.bbox.right + cb2_at.bbox.left) // 2)
 
     # DIODE AND ANODE NODE
+    # The substrate ring closes around the diode's well, so the two are placed as one.
     anode = diode.port("anode")
     clear = max(rules("capm.2b"), rules("capm.11"))
-    diode_at = place(top, diode, rules.down(_center_x(anode, middle)), -clear - diode.bbox.top)
+    dx, dy = rules.down(_center_x(anode, middle)), -clear - ring.bbox.top
+    diode_at = place(top, diode, dx, dy)
+    ring_at = place(top, ring, dx, dy)
     anode = diode_at.port("anode")
     side = max(min(stack, anode.width(), anode.height()), via_stack_least(rules))
     center = anode.center()
@@ -59,17 +65,23 @@ def build(spec, kit, out_gds):
     via_stack(top, rules, a_stack, "m1", "m4")
     rect(top, rules, "m4", db.Box(a_stack.left, a_stack.bottom, a_stack.right, top1.bottom + stack))
 
+    # ANODE EXIT
+    # The exit crosses the substrate ring on metal 1, where the ring leaves its own metal 1 out.
+    exit_box = diode_at.port("exit")
+    east = ring_at.bbox.right
+    rect(top, rules, "m1", db.Box(exit_box.left, exit_box.bottom, east, exit_box.top))
+    exit_box = db.Box(east - exit_box.width(), exit_box.bottom, east, exit_box.top)
+
     # BIAS RESISTOR
     # The string hangs mirrored below the anode exit, so a long Rb never reaches under Cb.
-    exit_box = diode_at.port("exit")
     start = rb.port("start")
     dy = min(exit_box.center().y + start.center().y, -clear + rb.bbox.bottom)
-    rb_at = place(top, rb, diode_at.bbox.right + gap - rb.bbox.left, rules.down(dy), mirror=True)
+    rb_at = place(top, rb, east + gap - rb.bbox.left, rules.down(dy), mirror=True)
     start, end = rb_at.port("start"), rb_at.port("end")
     if start.center().y == exit_box.center().y:
         rect(top, rules, "m1", db.Box(exit_box.left, exit_box.bottom, start.right, exit_box.top))
     else:
-        track = rules.down(diode_at.bbox.right + gap // 2 - exit_box.height() // 2)
+        track = rules.down(east + gap // 2 - exit_box.height() // 2)
         bottom = rules.down(start.center().y - exit_box.height() // 2)
         rect(top, rules, "m1", db.Box(exit_box.left, exit_box.bottom, track + exit_box.height(), exit_box.top))
         rect(top, rules, "m1", db.Box(track, bottom, track + exit_box.height(), exit_box.top))
@@ -78,30 +90,32 @@ def build(spec, kit, out_gds):
     bias_pad = rect(top, rules, "m1", db.Box(end.left, bias_stack.bottom, bias_stack.right, bias_stack.top))
     via_stack(top, rules, bias_stack, "m1", "m4")
 
-    # SUBSTRATE TIE
-    row_bottom = min(diode_at.bbox.bottom, rb_at.bbox.bottom, bias_stack.bottom)
-    tie = substrate_tap(layout, kit, rules.um(bias_stack.right - diode_at.bbox.left), name="pd_tie")
-    tie_at = place(top, tie, diode_at.bbox.left - tie.bbox.left, row_bottom - gap - tie.bbox.top)
-    tie_metal = tie_at.port("tie")
-    ring = diode_at.port("cathode")
-    rect(top, rules, "m1", db.Box(middle - stack // 2, tie_metal.bottom, middle + stack // 2, ring.top))
+    # SUBSTRATE RING TO CATHODE
+    # The south sides of both rings are made one metal 1 band.
+    tie_metal = ring_at.port("tie")
+    cathode = diode_at.port("cathode")
+    rect(top, rules, "m1", db.Box(cathode.left, tie_metal.bottom, cathode.right, cathode.top))
 
     # DECOUPLING
     # Cdec is centred under the network, moved east if its top plate would miss the BIAS stack.
+    row_bottom = min(ring_at.bbox.bottom, rb_at.bbox.bottom, bias_stack.bottom)
     landing, cdec_top = cdec.port("bottom"), cdec.port("top")
     dx = rules.down(_center_x(cdec.bbox, middle))
     dx = max(dx, bias_stack.right + stack - cdec_top.right)
     if cdec_top.left + dx > bias_stack.left:
         raise SizerError("the Cdec top plate is too narrow to reach the BIAS stack")
-    cdec_at = place(top, cdec, dx, tie_at.bbox.bottom - gap - landing.top)
+    cdec_at = place(top, cdec, dx, row_bottom - gap - landing.top)
     landing, cdec_top = cdec_at.port("bottom"), cdec_at.port("top")
     rect(top, rules, "m4", db.Box(bias_stack.left, cdec_top.top - stack, bias_stack.right, bias_stack.top))
-    left = max(tie_metal.left, landing.left)
+
+    # VSS stack on the landing, centred under the ring and joined to it by a metal 1 riser
+    left = max(rules.down(tie_metal.center().x - stack), landing.left)
+    low, high = max(left, tie_metal.left), min(left + 2 * stack, tie_metal.right)
+    if left + 2 * stack > landing.right or high - low < stack:
+        raise SizerError("the substrate ring and the Cdec landing overlap too little for the VSS stack")
     vss_stack = db.Box(left, landing.bottom, left + 2 * stack, landing.top)
-    if vss_stack.right > min(tie_metal.right, landing.right):
-        raise SizerError("the substrate tie and the Cdec landing overlap too little for the VSS stack")
-    vss_pad = rect(top, rules, "m1", db.Box(vss_stack.left, vss_stack.bottom, vss_stack.right, tie_metal.top))
     via_stack(top, rules, vss_stack, "m1", "m3")
+    rect(top, rules, "m1", db.Box(low, landing.bottom, high, tie_metal.top))
 
     # PORT LABELS
     rfin = rect(top, rules, "m3", cb1_at.port("bottom"))
@@ -109,7 +123,7 @@ def build(spec, kit, out_gds):
     label(top, rules, "m3", rfin, "RFIN")
     label(top, rules, "m3", rfout, "RFOUT")
     label(top, rules, "m1", bias_pad, "BIAS")
-    label(top, rules, "m1", vss_pad, "VSS")
+    label(top, rules, "m1", vss_stack, "VSS")
 
     top.flatten(True)
     out_gds = Path(out_gds)
@@ -123,4 +137,7 @@ def build(spec, kit, out_gds):
         "diode_area_um2": diode.figures["area_um2"], "diode_perim_um": diode.figures["perim_um"],
         "rb_device": rb.figures["device"], "rb_length_um": rb.figures["length_um"],
         "rb_ohm": rb.figures["total_ohm"],
+        "well_width_um": ring.figures["well_width_um"], "well_height_um": ring.figures["well_height_um"],
+        "ring_gap_um": ring.figures["gap_um"], "ring_width_um": ring.figures["width_um"],
+        "ring_inner_perim_um": ring.figures["inner_perim_um"], "ring_squares": ring.figures["squares"],
     }

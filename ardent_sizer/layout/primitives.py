@@ -38,6 +38,13 @@ class Block:
     def add_port(self, net, layer, box):
         self.ports.setdefault(net, []).append((layer, box))
 
+    def extent(self, rules, layer):
+        """Bounding box of all that is drawn on one layer."""
+        box = db.Region(self.cell.begin_shapes_rec(rules.layer(layer))).bbox()
+        if box.empty():
+            raise SizerError(f"cell {self.cell.name} draws nothing on {layer}")
+        return box
+
 
 @dataclass
 class Placed:
@@ -147,16 +154,6 @@ def cuts(cell, rules, layer, region, size, space):
         for y in ys:
             shapes.insert(db.Box(x, y, x + width, y + height))
     return db.Box(xs[0], ys[0], xs[-1] + width, ys[-1] + height)
-
-
-def contact_strip(cell, rules, region):
-    """li, mcon and metal 1 over a licon row that sits in region, each layer enclosing the one below."""
-    size, space, _, li_over = rules.cut("licon")
-    row = cuts(cell, rules, "licon", region, size, space)
-    li = rect(cell, rules, "li", row.enlarged(li_over, li_over))
-    size, space, _, m1_over = rules.cut("mcon")
-    row = cuts(cell, rules, "mcon", li.enlarged(-m1_over, -m1_over), size, space)
-    return rect(cell, rules, "m1", row.enlarged(m1_over, m1_over))
 
 
 def via_stack_least(rules):
@@ -426,26 +423,84 @@ def mim_cap(layout, kit, side_um, units, columns=None, landing="west", landing_u
     return block
 
 
-# SUBSTRATE TIE
+# SUBSTRATE RING
 
-def substrate_tap(layout, kit, length_um, name="pd_tie"):
-    """A horizontal p+ tap strip in the substrate, contacted up to metal 1."""
+RING_SIDES = ("south", "west", "north", "east")
+
+
+def substrate_ring(layout, kit, well, openings=(), name="pd_ring"):
+    """A closed p+ tap ring in the substrate around a well box, contacted up to metal 1.
+
+    Each opening is a (side, low, high) span of a metal 1 track that crosses the ring. Metal 1
+    is left out around it, while tap, licon and li stay closed underneath. The tie ports are the
+    metal 1 sides, south first.
+    """
     rules = Rules(kit, layout)
-    licon = rules.cut("licon")[0]
+    if well.empty() or min(well.width(), well.height()) < rules("nwell.1"):
+        raise SizerError(f"substrate ring around {well} needs a well box at least "
+                         f"{rules.um(rules('nwell.1')):.3f} um on each side (nwell.1)")
+    for value in (well.left, well.bottom, well.right, well.top):
+        if value % rules.grid:
+            raise SizerError(f"substrate ring around {well}: the box is off the {rules.tech.grid_um} um grid")
+    licon, licon_space, _, li_over = rules.cut("licon")
+    mcon, mcon_space, _, m1_over = rules.cut("mcon")
     lane = rules("licon.7")
+    # An n+ tap in the well sits difftap.10 inside its edge, so difftap.3 to it may also bind.
+    gap = max(rules("difftap.11"), rules.up(rules("difftap.3") - rules("difftap.10")))
     width = licon + 2 * lane
-    length = rules.up(rules.dbu(length_um))
-    area = round(rules.tech.rule("psd.10b") / DBU_UM ** 2)
-    least = max(width, rules.up(-(-area // width)), rules("difftap.1"))
-    if length < least:
-        raise SizerError(f"substrate tap of {length_um} um is under {rules.um(least):.3f} um, "
-                         f"the least that psd.10b and a contact inside licon.7 allow")
     cell = layout.create_cell(name)
     block = Block(cell)
-    tap = rect(cell, rules, "tap", db.Box(0, 0, length, width))
-    over = rules("psd.5a")
-    rect(cell, rules, "psdm", tap.enlarged(over, over))
-    metal = contact_strip(cell, rules, tap.enlarged(-lane, -lane))
-    block.add_port("tie", "m1", metal)
-    block.figures = {"length_um": rules.um(length)}
+
+    # TAP AND IMPLANT
+    inner = well.enlarged(gap, gap)
+    outer = inner.enlarged(width, width)
+    cell.shapes(rules.layer("tap")).insert(db.Region(outer) - db.Region(inner))
+    over = rules("psd.5a", "psd.5b")
+    cell.shapes(rules.layer("psdm")).insert(
+        db.Region(outer.enlarged(over, over)) - db.Region(inner.enlarged(-over, -over)))
+
+    # CONTACTS
+    for box in ring_lanes(outer, inner, lane, licon_space).values():
+        cuts(cell, rules, "licon", box, licon, licon_space)
+    li_outer = outer.enlarged(li_over - lane, li_over - lane)
+    li_inner = inner.enlarged(lane - li_over, lane - li_over)
+    li = db.Region(li_outer) - db.Region(li_inner)
+    cell.shapes(rules.layer("li")).insert(li)
+
+    # Metal 1, opened where tracks cross
+    clearance = rules("m1.2", "m1.3ab")
+    sides = {"south": db.Box(li_outer.left, li_outer.bottom, li_outer.right, li_inner.bottom),
+             "west": db.Box(li_outer.left, li_outer.bottom, li_inner.left, li_outer.top),
+             "north": db.Box(li_outer.left, li_inner.top, li_outer.right, li_outer.top),
+             "east": db.Box(li_inner.right, li_outer.bottom, li_outer.right, li_outer.top)}
+    cleared = db.Region()
+    for side, low, high in openings:
+        if side not in sides:
+            raise SizerError(f"substrate ring opening side must be one of {', '.join(RING_SIDES)}, not {side}")
+        if high <= low:
+            raise SizerError(f"substrate ring opening on the {side} side is empty ({low} to {high})")
+        band = sides[side]
+        if side in ("west", "east"):
+            cleared.insert(db.Box(band.left, low - clearance, band.right, high + clearance))
+        else:
+            cleared.insert(db.Box(low - clearance, band.bottom, high + clearance, band.top))
+    metal = li - cleared
+    cell.shapes(rules.layer("m1")).insert(metal)
+    lanes = db.Region()
+    for box in ring_lanes(li_outer, li_inner, m1_over, mcon_space).values():
+        lanes.insert(box)
+    lanes -= cleared.sized(m1_over)
+    for polygon in lanes.each():
+        box = polygon.bbox()
+        if min(box.width(), box.height()) >= mcon:
+            cuts(cell, rules, "mcon", box, mcon, mcon_space)
+    for side in RING_SIDES:
+        for polygon in (db.Region(sides[side]) & metal).each():
+            block.add_port("tie", "m1", polygon.bbox())
+
+    perimeter = 2 * (inner.width() + inner.height())
+    block.figures = {"well_width_um": round(rules.um(well.width()), 3),
+                     "well_height_um": round(rules.um(well.height()), 3),
+                     "gap_um": round(rules.um(gap), 3), "width_um": round(rules.um(width), 3),
+                     "inner_perim_um": round(rules.um(perimeter), 3), "squares": gap / perimeter}
     return block
