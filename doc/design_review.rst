@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work. The first review found the nine faults below, each with a failing case that its reviewer ran in ngspice, and the plan already carries their fixes. The second review found three cases by reading the plan alone. We ran the shortest simulation for the first, and the other two concern parts not built yet. Further rows are faults found while building.
+The plan was reviewed twice before design work. The first review found the nine faults below, each with a failing case that its reviewer ran in ngspice, and the plan already carries their fixes. The second review found three cases by reading the plan alone. We ran the shortest simulation for the first, and the other two concern parts not built yet. A third review read the change of plan for the diode's series term and ran scratch decks on the ten-anode network, and its four faults are numbered 10 to 13 as in the plan's review. Further rows are faults found while building.
 
 Every row names the test or run that covers it. A row that nothing covers yet points at its line in ``signoff/pending``, which CI prints.
 
@@ -91,6 +91,39 @@ Second review
      - ``make crossings`` must run op, loop and psrr at VREF 0.9 V and 1.5 V against the locked limits and print every miss in ``signoff/pending``.
      - Open under ``study:crossings``.
 
+Review of the diode series-term change
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 10
+     - With ``extracted`` naming a file that the build has not written yet, ``signoff extract`` stops with "there is no file", and an empty file or the schematic is refused for its missing capacitance, so a clean CI run could not make a rewritten netlist.
+     - blocker
+     - Overtaken by row 11. The configuration sets no ``extracted``. Every bench is a command bench, which receives the netlist that signoff extracted in the same run.
+     - ``signoff run signoff/predistorter_sky130.toml`` in ``.ci/run`` on a clean clone, where all six sparam runs read signoff's own extraction.
+   * - 11
+     - With Rb different in layout and schematic, ``signoff extract`` refuses the layout and writes nothing, so the current leg of the Rb-short fault would never be simulated, or would be simulated on an older netlist.
+     - major
+     - The benches are command benches (``python3 -m ardent_sizer bench DECK FIGURE...``). signoff hands each run its header and its own extraction of the layout, the faulted one under a fault, and the command places every pd2nw_05v5 with rs_int = 0 before it runs the plain deck from ``benches/``. Nothing else in the netlist changes.
+     - A scratch run outside the project, with a configuration whose only fault drew Rb as one 1 kOhm segment in the layout and left the schematic at two 2 kOhm segments. The fault's run folders held that layout's netlist (one res_high_po_0p69 of l = 1.005 from A to BIAS) and insertion_loss caught it (0.727 dB to 4.282 dB). A second scratch fault drew Cb at a tenth in the layout alone, and its netlist held 9.465 um MIM units. In CI the faults cb_tenth and ten_anodes run through the same command. The Rb-short fault itself waits under ``faults:rb_short``.
+   * - 12
+     - Counts do not bound ngspice 45. With the card as it stands and itl1 = itl2 = 100, gminsteps = srcsteps = 10, it fell back to a transient operating point that ran past 60 s, and a shortened fallback ended "successfully" with 1.43 dB where the network loses 2.86 dB.
+     - major
+     - The project's runner (``ardent_sizer/spice.py``) reads ngspice's stepping notes as they come and stops a run at "source stepping failed" or "Transient op started". Such a run is void whatever it printed. The counts itl1, itl2, gminsteps and srcsteps are set once (``DC_COUNTS``) and placed in every deck. For .tran the wall-clock guard is the bound, and its expiry fails the run.
+     - ``tests/test_spice.py::test_transient_fallback_voids_a_run_that_printed_a_figure`` (a stand-in ngspice prints the fallback and il_db = 1.43, then exits 0), ``::test_ten_anodes_with_the_card_as_it_stands_are_void`` and ``::test_card_as_it_stands_at_ff_cold_is_void``.
+   * - 13
+     - The planned PNP comparison measured stored charge, not the substrate path. On the ten-anode network, 86 units of pnp_05v5_W3p40L3p40 gave 8.97 dB of loss and 6.16 dB of expansion against 2.86 dB and 1.38 dB for pd2nw, because that card has tf = 615 ps, while 100 ohm in the collector moved the expansion by about 0.5 dB.
+     - major
+     - PNP_ROW_FIX
+     - PNP_ROW_COVER
+
 Found while building
 --------------------
 
@@ -104,10 +137,10 @@ Found while building
      - Fix or reason
      - Covered by
    * - B1
-     - The kit's sky130_fd_pr__diode_pd2nw_05v5 card sets rs_int = 600e-12 and ngspice divides it by the area in um^2, so a 10 um anode has 6e-12 ohm in series. Its conductance leaves about 1e-5 A of error in the KCL of the DC solution. Whether ngspice then converges depends on the matrix order: the schematic netlist at ff_cold and VREF = 0.9 V found no DC point with the default solver, and the extracted netlist found none with KLU. Where it converges, the point can still be wrong. At that corner the accepted point of the extracted netlist carries 5.50 uA in the diode, against 9.36 uA with rs_int = 0, and the loss moves by up to 0.09 dB. The same card sits under every later bench (tran, op, loop).
+     - The kit's sky130_fd_pr__diode_pd2nw_05v5 card sets rs_int = 600e-12 and ngspice divides it by the area in um^2, so a 10 um anode has 6e-12 ohm in series. Its conductance leaves about 1e-5 A of error in the KCL of the DC solution. Whether ngspice then converges depends on the matrix order: the schematic netlist at ff_cold and VREF = 0.9 V found no DC point with the default solver, and the extracted netlist found none with KLU. Where it converges, the point can still be wrong. With the card as it stands, the one-anode schematic at tt and VREF = 0.9 V carries 34.7 uA in the diode against 38.4 uA in Rb, and at ss_hot and 0.9 V 96.3 uA against 84.2 uA. Ten anodes found no DC point at five of the six points and at the sixth carried 142 uA against 231 uA. The same card sits under every later bench (tran, op, loop).
      - major
-     - The signoff configuration keeps ngspice's default solver, which converges on the extracted netlist at all six points, and limits each sparam run to 2 minutes so that a hung run fails early. Our own loss check (``make loss-check``) runs the extracted netlist again with rs_int = 0, as the kit's ESD wrapper places the diode, holds it to the limit and to signoff's figures within 0.15 dB, and fails a loss of zero or less. The anode recovery study places the diode the same way and repeats one point with the card's value. The tran and op benches must be checked the same way when they are built.
-     - ``signoff run`` (sparam at six points after extraction), ``make loss-check``, and ``tests/test_loss_check.py::test_loss_without_the_series_term_matches_the_card``. The schematic case fails in ``tests/test_loss_check.py::test_card_finds_a_dc_point_on_the_schematic_at_ff_cold``, listed as ``misses:card_dc_point_ff_cold``. The diode currents above come from scratch decks of the review of this landing, outside the project.
+     - Every simulation places each pd2nw_05v5 with rs_int = 0, as the kit's own ESD wrapper does. signoff's benches get it from the command bench of row 11, and the project's own runs (the tests, the anode recovery study, the PNP comparison and the sizer to come) from the same runner, through one function (``spice.without_series_term``). This is the design's model choice: a real 6 ohm per anode moves the loss by 0.02 dB (third review). ``make loss-check`` is retired, because signoff's sparam figures are now made with rs_int = 0 on signoff's own extraction, which is all that the check measured. The listed miss ``misses:card_dc_point_ff_cold`` is retired with it. Nothing runs the card as it stands any more but the tests that show its faults, and that point now stops as void in under a second.
+     - ``signoff run`` (sparam at six points after extraction, 0.488 dB to 1.591 dB, and the ten_anodes fault at 1.955 dB to 2.884 dB, both by value). ``tests/test_anode_balance.py::test_rb_current_equals_diode_current`` holds Rb current to diode current within 1 % in one .op of the netlist that the sparam bench ran, at all six points for one and for ten anodes, and ``::test_rb_current_matches_a_hand_calculation`` holds the Rb current to (VREF - anode) / 4 kOhm. ``::test_card_as_it_stands_breaks_the_law_or_is_void`` shows the card's fault at the same twelve points, and ``tests/test_spice.py::test_card_as_it_stands_at_ff_cold_is_void`` is the retired miss. The currents quoted above come from a scratch run of the same measure (``anode_balance.measure``) outside the tests.
    * - B2
      - The forward-biased p+ anode in its n-well is also the emitter of the vertical PNP to the substrate. In a scratch run of the kit's pnp_05v5 at 0.8 V and tt, 76.8 uA of 83.0 uA of emitter current went to the substrate, so most of the anode current returns through the p-substrate to the tie, not through the n+ ring. Neither that path nor the well's resistance is in the diode card, in LVS or in the extraction with "c".
      - major
