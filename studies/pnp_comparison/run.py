@@ -32,9 +32,9 @@ SPEC = ROOT / "spec" / "sky130.toml"
 CORNER = "tt"
 VREF = 1.5
 CARRIER = 2.4e9
-# The pnp card's diffusion charge needs a far finer step than the diode card: at 5 ps the
-# ten-anode expansion is 0.4 dB short, so every run takes 0.2 ps and the step check below
-# repeats three rows from 5 ps down to 0.1 ps.
+# The pnp card's diffusion charge needs a far finer step than the diode card. At 5 ps the
+# ten-anode pnp expansion is 0.45 dB short of its value at 0.1 ps, while the diode card's
+# moves by 0.001 dB, so every run takes 0.2 ps and the step check repeats three rows.
 STEP = 0.2e-12
 CHECK_STEPS = (5e-12, 1e-12, 0.5e-12, 0.1e-12)
 SETTLE_PERIODS = 240                    # 100 ns, above the anode recovery time constant Rb x 2Cb
@@ -52,6 +52,7 @@ EMITTER_UM = 3.4
 UNITS = 9                               # 104.04 um^2 against the 100 um^2 anode
 TEN_ANODE_UNITS = 86                    # the review's count, 994.2 um^2 against 1000 um^2
 RSUB_OHMS = (30.0, 100.0, 300.0, 1000.0)
+TEN_ANODE_RSUB = 100.0                  # the review moved the expansion by about 0.5 dB with this
 REVIEW = {"pd2nw": (2.86, 1.38), "pnp86": (8.97, 6.16), "pnp86_tf0": (3.09, 1.50)}   # loss, expansion in dB
 
 
@@ -95,6 +96,9 @@ def ten_anode_variants():
         Variant(f"pnp{TEN_ANODE_UNITS}", f"pnp_05v5, {TEN_ANODE_UNITS} units", "pnp", units=TEN_ANODE_UNITS),
         Variant(f"pnp{TEN_ANODE_UNITS}_tf0", f"pnp_05v5, {TEN_ANODE_UNITS} units, tf = 0", "pnp",
                 units=TEN_ANODE_UNITS, tf_zero=True),
+        Variant(f"pnp{TEN_ANODE_UNITS}_rsub{TEN_ANODE_RSUB:g}",
+                f"pnp_05v5, {TEN_ANODE_UNITS} units, Rsub = {TEN_ANODE_RSUB:g} ohm", "pnp",
+                units=TEN_ANODE_UNITS, rsub=TEN_ANODE_RSUB),
     ]
 
 
@@ -408,8 +412,11 @@ def report(all_rows):
 
     check = []
     for row in by_network.get("ten_anodes", []):
-        review_loss, review_expansion = REVIEW[row.variant.name]
         loss, expansion, _ = figure_cells(row)
+        if row.variant.name not in REVIEW:
+            check.append([row.variant.label, loss, "-", expansion, "-", "-", row.run])
+            continue
+        review_loss, review_expansion = REVIEW[row.variant.name]
         difference = "-" if row.error or not row.settled else (
             f"{row.small.figures['il_db'] - review_loss:+.2f} / {row.expansion_db - review_expansion:+.2f}")
         check.append([row.variant.label, loss, f"{review_loss:.2f}", expansion, f"{review_expansion:.2f}",
