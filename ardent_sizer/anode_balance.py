@@ -23,17 +23,10 @@ def deck(header_path, netlist_path, diodes):
 
 def measure(header_path, netlist_path, folder, timeout_s=60):
     """Rb current, diode current and anode voltage of the netlist exactly as given."""
-    path = Path(netlist_path)
-    try:
-        text = path.read_text()
-    except OSError:
-        raise SizerError(f"missing netlist {path}") from None
-    if not Path(header_path).is_file():
-        raise SizerError(f"missing header {header_path}")
-    diodes = spice.diode_instances(text)
+    diodes = spice.diode_instances(spice.read_inputs(header_path, netlist_path))
     if not diodes:
-        raise SizerError(f"{path} holds no {spice.DIODE}")
-    return spice.run(deck(header_path, path, diodes), folder,
+        raise SizerError(f"{netlist_path} holds no {spice.DIODE}")
+    return spice.run(deck(header_path, netlist_path, diodes), folder,
                      ["rb_current", "diode_current", "anode_v"], timeout_s)
 
 

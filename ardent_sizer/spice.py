@@ -8,7 +8,7 @@ from pathlib import Path
 from ardent_sizer.errors import SizerError
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-FAILURE = re.compile(r"^\s*(error|fatal)\b|could not find|timestep too small|no such", re.I)
+FAILURE = re.compile(r"^\s*(error|fatal)\b|could not find|timestep too small|no such|no matching instances or models", re.I)
 
 # DC SOLUTION BOUNDS
 DC_COUNTS = {"itl1": 100, "itl2": 50, "gminsteps": 10, "srcsteps": 10}
@@ -141,18 +141,23 @@ def bench_deck(bench_path, header_path, netlist_path):
             f".include {Path(netlist_path).resolve()}\n{body}.end\n")
 
 
+def read_inputs(header_path, netlist_path):
+    """Text of a netlist, once it and the corner header are both there."""
+    try:
+        text = Path(netlist_path).read_text()
+    except OSError:
+        raise SizerError(f"missing netlist {netlist_path}") from None
+    if not Path(header_path).is_file():
+        raise SizerError(f"missing header {header_path}")
+    return text
+
+
 def run_bench(bench_path, header_path, netlist_path, folder, names, card_as_is=False, timeout_s=120, seed=1):
     """Run a plain bench on a netlist, every pd2nw_05v5 placed with rs_int = 0 unless asked otherwise.
 
     The netlist that ngspice reads is written into the run folder as netlist.spice.
     """
-    netlist_path = Path(netlist_path)
-    try:
-        text = netlist_path.read_text()
-    except OSError:
-        raise SizerError(f"missing netlist {netlist_path}") from None
-    if not Path(header_path).is_file():
-        raise SizerError(f"missing header {header_path}")
+    text = read_inputs(header_path, netlist_path)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     used = folder / "netlist.spice"

@@ -93,6 +93,18 @@ def test_transient_fallback_voids_a_run_that_printed_a_figure(tmp_path, monkeypa
         spice.run((CASES / "silent.sp").read_text(), tmp_path / "run", ["il_db"])
 
 
+def test_an_alter_that_matched_nothing_fails(tmp_path, monkeypatch):
+    # altermod on a name that matches no model copy goes on with the card unchanged.
+    tool = tmp_path / "bin"
+    tool.mkdir()
+    fake = tool / "ngspice"
+    fake.write_text("#!/bin/sh\necho 'No matching instances or models'\necho 'il_db = 7.08'\nexit 0\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool}:{os.environ['PATH']}")
+    with pytest.raises(SizerError, match="No matching instances or models"):
+        spice.run((CASES / "silent.sp").read_text(), tmp_path / "run", ["il_db"])
+
+
 def test_ten_anodes_with_the_card_as_it_stands_are_void(tmp_path, kit, ten_anode_netlist):
     header = corner_header(kit, "tt", 1.5, tmp_path / "header.spice")
     with pytest.raises(SizerError, match="void run"):
