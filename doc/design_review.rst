@@ -56,7 +56,7 @@ First review
      - Phase deviation positive at 25 um, about 0.02 degrees at 10 um and 4 kOhm.
      - minor
      - Reported with its sign; the stretch row is expected to stay unmet.
-     - Not built. Open under ``predistorter_sky130:spec:gain_expansion`` (the tran bench prints both figures).
+     - Not built. Open under ``predistorter_sky130:spec:gain_expansion`` (the tran bench prints both figures). The PNP comparison's run gives -0.084 degrees on the extracted network at tt and VREF = 1.5 V, and +5.37 degrees with ten anodes (``doc/pnp_comparison.md``), so the sign follows the size.
    * - 9
      - Series resistance left out of the model, which on SG13G2 removes the expansion.
      - major
@@ -92,7 +92,7 @@ Second review
      - Open under ``study:crossings``.
 
 Review of the diode series-term change
--------------------------------------
+--------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -121,8 +121,8 @@ Review of the diode series-term change
    * - 13
      - The planned PNP comparison measured stored charge, not the substrate path. On the ten-anode network, 86 units of pnp_05v5_W3p40L3p40 gave 8.97 dB of loss and 6.16 dB of expansion against 2.86 dB and 1.38 dB for pd2nw, because that card has tf = 615 ps, while 100 ohm in the collector moved the expansion by about 0.5 dB.
      - major
-     - PNP_ROW_FIX
-     - PNP_ROW_COVER
+     - The comparison is run four ways on the signed-off network at tt and VREF = 1.5 V: pd2nw_05v5 as signed off, nine pnp_05v5_W3p40L3p40 units of the same emitter area, the same with the substrate resistance in their collectors, and the pnp with tf = 0, set by altermod on each unit's copy of the model without a copy of the card. What a difference would mean for the rows was written down before the runs. The difference stays a model uncertainty (row B2), and sign-off stays on pd2nw_05v5.
+     - ``python3 studies/pnp_comparison/run.py`` and ``doc/pnp_comparison.md``. Its ten-anode runs reproduce the review's losses (2.864, 8.970 and 3.093 dB) and expansions without transit time (1.390 and 1.499 dB). The pnp expansion is 6.248 dB against 6.16 dB, which moves with the step (5.80 dB at 5 ps), and 100 ohm in the collectors moved it by 0.13 dB, not 0.5 dB.
 
 Found while building
 --------------------
@@ -144,5 +144,5 @@ Found while building
    * - B2
      - The forward-biased p+ anode in its n-well is also the emitter of the vertical PNP to the substrate. In a scratch run of the kit's pnp_05v5 at 0.8 V and tt, 76.8 uA of 83.0 uA of emitter current went to the substrate, so most of the anode current returns through the p-substrate to the tie, not through the n+ ring. Neither that path nor the well's resistance is in the diode card, in LVS or in the extraction with "c".
      - major
-     - Not fixed yet. The substrate tie must be placed close around the diode, and the substrate resistance estimated, before the tran bench is built.
-     - Not covered. Open under ``layout:primitives:sky130`` and ``predistorter_sky130:spec:gain_expansion``.
+     - A closed p+ substrate ring (``substrate_ring``) is drawn around the diode's n-well at difftap.11 (0.13 um) and joined to the cathode ring and to VSS. From the kit's pwell sheet resistance (4.4 kOhm per square in the Magic technology file) the lateral path to the ring is 11.9 ohm, and the spread under a uniformly fed well adds about 155 ohm, so we take 12 ohm to 170 ohm. In the PNP comparison at tt and VREF = 1.5 V, that range moves the pnp card's expansion from 5.576 dB to 5.500 dB and its loss by 0.03 dB, while the transit time of the same card adds 5.4 dB of loss. The model uncertainty on the rows, which each datasheet will carry, is therefore the card's: 1.363 dB (pd2nw) to 7.078 dB (pnp) of loss at 1.5 V, 0.598 dB to 2.180 dB at 0.9 V, 0.806 dB to 5.584 dB of expansion and -0.084 to +18.4 degrees of phase deviation, with the pnp at tf = 0 at 1.694 dB, 0.729 dB, 1.058 dB and -0.856 degrees. Under the pnp card the loss row fails at both VREF points.
+     - ``tests/test_primitives.py`` (the ring is one closed tap ring around the whole n-well, at the rule's gap, at the least and the drawn anode), drc and lvs of pd_network in ``signoff run``, ``doc/pd_network_sky130.md`` for the estimate, and ``python3 studies/pnp_comparison/run.py`` with ``doc/pnp_comparison.md`` for the comparison. The datasheet that carries the uncertainty is open under ``views:*``.

@@ -20,7 +20,9 @@ pd_network is the diode network of the predistorter: Cb1 from RFIN to the anode 
 | D1 | sky130_fd_pr__diode_pd2nw_05v5 | one 10 um square anode, n+ ring as cathode | area = 100, perim = 40 |
 | Rb | sky130_fd_pr__res_high_po_0p69 | 2 segments of L = 3.125 um | 4.0 kOhm at tt |
 
-The MIM values follow the card (2 fF/um^2 over the plate grown by 0.15 um). The diode is sized in the card's own units, um^2 and um, because the kit library sets scale = 1e-6. The MIM top plates (metal 4) sit on A and BIAS, so the bottom-plate capacitance to substrate loads the 50 ohm ports and VSS rather than the anode. ## Substrate ring
+The MIM values follow the card (2 fF/um^2 over the plate grown by 0.15 um). The diode is sized in the card's own units, um^2 and um, because the kit library sets scale = 1e-6. The MIM top plates (metal 4) sit on A and BIAS, so the bottom-plate capacitance to substrate loads the 50 ohm ports and VSS rather than the anode. The drawn sizes and values in this note are the figures that the layout build (`pd_network.build`) returns on the commit that carries it, and the resistor's value is the card's at tt.
+
+## Substrate ring
 
 The forward-biased anode is also the emitter of a vertical PNP whose collector is the substrate, so most of the anode current returns through the substrate (design review, row B2). A closed p+ ring on VSS is therefore drawn around the diode's n-well, at difftap.11 (0.13 um) from it. It is 0.41 um of tap with contacts, li and metal 1, and its metal 1 opens only where the anode exit crosses it. Its south side is joined to the cathode ring, and a metal 1 riser takes it to the VSS stack on the Cdec landing. The resistor bodies are VSS in the schematic, and they reach it through the substrate and this ring.
 

@@ -96,6 +96,13 @@ Rsub in the collectors of the 9 units (runs `signed_off/pnp9_rsub<ohms>`, and `s
 | 300 ohm | 7.006 dB | 5.454 dB | +17.608 deg | 0.1920 V |
 | 1000 ohm | 6.904 dB | 5.357 dB | +17.760 deg | 0.1939 V |
 
+The substrate ring of pd_network gives an estimate of 12 ohm for the lateral path to the ring and about 170 ohm with the spread under the well (doc/pd_network_sky130.md). Both ends were run alone, with `--rsub 12` and `--rsub 170` on commit fb9a30d (13 s each).
+
+| Rsub | loss | expansion | phase deviation | anode at +10 dBm |
+|---|---|---|---|---|
+| 12 ohm | 7.077 dB | 5.576 dB | +18.307 deg | 0.1791 V |
+| 170 ohm | 7.044 dB | 5.500 dB | +17.782 deg | 0.1890 V |
+
 The small-signal loss barely moves (0.17 dB at 1 kOhm). The expansion falls as Rsub rises, by 0.06 dB at 100 ohm and 0.23 dB at 1 kOhm, and the anode stays higher under drive (0.178 V to 0.194 V). Up to 1 kOhm, Rsub is a second-order term next to the transit time.
 
 ### Ten-anode check
