@@ -48,11 +48,21 @@ def signoff_environment():
 
 
 def bench(arguments):
-    from ardent_sizer import spice
+    from ardent_sizer import anode_balance, spice
 
     header, netlist, folder, seed = signoff_environment()
     values = spice.run_bench(arguments.deck, header, netlist, folder, arguments.figures,
                              timeout_s=arguments.timeout_s, seed=seed)
+
+    # CURRENT LAW AT THE ANODE
+    if arguments.anode_balance:
+        check = Path(folder) / "anode_balance"
+        currents = anode_balance.measure(header, Path(folder) / "netlist.spice", check)
+        rb, diode = currents["rb_current"], currents["diode_current"]
+        if not anode_balance.holds(rb, diode):
+            raise SizerError(f"the current law at the anode fails: {rb:.6g} A in Rb, {diode:.6g} A in the "
+                             f"diodes ({100 * anode_balance.imbalance(rb, diode):.2f} %); see {check}")
+
     for name, value in values.items():
         print(f"{name} = {value!r}")
 
@@ -71,6 +81,8 @@ def main(argv=None):
     command.add_argument("deck", help="plain ngspice bench, such as benches/sparam.sp")
     command.add_argument("figures", nargs="+", help="figures that the run must print")
     command.add_argument("--timeout-s", type=float, default=120.0)
+    command.add_argument("--anode-balance", action="store_true",
+                         help="also hold Rb current to diode current within 1 %% in one .op of pd_network")
     command.set_defaults(run=bench)
 
     arguments = parser.parse_args(argv)

@@ -99,3 +99,18 @@ def load_spec(path):
 
     return Spec(path=path, kit=kit, frequency_ghz=frequency,
                 vref_v=(float(vref[0]), float(vref[1])), network=Network(**values))
+
+
+def locked_corners(limits_path):
+    """The [[corner]] tables of a locked limits file, by name."""
+    path = Path(limits_path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise SizerError(f"{path}: cannot read the limits ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizerError(f"{path}: not valid TOML ({error})") from None
+    corners = data.get("corner")
+    if not corners or not all(isinstance(corner, dict) and "name" in corner for corner in corners):
+        raise SizerError(f"{path}: no [[corner]] with a name")
+    return {corner["name"]: corner for corner in corners}

@@ -23,24 +23,53 @@ VOID = re.compile(r"Transient op started|source stepping failed", re.I)
 # DC point or a wrong one. Every instance is placed with rs_int = 0, as the kit's own ESD
 # wrapper places it.
 DIODE = "sky130_fd_pr__diode_pd2nw_05v5"
-DIODE_LINE = re.compile(rf"^(x\S*\s[^\n]*?\b{DIODE}\b[^\n]*)$", re.I | re.M)
+DIODE_STATEMENT = re.compile(rf"^x\S*\s.*\b{DIODE}\b", re.I)
 SERIES_TERM = re.compile(r"\s+rs_int\s*=\s*\S+", re.I)
+INLINE_COMMENT = re.compile(r"\s+(\$|;|//).*$")
+
+
+def statements(netlist_text):
+    """Each statement as (first line, line after its last '+' continuation, lines joined without comments)."""
+    lines = netlist_text.splitlines()
+    start = 0
+    while start < len(lines):
+        end = start + 1
+        while end < len(lines) and lines[end].lstrip().startswith("+"):
+            end += 1
+        pieces = [INLINE_COMMENT.sub("", lines[start])]
+        pieces += [INLINE_COMMENT.sub("", line).lstrip()[1:] for line in lines[start + 1:end]]
+        yield start, end, " ".join(piece.strip() for piece in pieces)
+        start = end
+
+
+def each_diode(netlist_text, replace):
+    """The netlist with every pd2nw_05v5 statement replaced by replace(statement), and their count."""
+    lines = netlist_text.splitlines()
+    kept, count = [], 0
+    for start, end, statement in statements(netlist_text):
+        if DIODE_STATEMENT.match(statement):
+            kept.append(replace(statement))
+            count += 1
+        else:
+            kept += lines[start:end]
+    return "\n".join(kept) + "\n", count
 
 
 def without_series_term(netlist_text):
-    """Place every pd2nw_05v5 diode with rs_int = 0, replacing any value it already has."""
-    def rewrite(match):
-        return SERIES_TERM.sub("", match.group(1)) + " rs_int=0"
-
-    rewritten, count = DIODE_LINE.subn(rewrite, netlist_text)
+    """Place every pd2nw_05v5 diode with rs_int = 0 on one line, dropping any value it had."""
+    rewritten, count = each_diode(netlist_text, lambda statement: SERIES_TERM.sub("", statement) + " rs_int=0")
     if count == 0:
         raise SizerError(f"the netlist holds no {DIODE}")
     return rewritten
 
 
+def diode_statements(netlist_text):
+    """The pd2nw_05v5 instances, each on one line without comments, in netlist order."""
+    return [statement for _, _, statement in statements(netlist_text) if DIODE_STATEMENT.match(statement)]
+
+
 def diode_instances(netlist_text):
-    """Names of the pd2nw_05v5 instances, in netlist order."""
-    return [match.group(1).split()[0] for match in DIODE_LINE.finditer(netlist_text)]
+    return [statement.split()[0] for statement in diode_statements(netlist_text)]
 
 
 # RUNNER

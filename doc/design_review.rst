@@ -139,10 +139,10 @@ Found while building
    * - B1
      - The kit's sky130_fd_pr__diode_pd2nw_05v5 card sets rs_int = 600e-12 and ngspice divides it by the area in um^2, so a 10 um anode has 6e-12 ohm in series. Its conductance leaves about 1e-5 A of error in the KCL of the DC solution. Whether ngspice then converges depends on the matrix order: the schematic netlist at ff_cold and VREF = 0.9 V found no DC point with the default solver, and the extracted netlist found none with KLU. Where it converges, the point can still be wrong. With the card as it stands, the one-anode schematic at tt and VREF = 0.9 V carries 34.7 uA in the diode against 38.4 uA in Rb, and at ss_hot and 0.9 V 96.3 uA against 84.2 uA. Ten anodes found no DC point at five of the six points and at the sixth carried 142 uA against 231 uA. The same card sits under every later bench (tran, op, loop).
      - major
-     - Every simulation places each pd2nw_05v5 with rs_int = 0, as the kit's own ESD wrapper does. signoff's benches get it from the command bench of row 11, and the project's own runs (the tests, the anode recovery study, the PNP comparison and the sizer to come) from the same runner, through one function (``spice.without_series_term``). This is the design's model choice: a real 6 ohm per anode moves the loss by 0.02 dB (third review). ``make loss-check`` is retired, because signoff's sparam figures are now made with rs_int = 0 on signoff's own extraction, which is all that the check measured. The listed miss ``misses:card_dc_point_ff_cold`` is retired with it. Nothing runs the card as it stands any more but the tests that show its faults, and that point now stops as void in under a second.
-     - ``signoff run`` (sparam at six points after extraction, 0.488 dB to 1.591 dB, and the ten_anodes fault at 1.955 dB to 2.884 dB, both by value). ``tests/test_anode_balance.py::test_rb_current_equals_diode_current`` holds Rb current to diode current within 1 % in one .op of the netlist that the sparam bench ran, at all six points for one and for ten anodes, and ``::test_rb_current_matches_a_hand_calculation`` holds the Rb current to (VREF - anode) / 4 kOhm. ``::test_card_as_it_stands_breaks_the_law_or_is_void`` shows the card's fault at the same twelve points, and ``tests/test_spice.py::test_card_as_it_stands_at_ff_cold_is_void`` is the retired miss. The currents quoted above come from a scratch run of the same measure (``anode_balance.measure``) outside the tests.
+     - Every simulation places each pd2nw_05v5 with rs_int = 0, as the kit's own ESD wrapper does. signoff's benches get it from the command bench of row 11, and the project's own runs (the tests, the anode recovery study, the PNP comparison and the sizer to come) from the same runner, through one function (``spice.without_series_term``). This is the design's model choice: a real 6 ohm per anode moves the loss by 0.02 dB (third review). ``make loss-check`` is retired, because signoff's sparam figures are now made with rs_int = 0 on signoff's own extraction, which is all that the check measured. The listed miss ``misses:card_dc_point_ff_cold`` is retired with it, because that point now stops as void in under a second. The card as it stands is run only by the tests that show its faults and by one comparison run of the anode recovery study.
+     - ``signoff run`` (sparam at six points after extraction, 0.488 dB to 1.591 dB, and the ten_anodes fault at 1.955 dB to 2.884 dB, both by value). In the same runs the command holds Rb current to diode current within 1 % in one .op of the netlist that each run used (``--anode-balance``), and ``tests/test_spice.py::test_bench_command_holds_the_current_law_at_the_anode`` shows it failing a netlist with 10 kOhm from the anode to VSS. ``tests/test_anode_balance.py::test_rb_current_equals_diode_current`` holds Rb current to diode current within 1 % in one .op of the netlist that the sparam bench ran, at all six points for one and for ten anodes, and ``::test_rb_current_matches_a_hand_calculation`` holds the Rb current to (VREF - anode) / 4 kOhm. ``::test_card_as_it_stands_breaks_the_law_or_is_void`` shows the card's fault at the same twelve points, and ``tests/test_spice.py::test_card_as_it_stands_at_ff_cold_is_void`` is the retired miss. The currents quoted above come from a scratch run of the same measure (``anode_balance.measure``) outside the tests.
    * - B2
      - The forward-biased p+ anode in its n-well is also the emitter of the vertical PNP to the substrate. In a scratch run of the kit's pnp_05v5 at 0.8 V and tt, 76.8 uA of 83.0 uA of emitter current went to the substrate, so most of the anode current returns through the p-substrate to the tie, not through the n+ ring. Neither that path nor the well's resistance is in the diode card, in LVS or in the extraction with "c".
      - major
-     - A closed p+ substrate ring (``substrate_ring``) is drawn around the diode's n-well at difftap.11 (0.13 um) and joined to the cathode ring and to VSS. From the kit's pwell sheet resistance (4.4 kOhm per square in the Magic technology file) the lateral path to the ring is 11.9 ohm, and the spread under a uniformly fed well adds about 155 ohm, so we take 12 ohm to 170 ohm. In the PNP comparison at tt and VREF = 1.5 V, that range moves the pnp card's expansion from 5.576 dB to 5.500 dB and its loss by 0.03 dB, while the transit time of the same card adds 5.4 dB of loss. The model uncertainty on the rows, which each datasheet will carry, is therefore the card's: 1.363 dB (pd2nw) to 7.078 dB (pnp) of loss at 1.5 V, 0.598 dB to 2.180 dB at 0.9 V, 0.806 dB to 5.584 dB of expansion and -0.084 to +18.4 degrees of phase deviation, with the pnp at tf = 0 at 1.694 dB, 0.729 dB, 1.058 dB and -0.856 degrees. Under the pnp card the loss row fails at both VREF points.
+     - A closed p+ substrate ring (``substrate_ring``) is drawn around the diode's n-well at difftap.11 (0.13 um) and joined to the cathode ring and to VSS. From the kit's pwell sheet resistance (4.4 kOhm per square in the Magic technology file) the lateral path to the ring is 11.9 ohm, and the spread under a uniformly fed well adds about 155 ohm, so we take 12 ohm to 170 ohm. In the PNP comparison at tt and VREF = 1.5 V, that range moves the pnp card's loss by 0.03 dB, its expansion from 5.576 dB to 5.500 dB and its phase deviation from +18.31 to +17.78 degrees, while the transit time of the same card adds 5.4 dB of loss. The model uncertainty that each datasheet will carry is therefore the card's, and its table is in ``doc/pnp_comparison.md`` ("Model uncertainty on the rows"). Under the pnp card the loss row fails at both VREF points.
      - ``tests/test_primitives.py`` (the ring is one closed tap ring around the whole n-well, at the rule's gap, at the least and the drawn anode), drc and lvs of pd_network in ``signoff run``, ``doc/pd_network_sky130.md`` for the estimate, and ``python3 studies/pnp_comparison/run.py`` with ``doc/pnp_comparison.md`` for the comparison. The datasheet that carries the uncertainty is open under ``views:*``.

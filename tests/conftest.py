@@ -1,11 +1,10 @@
-import tomllib
 from pathlib import Path
 
 import pytest
 
 from ardent_sizer import network, schematic
 from ardent_sizer.kits import get_kit
-from ardent_sizer.spec import load_spec
+from ardent_sizer.spec import load_spec, locked_corners
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -23,11 +22,8 @@ def schematic_netlist(kit, spec_path, folder):
 
 def corner_header(kit, corner_name, vref, path):
     """Model includes and parameters of one locked corner, as signoff's header gives them."""
-    corners = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
-    corner = corners[corner_name]
-    header = kit.corner_header(corner["process"], corner["temp"], corner.get("res"), corner.get("cap"))
     path = Path(path)
-    path.write_text(f"* {corner_name} vref={vref:g}\n{header}.param vdd={corner['vdd']:g} vref={vref:g}\n")
+    path.write_text(kit.bench_header(locked_corners(LIMITS)[corner_name], vref))
     return path
 
 

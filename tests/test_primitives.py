@@ -278,6 +278,21 @@ def test_substrate_ring_is_closed_around_the_whole_well(kit, tmp_path, size):
     assert block.figures["gap_um"] == pytest.approx(rule)
 
 
+def test_substrate_ring_is_contacted_on_every_side(kit, tmp_path):
+    _, layout, cell = ringed(tmp_path, kit, 10.0)
+    well = region(layout, cell, (64, 20))
+    ring = (region(layout, cell, (65, 44)) - well).merged()
+    outer, hole = ring.bbox(), ring.holes().bbox()
+    sides = {"south": db.Box(outer.left, outer.bottom, outer.right, hole.bottom),
+             "north": db.Box(outer.left, hole.top, outer.right, outer.top),
+             "west": db.Box(outer.left, outer.bottom, hole.left, outer.top),
+             "east": db.Box(hole.right, outer.bottom, outer.right, outer.top)}
+    for cut in ((66, 44), (67, 44)):
+        cuts = region(layout, cell, cut)
+        for side, box in sides.items():
+            assert cuts.interacting(db.Region(box)).count() >= 4, (cut, side)
+
+
 def test_substrate_ring_is_implanted_and_contacted(kit, tmp_path):
     _, layout, cell = ringed(tmp_path, kit, 10.0)
     well = region(layout, cell, (64, 20))

@@ -8,7 +8,7 @@ import pytest
 from ardent_sizer import SizerError
 from ardent_sizer.kits import get_kit
 from ardent_sizer.kits.sky130 import Sky130
-from ardent_sizer.spec import NETWORK_FIELDS, load_spec
+from ardent_sizer.spec import NETWORK_FIELDS, load_spec, locked_corners
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -148,3 +148,23 @@ def test_the_2p4_ghz_carrier_is_taken(tmp_path):
     path = tmp_path / "spec.toml"
     path.write_text(DEFAULT.read_text().replace("frequency_ghz = 2.4", "frequency_ghz = 2.40"))
     assert load_spec(path).frequency_ghz == 2.4
+
+
+# LOCKED CORNERS
+def test_locked_corners_are_read_by_name():
+    corners = locked_corners(ROOT / "signoff" / "predistorter_sky130.limits.toml")
+    assert sorted(corners) == ["ff_cold", "ss_hot", "tt"]
+    header = get_kit("sky130").bench_header(corners["ss_hot"], 1.5)
+    assert header.startswith("* ss_hot vref=1.5\n")
+    assert ".temp 125\n" in header
+    assert "parameters_fet_ss.spice" in header and "res_high__cap_high.spice" in header
+    assert header.endswith(".param vdd=1.71 vref=1.5\n")
+
+
+def test_garbled_missing_or_cornerless_limits_fail(tmp_path):
+    with pytest.raises(SizerError, match="not valid TOML"):
+        locked_corners(CASES / "garbled.toml")
+    with pytest.raises(SizerError, match="cannot read the limits"):
+        locked_corners(tmp_path / "absent.toml")
+    with pytest.raises(SizerError, match=r"no \[\[corner\]\]"):
+        locked_corners(CASES / "nokit.toml")

@@ -8,7 +8,7 @@ from conftest import CASES, ROOT, corner_header
 from ardent_sizer import SizerError, spice
 
 BENCH = ROOT / "benches" / "sparam.sp"
-DIODE = "sky130_fd_pr__diode_pd2nw_05v5"
+DIODE = spice.DIODE
 
 
 def run_bench_command(folder, header, netlist, seed="", *figures):
@@ -27,6 +27,19 @@ def test_series_term_is_set_on_every_diode():
     assert lines[1] == "X6 b c res"
     assert lines[2] == f"x7 a VSS {DIODE} area=100 perim=40 rs_int=0"
     assert spice.diode_instances(text) == ["X5", "x7"]
+
+
+def test_a_series_term_on_a_continuation_line_is_dropped():
+    text = f"X1 a VSS {DIODE}\n+ area=100 perim=40\n+ rs_int=1e6\nR1 a b 1k\n+ tc1=0\n"
+    assert spice.without_series_term(text).splitlines() == [
+        f"X1 a VSS {DIODE} area=100 perim=40 rs_int=0", "R1 a b 1k", "+ tc1=0"]
+    assert spice.diode_instances(text) == ["X1"]
+
+
+@pytest.mark.parametrize("comment", ["$ drawn anode", "; drawn anode", "// drawn anode"])
+def test_an_inline_comment_does_not_swallow_the_series_term(comment):
+    text = f"X1 a VSS {DIODE} area=100 perim=40 {comment}\n"
+    assert spice.without_series_term(text) == f"X1 a VSS {DIODE} area=100 perim=40 rs_int=0\n"
 
 
 def test_other_diode_cards_are_left_alone():
@@ -81,28 +94,54 @@ def test_bench_without_a_title_or_file_fails(tmp_path):
 
 
 # VOID RUNS
-def test_transient_fallback_voids_a_run_that_printed_a_figure(tmp_path, monkeypatch):
-    # A stand-in ngspice ends "successfully" after the fallback, as a shortened real one did.
+def stand_in_ngspice(tmp_path, monkeypatch, script):
+    """An ngspice on PATH that runs a shell script in place of a simulation."""
     tool = tmp_path / "bin"
     tool.mkdir()
     fake = tool / "ngspice"
-    fake.write_text("#!/bin/sh\necho 'Note: Transient op started' >&2\necho 'il_db = 1.43'\nexit 0\n")
+    fake.write_text(f"#!/bin/sh\n{script}\n")
     fake.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tool}:{os.environ['PATH']}")
+
+
+def test_transient_fallback_voids_a_run_that_printed_a_figure(tmp_path, monkeypatch):
+    # It ends "successfully" after the fallback, as a shortened real one did.
+    stand_in_ngspice(tmp_path, monkeypatch, "echo 'Note: Transient op started' >&2\necho 'il_db = 1.43'\nexit 0")
     with pytest.raises(SizerError, match="void run"):
+        spice.run((CASES / "silent.sp").read_text(), tmp_path / "run", ["il_db"])
+
+
+def test_failed_source_stepping_alone_voids_a_run(tmp_path, monkeypatch):
+    stand_in_ngspice(tmp_path, monkeypatch, "echo 'Warning: source stepping failed' >&2\necho 'il_db = 1.43'\nexit 0")
+    with pytest.raises(SizerError, match="void run"):
+        spice.run((CASES / "silent.sp").read_text(), tmp_path / "run", ["il_db"])
+
+
+def test_failed_gmin_stepping_alone_is_no_void(tmp_path, monkeypatch):
+    # Source stepping found the point after gmin stepping gave up.
+    stand_in_ngspice(tmp_path, monkeypatch, "echo 'Warning: spice3 gmin stepping failed' >&2\necho 'il_db = 1.25'\nexit 0")
+    assert spice.run((CASES / "silent.sp").read_text(), tmp_path / "run", ["il_db"]) == {"il_db": 1.25}
+
+
+def test_a_non_zero_exit_fails_after_a_figure(tmp_path, monkeypatch):
+    stand_in_ngspice(tmp_path, monkeypatch, "echo 'il_db = 1.25'\nexit 3")
+    with pytest.raises(SizerError, match="exited with 3"):
         spice.run((CASES / "silent.sp").read_text(), tmp_path / "run", ["il_db"])
 
 
 def test_an_alter_that_matched_nothing_fails(tmp_path, monkeypatch):
     # altermod on a name that matches no model copy goes on with the card unchanged.
-    tool = tmp_path / "bin"
-    tool.mkdir()
-    fake = tool / "ngspice"
-    fake.write_text("#!/bin/sh\necho 'No matching instances or models'\necho 'il_db = 7.08'\nexit 0\n")
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tool}:{os.environ['PATH']}")
+    stand_in_ngspice(tmp_path, monkeypatch, "echo 'No matching instances or models'\necho 'il_db = 7.08'\nexit 0")
     with pytest.raises(SizerError, match="No matching instances or models"):
         spice.run((CASES / "silent.sp").read_text(), tmp_path / "run", ["il_db"])
+
+
+def test_every_run_has_one_thread_and_its_seed(tmp_path, monkeypatch):
+    stand_in_ngspice(tmp_path, monkeypatch, "cat .spiceinit\necho 'il_db = 1.25'")
+    spice.run((CASES / "silent.sp").read_text(), tmp_path / "run", ["il_db"], seed=7)
+    lines = (tmp_path / "run" / ".spiceinit").read_text().splitlines()
+    assert "set num_threads=1" in lines
+    assert "set rndseed=7" in lines
 
 
 def test_ten_anodes_with_the_card_as_it_stands_are_void(tmp_path, kit, ten_anode_netlist):
@@ -139,6 +178,21 @@ def test_bench_command_prints_the_figure_and_rewrites_the_netlist(tmp_path, kit,
     used = (tmp_path / "netlist.spice").read_text()
     assert f"{DIODE} " in used
     assert all(line.endswith("rs_int=0") for line in used.splitlines() if f" {DIODE} " in line)
+
+
+def test_bench_command_holds_the_current_law_at_the_anode(tmp_path, kit, netlist):
+    header = corner_header(kit, "ss_hot", 1.5, tmp_path / "header.spice")
+    result = run_bench_command(tmp_path / "clean", header, netlist, "", "il_db", "--anode-balance")
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "clean" / "anode_balance" / "run.log").is_file()
+
+    # 10 kOhm from the anode to VSS takes about a quarter of the Rb current past the diode.
+    leaky = tmp_path / "leaky.spice"
+    leaky.write_text(netlist.read_text().replace(".ends", "Rleak A VSS 10k\n.ends", 1))
+    result = run_bench_command(tmp_path / "leaky", header, leaky, "", "il_db", "--anode-balance")
+    assert result.returncode == 2
+    assert "the current law at the anode fails" in result.stderr
+    assert "il_db" not in result.stdout
 
 
 def test_bench_command_without_its_environment_fails(tmp_path, kit, netlist):

@@ -448,3 +448,8 @@ class Sky130:
         lines += [f".include {path}" for path in files]
         lines.append(f".temp {temp:g}")
         return "\n".join(lines) + "\n"
+
+    def bench_header(self, corner, vref):
+        """Header of one [[corner]] of the locked limits at one VREF, as signoff hands it to a bench."""
+        header = self.corner_header(corner["process"], corner["temp"], corner.get("res"), corner.get("cap"))
+        return f"* {corner['name']} vref={vref:g}\n{header}.param vdd={corner['vdd']:g} vref={vref:g}\n"

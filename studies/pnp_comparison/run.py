@@ -7,7 +7,6 @@ import shutil
 import subprocess
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
@@ -21,6 +20,7 @@ sys.path.insert(0, str(ROOT))
 from ardent_sizer import spice  # noqa: E402
 from ardent_sizer.errors import SizerError  # noqa: E402
 from ardent_sizer.kits import get_kit  # noqa: E402
+from ardent_sizer.spec import locked_corners  # noqa: E402
 
 DECK = HERE / "single_tone.sp"
 BUILD = ROOT / "build" / "studies" / "pnp_comparison"
@@ -157,16 +157,13 @@ def ten_anode_netlist():
 
 
 def corner_header(path):
-    corners = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
-    corner = corners[CORNER]
-    header = get_kit("sky130").corner_header(corner["process"], corner["temp"], corner.get("res"), corner.get("cap"))
-    path.write_text(f"* {CORNER} vref={VREF:g}\n{header}.param vdd={corner['vdd']:g} vref={VREF:g}\n")
+    path.write_text(get_kit("sky130").bench_header(locked_corners(LIMITS)[CORNER], VREF))
     return path
 
 
 # VARIANT NETLISTS
 def diode_nodes(text):
-    nodes = {tuple(match.group(1).split()[1:3]) for match in spice.DIODE_LINE.finditer(text)}
+    nodes = {tuple(statement.split()[1:3]) for statement in spice.diode_statements(text)}
     if len(nodes) != 1:
         raise StudyError(f"the diodes of the network do not share one anode and one cathode ({sorted(nodes)})")
     return nodes.pop()
@@ -178,11 +175,11 @@ def variant_netlist(text, variant):
             if len(spice.diode_instances(text)) != 1:
                 raise StudyError("an area-matched diode needs a network with one diode")
 
-            def resize(match):
-                line = re.sub(r"\barea\s*=\s*\S+", f"area={variant.area:g}", match.group(1), flags=re.I)
+            def resize(statement):
+                line = re.sub(r"\barea\s*=\s*\S+", f"area={variant.area:g}", statement, flags=re.I)
                 return re.sub(r"\bperim\s*=\s*\S+", f"perim={variant.perim:g}", line, flags=re.I)
 
-            text = spice.DIODE_LINE.sub(resize, text)
+            text, _ = spice.each_diode(text, resize)
         return spice.without_series_term(text)
 
     # Every diode is removed and the pnp units take the place of the first. Each unit is its
@@ -194,11 +191,11 @@ def variant_netlist(text, variant):
         units.append(f"Rsubstrate substrate {cathode} {variant.rsub:g}")
     placed = []
 
-    def replace(match):
-        placed.append(match)
+    def replace(statement):
+        placed.append(statement)
         return "\n".join(units) if len(placed) == 1 else "* diode removed for the pnp units"
 
-    return spice.DIODE_LINE.sub(replace, text)
+    return spice.each_diode(text, replace)[0]
 
 
 def model_changes(variant):
@@ -241,7 +238,7 @@ def deck_text(variant, netlist_text, header, netlist, level_dbm, step):
         if body.count(marker + "\n") != 1:
             raise StudyError(f"{DECK.name} has no single line '{marker}'")
         body = body.replace(marker + "\n", "\n".join([marker] + lines) + "\n")
-    return f"{title}\n.include {header}\n{spice.dc_options()}.include {netlist}\n{body}.end\n"
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}.end\n"
 
 
 # RUNS

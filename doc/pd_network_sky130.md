@@ -50,7 +50,7 @@ From `make test` (signoff run signoff/predistorter_sky130.toml) on the commit th
 | ff_cold | 0.9 V | 0.488 dB |
 | ff_cold | 1.5 V | 1.591 dB |
 
-The limit is 2 dB, so the worst point (ff_cold at 1.5 V) has 0.41 dB of margin. The extracted loss lies about 0.1 dB above the schematic's. In scratch decks outside the project, removing the two port capacitances to VSS (57 fF each, from the bottom plates) brought most of it back, while the 0.33 pF that Magic adds from A to each port (metal 4 over metal 3, probably counted again beside the MIM model) lowers the loss slightly.
+The limit is 2 dB, so the worst point (ff_cold at 1.5 V) has 0.41 dB of margin. The same bench run through `spice.run_bench` on the schematic netlist (build/sky130/pd_network.spice), a run made for this note and not kept in the tests, gave 0.084 dB to 0.091 dB less at every point. Magic adds 57 fF from each port to VSS (the MIM bottom plates) and 0.33 pF from A to each port (metal 4 over metal 3), and we have not run which of them makes the difference.
 
 Two faults run in the same signoff run and fail the row by value:
 
