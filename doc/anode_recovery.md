@@ -102,4 +102,4 @@ The sizer should hold Rb x 2Cb x spacing at or below 0.12, the largest product t
 python3 studies/anode_recovery/run.py
 ```
 
-It makes 59 ngspice runs, two at once, and took 2 min 15 s on the commit that moved it onto the project's runner, where it printed every figure above unchanged. It prints every table above and writes the anode and gain traces as CSV files beside the run folders.
+It makes 59 ngspice runs, two at once, and took 2 min 15 s on the commit that moved it onto the project's runner, where it printed every figure above unchanged, and again on commit 0a0cca9. It prints every table above and writes the anode and gain traces as CSV files beside the run folders.

@@ -155,4 +155,4 @@ python3 studies/pnp_comparison/run.py
 python3 studies/pnp_comparison/run.py --rsub 220    # one substrate resistance alone
 ```
 
-The full study makes 48 ngspice runs, two at once, and took 364 s on commit 72cc02c. The figures above come from that run. It prints every table above and writes `build/studies/pnp_comparison/results.json`.
+The full study makes 48 ngspice runs, two at once, and took 364 s on commit 72cc02c. The figures above come from that run. A rerun on commit 0a0cca9, with the substrate ring drawn and the runner's rewrite reading continuation lines, took 399 s and moved no figure by more than 0.001 dB or 0.006 degrees. It prints every table above and writes `build/studies/pnp_comparison/results.json`.
