@@ -117,7 +117,7 @@ Review of the diode series-term change
      - Counts do not bound ngspice 45. With the card as it stands and itl1 = itl2 = 100, gminsteps = srcsteps = 10, it fell back to a transient operating point that ran past 60 s, and a shortened fallback ended "successfully" with 1.43 dB where the network loses 2.86 dB.
      - major
      - The project's runner (``ardent_sizer/spice.py``) reads ngspice's stepping notes as they come and stops a run at "source stepping failed" or "Transient op started". Such a run is void whatever it printed. The counts itl1, itl2, gminsteps and srcsteps are set once (``DC_COUNTS``) and placed in every deck. For .tran the wall-clock guard is the bound, and its expiry fails the run.
-     - ``tests/test_spice.py::test_transient_fallback_voids_a_run_that_printed_a_figure`` (a stand-in ngspice prints the fallback and il_db = 1.43, then exits 0), ``::test_ten_anodes_with_the_card_as_it_stands_are_void`` and ``::test_card_as_it_stands_at_ff_cold_is_void``.
+     - ``tests/test_spice.py::test_a_run_that_printed_its_figure_still_fails`` (a stand-in ngspice prints the fallback or failed source stepping and il_db = 1.43, then exits 0), ``::test_ten_anodes_with_the_card_as_it_stands_are_void`` and ``::test_card_as_it_stands_at_ff_cold_is_void``.
    * - 13
      - The planned PNP comparison measured stored charge, not the substrate path. On the ten-anode network, 86 units of pnp_05v5_W3p40L3p40 gave 8.97 dB of loss and 6.16 dB of expansion against 2.86 dB and 1.38 dB for pd2nw, because that card has tf = 615 ps, while 100 ohm in the collector moved the expansion by about 0.5 dB.
      - major

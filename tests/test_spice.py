@@ -104,16 +104,17 @@ def stand_in_ngspice(tmp_path, monkeypatch, script):
     monkeypatch.setenv("PATH", f"{tool}:{os.environ['PATH']}")
 
 
-def test_transient_fallback_voids_a_run_that_printed_a_figure(tmp_path, monkeypatch):
-    # It ends "successfully" after the fallback, as a shortened real one did.
-    stand_in_ngspice(tmp_path, monkeypatch, "echo 'Note: Transient op started' >&2\necho 'il_db = 1.43'\nexit 0")
-    with pytest.raises(SizerError, match="void run"):
-        spice.run((CASES / "silent.sp").read_text(), tmp_path / "run", ["il_db"])
-
-
-def test_failed_source_stepping_alone_voids_a_run(tmp_path, monkeypatch):
-    stand_in_ngspice(tmp_path, monkeypatch, "echo 'Warning: source stepping failed' >&2\necho 'il_db = 1.43'\nexit 0")
-    with pytest.raises(SizerError, match="void run"):
+@pytest.mark.parametrize("script, message", [
+    # The fallback ends "successfully", as a shortened real one did.
+    ("echo 'Note: Transient op started' >&2\necho 'il_db = 1.43'\nexit 0", "void run"),
+    ("echo 'Warning: source stepping failed' >&2\necho 'il_db = 1.43'\nexit 0", "void run"),
+    ("echo 'il_db = 1.25'\nexit 3", "exited with 3"),
+    # altermod on a name that matches no model copy goes on with the card unchanged.
+    ("echo 'No matching instances or models'\necho 'il_db = 7.08'\nexit 0", "No matching instances or models"),
+], ids=["transient_fallback", "source_stepping_failed", "non_zero_exit", "alter_matched_nothing"])
+def test_a_run_that_printed_its_figure_still_fails(tmp_path, monkeypatch, script, message):
+    stand_in_ngspice(tmp_path, monkeypatch, script)
+    with pytest.raises(SizerError, match=message):
         spice.run((CASES / "silent.sp").read_text(), tmp_path / "run", ["il_db"])
 
 
@@ -121,19 +122,6 @@ def test_failed_gmin_stepping_alone_is_no_void(tmp_path, monkeypatch):
     # Source stepping found the point after gmin stepping gave up.
     stand_in_ngspice(tmp_path, monkeypatch, "echo 'Warning: spice3 gmin stepping failed' >&2\necho 'il_db = 1.25'\nexit 0")
     assert spice.run((CASES / "silent.sp").read_text(), tmp_path / "run", ["il_db"]) == {"il_db": 1.25}
-
-
-def test_a_non_zero_exit_fails_after_a_figure(tmp_path, monkeypatch):
-    stand_in_ngspice(tmp_path, monkeypatch, "echo 'il_db = 1.25'\nexit 3")
-    with pytest.raises(SizerError, match="exited with 3"):
-        spice.run((CASES / "silent.sp").read_text(), tmp_path / "run", ["il_db"])
-
-
-def test_an_alter_that_matched_nothing_fails(tmp_path, monkeypatch):
-    # altermod on a name that matches no model copy goes on with the card unchanged.
-    stand_in_ngspice(tmp_path, monkeypatch, "echo 'No matching instances or models'\necho 'il_db = 7.08'\nexit 0")
-    with pytest.raises(SizerError, match="No matching instances or models"):
-        spice.run((CASES / "silent.sp").read_text(), tmp_path / "run", ["il_db"])
 
 
 def test_every_run_has_one_thread_and_its_seed(tmp_path, monkeypatch):

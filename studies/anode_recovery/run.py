@@ -16,6 +16,7 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 
 from ardent_sizer import SizerError, spice  # noqa: E402
+from ardent_sizer.report import print_table  # noqa: E402
 DECK = HERE / "envelope.sp"
 BUILD = ROOT / "build" / "studies" / "anode_recovery"
 
@@ -256,14 +257,6 @@ def two_tone_figures(run, rb, spacing, quasi, anode_op):
         if key not in ("trace", "curves") and not np.all(np.isfinite(value)):
             raise StudyError(f"two-tone figure {key} is missing at Rb = {rb:g} ohm, {spacing / 1e6:g} MHz")
     return figures
-
-
-# REPORT
-def print_table(title, header, rows):
-    print(f"\n{title}")
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    for row in [header, ["-" * width for width in widths]] + rows:
-        print("  ".join(str(cell).rjust(width) for cell, width in zip(row, widths)))
 
 
 def main():

@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT))
 from ardent_sizer import spice  # noqa: E402
 from ardent_sizer.errors import SizerError  # noqa: E402
 from ardent_sizer.kits import get_kit  # noqa: E402
+from ardent_sizer.report import print_table  # noqa: E402
 from ardent_sizer.spec import locked_corners  # noqa: E402
 
 DECK = HERE / "single_tone.sp"
@@ -355,13 +356,6 @@ def run_rows(jobs, plan):
 
 
 # REPORT
-def print_table(title, header, rows):
-    print(f"\n{title}")
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    for row in [header, ["-" * width for width in widths]] + rows:
-        print("  ".join(str(cell).rjust(width) for cell, width in zip(row, widths)))
-
-
 def figure_cells(row):
     """Loss, expansion and phase deviation, or why they are missing."""
     if row.error:
