@@ -6,7 +6,7 @@ export PYTHON
 
 SOURCES := $(wildcard ardent_sizer/*.py ardent_sizer/*/*.py)
 
-.PHONY: all build signoff test pytest pending clean
+.PHONY: all size build signoff test pytest pending clean
 
 all: signoff
 
@@ -16,10 +16,16 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet "klayout>=0.28" "numpy>=1.24" "pytest>=7"
 	touch $@
 
+# SIZING
+size: $(BUILD)/sizes.json
+
+$(BUILD)/sizes.json: spec/$(KIT).toml benches/tran.sp $(SOURCES) | $(PYTHON)
+	$(PYTHON) -m ardent_sizer size $(KIT)
+
 # BUILD
 build: $(BUILD)/pd_network.gds
 
-$(BUILD)/pd_network.gds $(BUILD)/pd_network.spice &: spec/$(KIT).toml $(SOURCES) | $(PYTHON)
+$(BUILD)/pd_network.gds $(BUILD)/pd_network.spice &: $(BUILD)/sizes.json spec/$(KIT).toml $(SOURCES) | $(PYTHON)
 	mkdir -p $(HOME)/.xschem
 	$(PYTHON) -m ardent_sizer build $(KIT)
 

@@ -8,8 +8,7 @@ from pathlib import Path
 from ardent_sizer.errors import SizerError
 
 
-def build(arguments):
-    from ardent_sizer import network, schematic
+def _kit_and_spec(arguments):
     from ardent_sizer.kits import get_kit
     from ardent_sizer.spec import load_spec
 
@@ -17,11 +16,36 @@ def build(arguments):
     spec = load_spec(arguments.spec or f"spec/{arguments.kit}.toml")
     if spec.kit != kit.name:
         raise SizerError(f"{spec.path}: names kit '{spec.kit}', not '{kit.name}'")
-    folder = Path(arguments.out or f"build/{kit.name}")
+    return kit, spec, Path(arguments.out or f"build/{kit.name}")
+
+
+def size(arguments):
+    from ardent_sizer import sizing
+
+    kit, spec, folder = _kit_and_spec(arguments)
+    chosen = sizing.size(spec, kit, folder)
+    predicted = chosen["predicted"]
+    confirmed = chosen["confirmed"]
+    print(f"sized pd_network for {kit.name}: {chosen['anode_count']} anodes of {chosen['anode_um']:g} um, "
+          f"Rb {chosen['rb_segments']} x {chosen['rb_segment_ohm']:g} ohm, "
+          f"Cb {chosen['cb_units']} x {chosen['cb_unit_pf']:g} pF")
+    print(f"predicted: loss {predicted['loss_db']:.3f} dB at {predicted['loss_point']}, expansion "
+          f"{predicted['expansion_db']:.3f} dB and phase deviation {predicted['phase_dev_deg']:+.3f} deg "
+          f"at {predicted['expansion_point']}")
+    print(f"ngspice .tran at {confirmed['point']}: expansion {confirmed['expansion_db']:.3f} dB, "
+          f"phase deviation {confirmed['phase_dev_deg']:+.3f} deg")
+    print(f"wrote {folder / 'sizes.json'}")
+
+
+def build(arguments):
+    from ardent_sizer import network, schematic, sizing
+
+    kit, spec, folder = _kit_and_spec(arguments)
     folder.mkdir(parents=True, exist_ok=True)
 
     # SIZES
-    plan = network.drawn(spec, kit)
+    sizes = sizing.load_sizes(folder / "sizes.json", spec)
+    plan = network.drawn(spec, sizes, kit)
     (folder / "drawn.json").write_text(json.dumps(asdict(plan), indent=2) + "\n")
 
     # SCHEMATIC AND NETLIST
@@ -32,7 +56,7 @@ def build(arguments):
 
     # LAYOUT
     from ardent_sizer.layout import pd_network
-    pd_network.build(spec, kit, folder / "pd_network.gds")
+    pd_network.build(plan, kit, folder / "pd_network.gds")
     print(f"built pd_network for {kit.name} in {folder}")
 
 
@@ -67,14 +91,78 @@ def bench(arguments):
         print(f"{name} = {value!r}")
 
 
+def predict(arguments):
+    from ardent_sizer import model
+    from ardent_sizer.kits import get_kit
+    from ardent_sizer.spec import FREQUENCY_GHZ, locked_corners
+
+    kit = get_kit(arguments.kit)
+    for name, value, low, high, unit in (("--anode-um", arguments.anode_um, 1.0, 50.0, "um"),
+                                         ("--anodes", arguments.anodes, 1, 64, ""),
+                                         ("--rb-ohm", arguments.rb_ohm, 100.0, 100e3, "ohm"),
+                                         ("--cb-pf", arguments.cb_pf, 0.1, 50.0, "pF"),
+                                         ("--bias-v", arguments.bias_v, 0.0, 3.6, "V")):
+        if not low <= value <= high:
+            raise SizerError(f"{name} {value:g} lies outside {low:g} to {high:g} {unit}".rstrip())
+    corners = locked_corners(f"signoff/predistorter_{kit.name}.limits.toml")
+    if arguments.corner not in corners:
+        raise SizerError(f"unknown corner '{arguments.corner}'; the limits name {', '.join(corners)}")
+    corner = corners[arguments.corner]
+    network = model.Network(kit.diode(arguments.anode_um, arguments.anodes, corner), arguments.rb_ohm,
+                            arguments.cb_pf * 1e-12, arguments.bias_v, FREQUENCY_GHZ * 1e9)
+    prediction = model.predict(network)
+    figures = {"loss_db": prediction.loss_db, "expansion_db": prediction.expansion_db,
+               "phase_dev_deg": prediction.phase_dev_deg, "anode_v": prediction.small.anode_v0,
+               "diode_ma": prediction.small.diode_dc_a * 1e3}
+    if arguments.json:
+        print(json.dumps({"kit": kit.name, "corner": arguments.corner, **figures}, indent=2))
+        return
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+
+def _number(kind):
+    def read(text):
+        try:
+            value = kind(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"'{text}' is not a number") from None
+        if value != value or value in (float("inf"), float("-inf")):
+            raise argparse.ArgumentTypeError(f"'{text}' is not a finite number")
+        return value
+    return read
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(2, f"ardent-sizer: error: {message}\n")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="ardent-sizer")
-    commands = parser.add_subparsers(dest="command", required=True)
-    command = commands.add_parser("build", help="schematic, netlist and layout of the network")
+    parser = _Parser(prog="ardent-sizer")
+    commands = parser.add_subparsers(dest="command", required=True, parser_class=_Parser)
+    command = commands.add_parser("size", help="pick the network's counts by the model and confirm them in ngspice")
+    command.add_argument("kit")
+    command.add_argument("--spec", help="design specification (default spec/KIT.toml)")
+    command.add_argument("--out", help="build folder (default build/KIT)")
+    command.set_defaults(run=size)
+
+    command = commands.add_parser("build", help="schematic, netlist and layout of the network from sizes.json")
     command.add_argument("kit")
     command.add_argument("--spec", help="design specification (default spec/KIT.toml)")
     command.add_argument("--out", help="build folder (default build/KIT)")
     command.set_defaults(run=build)
+
+    command = commands.add_parser("predict", help="loss, expansion and phase deviation from the paper's model")
+    command.add_argument("kit")
+    command.add_argument("--anode-um", type=_number(float), required=True, help="side of one square anode")
+    command.add_argument("--anodes", type=_number(int), default=1, help="anodes in parallel")
+    command.add_argument("--rb-ohm", type=_number(float), required=True)
+    command.add_argument("--cb-pf", type=_number(float), required=True, help="each of Cb1 and Cb2")
+    command.add_argument("--bias-v", type=_number(float), required=True)
+    command.add_argument("--corner", default="tt", help="a corner of the locked limits (default tt)")
+    command.add_argument("--json", action="store_true")
+    command.set_defaults(run=predict)
 
     command = commands.add_parser(
         "bench", help="one run of a plain bench for signoff, on $SIGNOFF_NETLIST with the diode series term at 0")

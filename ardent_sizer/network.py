@@ -19,29 +19,40 @@ class Drawn:
     cdec_units: int
     cdec_side_um: float
     rb_segments: int
+    rb_segment_ohm: float       # at tt
     rb_width_um: float
     rb_length_um: float
 
 
-def drawn(spec, kit):
+def rb_segment_length_um(kit, network):
+    length = segment_length_um(kit, network.rb_segment_ohm, network.rb_width_um)
+    if length <= 0:
+        raise SizerError(f"an Rb segment of {network.rb_segment_ohm:g} ohm leaves no body at "
+                         f"{network.rb_width_um} um width")
+    return length
+
+
+def cb_side_um(kit, network):
+    return mim_side_um(kit, network.cb_unit_pf * 1e-12)
+
+
+def drawn(spec, sizes, kit):
+    """The network of the sizer's counts, in the specification's drawable steps."""
     network = spec.network
     anode = network.anode_um
-    rb_length = segment_length_um(kit, network.rb_ohm / network.rb_segments, network.rb_width_um)
-    if rb_length <= 0:
-        raise SizerError(f"Rb of {network.rb_ohm} ohm in {network.rb_segments} segments leaves "
-                         f"no body at {network.rb_width_um} um width")
     return Drawn(
         anode_um=anode,
-        anode_count=network.anode_count,
-        diode_area_um2=round(network.anode_count * anode * anode, 6),
-        diode_perimeter_um=round(network.anode_count * 4 * anode, 6),
-        cb_units=network.cb_units,
-        cb_side_um=mim_side_um(kit, network.cb_pf * 1e-12 / network.cb_units),
+        anode_count=sizes.anode_count,
+        diode_area_um2=round(sizes.anode_count * anode * anode, 6),
+        diode_perimeter_um=round(sizes.anode_count * 4 * anode, 6),
+        cb_units=sizes.cb_units,
+        cb_side_um=cb_side_um(kit, network),
         cdec_units=network.cdec_units,
         cdec_side_um=mim_side_um(kit, network.cdec_pf * 1e-12 / network.cdec_units),
-        rb_segments=network.rb_segments,
+        rb_segments=sizes.rb_segments,
+        rb_segment_ohm=network.rb_segment_ohm,
         rb_width_um=network.rb_width_um,
-        rb_length_um=rb_length,
+        rb_length_um=rb_segment_length_um(kit, network),
     )
 
 

@@ -8,13 +8,14 @@ from ardent_sizer.errors import SizerError
 
 @dataclass(frozen=True)
 class Network:
+    """Drawable steps of the network, from which the sizer picks its counts."""
     anode_um: float
-    anode_count: int
-    rb_ohm: float
-    rb_segments: int
+    max_anodes: int
+    rb_segment_ohm: float
+    max_rb_segments: int
     rb_width_um: float
-    cb_pf: float
-    cb_units: int
+    cb_unit_pf: float
+    max_cb_units: int
     cdec_pf: float
     cdec_units: int
 
@@ -25,6 +26,7 @@ class Spec:
     kit: str
     frequency_ghz: float
     vref_v: tuple[float, float]
+    target_expansion_db: float
     network: Network
 
 
@@ -34,12 +36,12 @@ FREQUENCY_GHZ = 2.4
 # FIELD RANGES
 NETWORK_FIELDS = {
     "anode_um": (float, 1.0, 50.0),
-    "anode_count": (int, 1, 64),
-    "rb_ohm": (float, 100.0, 100e3),
-    "rb_segments": (int, 1, 32),
+    "max_anodes": (int, 1, 64),
+    "rb_segment_ohm": (float, 100.0, 20e3),
+    "max_rb_segments": (int, 1, 32),
     "rb_width_um": (float, 0.35, 5.73),
-    "cb_pf": (float, 0.5, 30.0),
-    "cb_units": (int, 1, 32),
+    "cb_unit_pf": (float, 0.1, 10.0),
+    "max_cb_units": (int, 1, 32),
     "cdec_pf": (float, 0.5, 30.0),
     "cdec_units": (int, 1, 32),
 }
@@ -69,7 +71,7 @@ def load_spec(path):
     except tomllib.TOMLDecodeError as error:
         raise SizerError(f"{path}: not valid TOML ({error})") from None
 
-    known = {"kit", "frequency_ghz", "vref_v", "network"}
+    known = {"kit", "frequency_ghz", "vref_v", "target_expansion_db", "network"}
     unknown = sorted(set(data) - known)
     if unknown:
         raise SizerError(f"{path}: unknown key '{unknown[0]}'")
@@ -88,6 +90,8 @@ def load_spec(path):
     if not 0.0 < vref[0] < vref[1] < 5.0:
         raise SizerError(f"{path}: 'vref_v' = {vref} must rise and lie between 0 V and 5 V")
 
+    target = _number(data, "target_expansion_db", float, 0.0, 10.0, path)
+
     table = data.get("network")
     if not isinstance(table, dict):
         raise SizerError(f"{path}: missing table [network]")
@@ -98,7 +102,7 @@ def load_spec(path):
     values = {key: _number(table, key, *limits, where) for key, limits in NETWORK_FIELDS.items()}
 
     return Spec(path=path, kit=kit, frequency_ghz=frequency,
-                vref_v=(float(vref[0]), float(vref[1])), network=Network(**values))
+                vref_v=(float(vref[0]), float(vref[1])), target_expansion_db=target, network=Network(**values))
 
 
 def locked_corners(limits_path):

@@ -4,16 +4,21 @@ import pytest
 
 from ardent_sizer import network, schematic
 from ardent_sizer.kits import get_kit
+from ardent_sizer.sizing import Sizes
 from ardent_sizer.spec import load_spec, locked_corners
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 LIMITS = ROOT / "signoff" / "predistorter_sky130.limits.toml"
 
+# The plan's starting point (one 10 um anode, 4 kOhm, 7.4 pF), which the drawing and runner
+# tests hold whatever the sizer picks.
+REFERENCE = Sizes(anode_count=1, rb_segments=2, cb_units=4)
 
-def schematic_netlist(kit, spec_path, folder):
-    """pd_network of a specification, written and netlisted by xschem."""
-    plan = network.drawn(load_spec(spec_path), kit)
+
+def schematic_netlist(kit, spec_path, folder, sizes=REFERENCE):
+    """pd_network of a specification at given counts, written and netlisted by xschem."""
+    plan = network.drawn(load_spec(spec_path), sizes, kit)
     cells = network.schematic(plan, kit)
     symbols = {instance.symbol: kit.xschem_lib / instance.symbol for instance in cells.instances}
     sch, _ = schematic.write_schematic(cells, symbols, folder)
@@ -40,8 +45,4 @@ def netlist(kit, tmp_path_factory):
 @pytest.fixture(scope="session")
 def ten_anode_netlist(kit, tmp_path_factory):
     folder = tmp_path_factory.mktemp("ten_anodes")
-    spec = folder / "spec.toml"
-    text = (ROOT / "spec" / "sky130.toml").read_text()
-    assert "anode_count = 1\n" in text
-    spec.write_text(text.replace("anode_count = 1\n", "anode_count = 10\n"))
-    return schematic_netlist(kit, spec, folder)
+    return schematic_netlist(kit, ROOT / "spec" / "sky130.toml", folder, Sizes(10, 2, 4))

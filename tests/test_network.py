@@ -7,6 +7,7 @@ import pytest
 from ardent_sizer import SizerError, network, schematic
 from ardent_sizer.kits import get_kit
 from ardent_sizer.spec import load_spec
+from conftest import REFERENCE
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -24,7 +25,7 @@ def spec():
 @pytest.fixture(scope="module")
 def netlist_text(kit, spec, tmp_path_factory):
     folder = tmp_path_factory.mktemp("pd_network")
-    plan = network.drawn(spec, kit)
+    plan = network.drawn(spec, REFERENCE, kit)
     cells = network.schematic(plan, kit)
     symbols = {instance.symbol: kit.xschem_lib / instance.symbol for instance in cells.instances}
     sch, _ = schematic.write_schematic(cells, symbols, folder)
@@ -86,9 +87,9 @@ def test_rb_string_adds_to_the_spec(kit, netlist_text):
 
 # LIMITS
 def test_rb_too_short_to_draw_fails(kit, spec):
-    short = replace(spec, network=replace(spec.network, rb_ohm=200.0, rb_segments=32))
+    short = replace(spec, network=replace(spec.network, rb_segment_ohm=150.0))
     with pytest.raises(SizerError, match="leaves no body"):
-        network.drawn(short, kit)
+        network.drawn(short, REFERENCE, kit)
 
 
 def test_unconnected_symbol_pin_fails(kit, tmp_path):

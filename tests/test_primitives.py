@@ -3,13 +3,14 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from ardent_sizer import SizerError
+from ardent_sizer import SizerError, network
 from ardent_sizer.kits import get_kit
 from ardent_sizer.layout import (
     diode_array, mim_cap, mim_side_um, new_layout, resistor_string, segment_length_um, substrate_ring)
 from ardent_sizer.layout import pd_network
 from ardent_sizer.layout.primitives import Rules
 from ardent_sizer.spec import load_spec
+from conftest import REFERENCE
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -255,8 +256,7 @@ def ring_gaps(well, ring):
 
 
 def spec_diode():
-    network = load_spec(ROOT / "spec" / "sky130.toml").network
-    return network.anode_um, network.anode_count
+    return load_spec(ROOT / "spec" / "sky130.toml").network.anode_um, REFERENCE.anode_count
 
 
 @pytest.mark.parametrize("size", ["least", "drawn"])
@@ -339,8 +339,8 @@ def test_substrate_ring_opening_on_an_unknown_side_raises(kit):
 # ASSEMBLY
 
 def test_pd_network_labels_sit_on_their_metal(kit, tmp_path):
-    spec = load_spec(ROOT / "spec" / "sky130.toml")
-    result = pd_network.build(spec, kit, tmp_path / "pd_network.gds")
+    plan = network.drawn(load_spec(ROOT / "spec" / "sky130.toml"), REFERENCE, kit)
+    result = pd_network.build(plan, kit, tmp_path / "pd_network.gds")
     layout = db.Layout()
     layout.read(str(tmp_path / "pd_network.gds"))
     assert [cell.name for cell in layout.top_cells()] == ["pd_network"]
@@ -359,8 +359,8 @@ def test_pd_network_labels_sit_on_their_metal(kit, tmp_path):
 
 
 def test_pd_network_rings_the_diode_well_with_its_substrate_tie(kit, tmp_path):
-    spec = load_spec(ROOT / "spec" / "sky130.toml")
-    result = pd_network.build(spec, kit, tmp_path / "pd_network.gds")
+    plan = network.drawn(load_spec(ROOT / "spec" / "sky130.toml"), REFERENCE, kit)
+    result = pd_network.build(plan, kit, tmp_path / "pd_network.gds")
     layout = db.Layout()
     layout.read(str(tmp_path / "pd_network.gds"))
     cell = layout.cell("pd_network")

@@ -42,7 +42,8 @@ def test_default_spec_loads():
     spec = load_spec(DEFAULT)
     assert spec.kit == "sky130"
     assert spec.network.anode_um == 10.0
-    assert spec.network.cb_pf == 7.4
+    assert spec.network.cb_unit_pf == 1.85
+    assert spec.target_expansion_db == 0.7
     assert spec.vref_v == (0.9, 1.5)
 
 
@@ -61,19 +62,19 @@ def test_missing_spec_fails(tmp_path):
 def test_missing_network_key_fails(tmp_path):
     path = tmp_path / "spec.toml"
     path.write_text("\n".join(line for line in DEFAULT.read_text().splitlines()
-                              if not line.startswith("rb_ohm")))
-    with pytest.raises(SizerError, match="missing key 'rb_ohm'"):
+                              if not line.startswith("rb_segment_ohm")))
+    with pytest.raises(SizerError, match="missing key 'rb_segment_ohm'"):
         load_spec(path)
 
 
 def test_text_for_number_fails(tmp_path):
     with pytest.raises(SizerError, match="must be a number"):
-        load_spec(with_network_value(tmp_path, "cb_pf", '"7.4"'))
+        load_spec(with_network_value(tmp_path, "cb_unit_pf", '"1.85"'))
 
 
 def test_fraction_for_count_fails(tmp_path):
     with pytest.raises(SizerError, match="whole number"):
-        load_spec(with_network_value(tmp_path, "cb_units", "4.5"))
+        load_spec(with_network_value(tmp_path, "max_cb_units", "4.5"))
 
 
 @pytest.mark.parametrize("key", sorted(NETWORK_FIELDS))

@@ -316,6 +316,17 @@ def _nominal_params(text, where):
     return params
 
 
+def _corner_params(text, where):
+    """Value of each .param at its corner, with corner_factor = 1 as every corner header sets it."""
+    params = {}
+    number = r"([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?\d+)?)"
+    for name, body in re.findall(r"^\.param\s+(\w+)\s*=\s*\{([^}]*)\}", text, re.M):
+        found = re.fullmatch(rf"\s*{number}\s*(?:\+\s*corner_factor\s*\*\s*{number}\s*)?", body)
+        if found:
+            params[name] = float(found.group(1)) + float(found.group(2) or 0.0)
+    return params
+
+
 def _subckt(text, name, where):
     found = re.search(rf"^\.subckt\s+{re.escape(name)}\b(.*?)^\.ends", text, re.M | re.S | re.I)
     if not found:
@@ -373,6 +384,7 @@ class ResHighPoFigures:
 
 class Sky130:
     name = "sky130"
+    series_term_rewrite = True      # the project runner places every pd2nw_05v5 with rs_int = 0
 
     def __init__(self, root):
         self.root = Path(root) / "sky130A"
@@ -397,8 +409,12 @@ class Sky130:
 
     @cached_property
     def mim(self):
-        where = self.model_file("parameters_cap_nom.spice")
-        params = _nominal_params(_read(where), where)
+        return self.mim_at(None)
+
+    def mim_at(self, cap):
+        """MIM figures at a capacitor corner (None, "high" or "low")."""
+        where = self.model_file(f"parameters_cap_{cap or 'nom'}.spice")
+        params = _corner_params(_read(where), where)
         model = self.model_file("models_capacitors.spice")
         body = _subckt(_read(model), CAP_MIM, model)
         scale = _figure(r"wc\s*=\s*\{\s*w\s*\+\s*sw_cap_mim_dw\s*\*\s*" + _NUMBER, body, model, "the MIM width grow")
@@ -407,12 +423,20 @@ class Sky130:
 
     @cached_property
     def res_high_po(self):
-        where = self.model_file("parameters_res_nom.spice")
-        params = _nominal_params(_read(where), where)
+        return self.res_high_po_at(None, "tt")
+
+    def res_high_po_at(self, res, process):
+        """res_high_po figures at a resistor corner (None, "high" or "low") and a process corner."""
+        where = self.model_file(f"parameters_res_{res or 'nom'}.spice")
+        params = _corner_params(_read(where), where)
+        fet = self.model_file(f"parameters_fet_{process}.spice")
+        polycd = _param(_corner_params(_read(fet), fet), "sw_polycd", fet)
         model = self.model_file("models_resistors.spice")
         body = _subckt(_read(model), RES_HIGH_PO, model)
         head_sheet = _figure(r"rhead_ps\s*=\s*" + _NUMBER, body, model, "rhead_ps")
-        body_dw = _figure(r"rbody_dw\s*=\s*\{\s*" + _NUMBER, body, model, "rbody_dw")
+        body_dw = re.search(r"rbody_dw\s*=\s*\{\s*" + _NUMBER + r"\s*\+\s*sw_polycd\s*\*\s*" + _NUMBER, body)
+        if not body_dw:
+            raise SizerError(f"{model}: cannot read rbody_dw")
         narrow = re.search(r"weff\s*=\s*\{w\+rbody_dw-" + _NUMBER + r"\*max\(" + _NUMBER + r"-w,0\)", body)
         if not narrow:
             raise SizerError(f"{model}: cannot read the narrow-width term of weff")
@@ -420,10 +444,19 @@ class Sky130:
             sheet_ohm=_param(params, "sw_sky130_fd_pr__res_high_po_rs", where),
             head_ohm=head_sheet * params.get("sw_poly_head_res", 1.0),
             head_grow_um=_figure(r"rhead\s.*?w\s*=\s*\{\s*weff\s*\+\s*" + _NUMBER, body, model, "the head width"),
-            body_grow_um=body_dw,
+            body_grow_um=float(body_dw.group(1)) + polycd * float(body_dw.group(2)),
             narrow_slope=float(narrow.group(1)),
             narrow_width_um=float(narrow.group(2)),
             length_grow_um=_figure(r"leff\s*=\s*\{\s*l\s*\+\s*" + _NUMBER, body, model, "leff"))
+
+    def rb_ohm(self, segments, length_um, width_um, corner):
+        """Rb of drawn res_high_po segments in series at one locked corner."""
+        figures = self.res_high_po_at(corner.get("res"), corner["process"])
+        return segments * figures.ohms(width_um, length_um)
+
+    def cb_f(self, units, side_um, corner):
+        """Capacitance of drawn square MIM units in parallel at one locked corner."""
+        return units * self.mim_at(corner.get("cap")).farads(side_um, side_um)
 
     def corner_header(self, process, temp, res=None, cap=None):
         """Model includes of one corner, with the process, resistor and capacitor corners apart."""
@@ -448,6 +481,10 @@ class Sky130:
         lines += [f".include {path}" for path in files]
         lines.append(f".temp {temp:g}")
         return "\n".join(lines) + "\n"
+
+    def diode_instance(self, name, anode, cathode, anode_um):
+        """One square pd2nw_05v5 anode as a netlist line, area and perimeter in the card's um."""
+        return f"{name} {anode} {cathode} {DIODE} area={anode_um ** 2:g} perim={4 * anode_um:g}"
 
     def bench_header(self, corner, vref):
         """Header of one [[corner]] of the locked limits at one VREF, as signoff hands it to a bench."""

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from ardent_sizer.errors import SizerError
 from ardent_sizer.layout.primitives import (
-    Rules, diode_array, label, mim_cap, mim_side_um, new_layout, place, rect, resistor_string,
+    Rules, diode_array, label, mim_cap, new_layout, place, rect, resistor_string,
     substrate_ring, via_stack, via_stack_least)
 
 TOP = "pd_network"
@@ -20,9 +20,8 @@ def _square(left, bottom, side):
     return db.Box(left, bottom, left + side, bottom + side)
 
 
-def build(spec, kit, out_gds):
-    """Draw pd_network from the [network] sizes and write it as one flat GDS cell."""
-    network = spec.network
+def build(plan, kit, out_gds):
+    """Draw pd_network from the drawn plan and write it as one flat GDS cell."""
     layout = new_layout()
     rules = Rules(kit, layout)
     top = layout.create_cell(TOP)
@@ -30,17 +29,16 @@ def build(spec, kit, out_gds):
     stack = rules.up(rules.dbu(STACK_UM))
 
     # PRIMITIVES
-    cb_side = mim_side_um(kit, network.cb_pf * 1e-12 / network.cb_units)
-    cdec_side = mim_side_um(kit, network.cdec_pf * 1e-12 / network.cdec_units)
-    cb1 = mim_cap(layout, kit, cb_side, network.cb_units, landing="west", name="pd_cb1")
-    cb2 = mim_cap(layout, kit, cb_side, network.cb_units, landing="east", name="pd_cb2")
-    cdec = mim_cap(layout, kit, cdec_side, network.cdec_units, columns=network.cdec_units,
+    cb1 = mim_cap(layout, kit, plan.cb_side_um, plan.cb_units, landing="west", name="pd_cb1")
+    cb2 = mim_cap(layout, kit, plan.cb_side_um, plan.cb_units, landing="east", name="pd_cb2")
+    cdec = mim_cap(layout, kit, plan.cdec_side_um, plan.cdec_units, columns=plan.cdec_units,
                    landing="north", name="pd_cdec")
-    diode = diode_array(layout, kit, network.anode_um, network.anode_count, name="pd_diode")
+    diode = diode_array(layout, kit, plan.anode_um, plan.anode_count, name="pd_diode")
     exit_box = diode.port("exit")
     ring = substrate_ring(layout, kit, diode.extent(rules, "nwell"),
                           openings=[("east", exit_box.bottom, exit_box.top)], name="pd_ring")
-    rb = resistor_string(layout, kit, network.rb_ohm, network.rb_segments, network.rb_width_um, name="pd_rb")
+    rb = resistor_string(layout, kit, plan.rb_segments * plan.rb_segment_ohm, plan.rb_segments,
+                         plan.rb_width_um, name="pd_rb")
 
     # RF PATH
     # Cb1 and Cb2 sit side by side, so the RF path is the shared metal 4 top plate (A).
@@ -132,7 +130,7 @@ def build(spec, kit, out_gds):
     box = top.dbbox()
     return {
         "gds": out_gds, "width_um": round(box.width(), 3), "height_um": round(box.height(), 3),
-        "cb_side_um": cb_side, "cdec_side_um": cdec_side,
+        "cb_side_um": plan.cb_side_um, "cdec_side_um": plan.cdec_side_um,
         "cb_farads": cb1.figures["farads"], "cdec_farads": cdec.figures["farads"],
         "diode_area_um2": diode.figures["area_um2"], "diode_perim_um": diode.figures["perim_um"],
         "rb_device": rb.figures["device"], "rb_length_um": rb.figures["length_um"],

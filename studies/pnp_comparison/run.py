@@ -21,7 +21,8 @@ from ardent_sizer import spice  # noqa: E402
 from ardent_sizer.errors import SizerError  # noqa: E402
 from ardent_sizer.kits import get_kit  # noqa: E402
 from ardent_sizer.report import print_table  # noqa: E402
-from ardent_sizer.spec import locked_corners  # noqa: E402
+from ardent_sizer.sizing import write_sizes  # noqa: E402
+from ardent_sizer.spec import load_spec, locked_corners  # noqa: E402
 
 DECK = HERE / "single_tone.sp"
 BUILD = ROOT / "build" / "studies" / "pnp_comparison"
@@ -133,18 +134,19 @@ def signed_off_netlist():
 
 def ten_anode_netlist():
     folder = BUILD / "ten_anodes"
-    folder.mkdir(parents=True, exist_ok=True)
-    text = SPEC.read_text()
-    if text.count("anode_count = 1\n") != 1:
-        raise StudyError(f"{SPEC} holds no single 'anode_count = 1' to raise to ten")
-    spec = folder / "spec.toml"
-    spec.write_text(text.replace("anode_count = 1\n", "anode_count = 10\n"))
+    layout = folder / "layout"
+    layout.mkdir(parents=True, exist_ok=True)
+    network = load_spec(SPEC).network
+    if (network.rb_segment_ohm, network.cb_unit_pf) != (2000.0, 1.85):
+        raise StudyError(f"{SPEC} no longer draws Rb in 2 kOhm segments and Cb in 1.85 pF units")
+    write_sizes(layout / "sizes.json", {
+        "anode_um": network.anode_um, "anode_count": 10, "rb_segment_ohm": network.rb_segment_ohm,
+        "rb_segments": 2, "cb_unit_pf": network.cb_unit_pf, "cb_units": 4})
 
     # The ten-anode layout is drawn by our own build and extracted by signoff, from a
     # configuration that differs from the signed-off one only in where the layout lies.
-    layout = folder / "layout"
     (Path.home() / ".xschem").mkdir(parents=True, exist_ok=True)
-    command([build_python(), "-m", "ardent_sizer", "build", "sky130", "--spec", str(spec), "--out", str(layout)],
+    command([build_python(), "-m", "ardent_sizer", "build", "sky130", "--out", str(layout)],
             "build of the ten-anode network")
     config = folder / "extract.toml"
     where = layout.relative_to(ROOT)

@@ -1,0 +1,378 @@
+import json
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from ardent_sizer import model
+from ardent_sizer.errors import SizerError
+
+# Rb x 2Cb x tone spacing at or below this keeps the anode within a few mV of its steady value
+# under the locked two-tone envelope (doc/anode_recovery.md).
+RECOVERY_LIMIT = 0.12
+
+# The model's expansion must agree with ngspice's at the chosen point within this.
+CONFIRM_TOLERANCE_DB = 1.0
+
+
+# LOCKED ROWS
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    bound: float
+    sense: str                 # "max" or "min"
+    vref: tuple[float, ...]
+
+    def margin(self, value):
+        """How far a value lies inside the bound, negative past it."""
+        return self.bound - value if self.sense == "max" else value - self.bound
+
+
+@dataclass(frozen=True)
+class Limits:
+    corners: dict
+    loss: Row
+    expansion: Row
+    tone_spacing_hz: float
+
+
+def _row(rows, name, where):
+    found = [row for row in rows if row.get("name") == name]
+    if len(found) != 1:
+        raise SizerError(f"{where}: no single [[spec]] row {name}")
+    row = found[0]
+    senses = [sense for sense in ("max", "min") if sense in row]
+    if len(senses) != 1 or isinstance(row[senses[0]], bool) or not isinstance(row[senses[0]], (int, float)):
+        raise SizerError(f"{where}: row {name} must have one numeric max or min")
+    vref = row.get("at", {}).get("vref")
+    vref = tuple(vref) if isinstance(vref, list) else (vref,)
+    if not vref or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in vref):
+        raise SizerError(f"{where}: row {name} names no VREF point")
+    return Row(name, float(row[senses[0]]), senses[0], tuple(float(v) for v in vref))
+
+
+def _toml(path, what):
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except OSError as error:
+        raise SizerError(f"{path}: cannot read the {what} ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizerError(f"{path}: not valid TOML ({error})") from None
+
+
+def load_limits(limits_path, study_path):
+    data = _toml(limits_path, "limits")
+    corners = data.get("corner")
+    if not corners or not all(isinstance(c, dict) and {"name", "process", "temp"} <= set(c) for c in corners):
+        raise SizerError(f"{limits_path}: no [[corner]] with name, process and temp")
+    rows = data.get("spec", [])
+    study = _toml(study_path, "two-tone study")
+    low, high = study.get("tone_low_ghz"), study.get("tone_high_ghz")
+    if not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in (low, high)) or not high > low:
+        raise SizerError(f"{study_path}: tone_low_ghz and tone_high_ghz must be two rising numbers")
+    return Limits(corners={c["name"]: c for c in corners},
+                  loss=_row(rows, "insertion_loss", limits_path),
+                  expansion=_row(rows, "gain_expansion", limits_path),
+                  tone_spacing_hz=(high - low) * 1e9)
+
+
+# WORST CORNER
+
+def worst(values, row):
+    """The (point, value) that leaves the least margin on a row; the first listed wins a tie."""
+    if not values:
+        raise SizerError(f"no value to judge for {row.name}")
+    chosen = None
+    for point, value in values.items():
+        if chosen is None or row.margin(value) < row.margin(chosen[1]):
+            chosen = (point, value)
+    return chosen
+
+
+# SEARCH
+
+@dataclass(frozen=True)
+class Choice:
+    anode_count: int
+    rb_segments: int
+    cb_units: int
+
+
+@dataclass(frozen=True)
+class Judged:
+    choice: Choice
+    loss_point: tuple           # (corner, vref)
+    loss_db: float
+    expansion_point: tuple
+    expansion_db: float
+    phase_dev_deg: float       # at the expansion's worst point
+    rb_ohm: float
+    cb_pf: float
+    recovery: float
+
+
+def judge(choice, evaluator, limits):
+    """Worst expansion over the expansion row's points, and worst loss over every corner and VREF of the loss row.
+
+    evaluator.expansion(choice, corner, vref) gives (expansion_db, phase_dev_deg), and
+    evaluator.loss(choice, corner, vref) the small-signal loss.
+    """
+    expansions, phases = {}, {}
+    for corner in limits.corners:
+        for vref in limits.expansion.vref:
+            expansions[corner, vref], phases[corner, vref] = evaluator.expansion(choice, corner, vref)
+    expansion_point, expansion = worst(expansions, limits.expansion)
+    losses = {(corner, vref): evaluator.loss(choice, corner, vref)
+              for corner in limits.corners for vref in limits.loss.vref}
+    loss_point, loss = worst(losses, limits.loss)
+    return loss_point, loss, expansion_point, expansion, phases[expansion_point]
+
+
+@dataclass(frozen=True)
+class Steps:
+    """The drawable steps of the network, from the design specification."""
+    anode_um: float
+    max_anodes: int
+    rb_segment_ohm: float      # at tt
+    max_rb_segments: int
+    rb_width_um: float
+    rb_length_um: float
+    cb_unit_pf: float          # at tt
+    cb_side_um: float
+    max_cb_units: int
+
+
+def search(steps, target_db, evaluator, limits):
+    """The drawable network that reaches target_db of expansion at its worst point with the largest loss margin.
+
+    For each array and Cb the expansion falls and the loss falls as Rb grows, so the largest Rb
+    that still reaches the target is the best of that pair, and it is found by bisection over
+    the segment count. Ties go to the smaller array, then to the fewer Cb units.
+    """
+    if target_db < limits.expansion.bound:
+        raise SizerError(f"the target expansion {target_db:g} dB lies below the row's "
+                         f"{limits.expansion.bound:g} dB")
+    best = closest = None
+    for anode_count in range(1, steps.max_anodes + 1):
+        for cb_units in range(1, steps.max_cb_units + 1):
+            judged = {}
+
+            def at(segments):
+                if segments not in judged:
+                    judged[segments] = _judge(Choice(anode_count, segments, cb_units), steps, evaluator, limits)
+                return judged[segments]
+
+            segments = [k for k in range(1, steps.max_rb_segments + 1)
+                        if _recovery(steps, Choice(anode_count, k, cb_units), limits) <= RECOVERY_LIMIT]
+            if not segments:
+                continue
+            low, high = 0, len(segments) - 1
+            if at(segments[low]).expansion_db < target_db:
+                pick = at(segments[low])
+            else:
+                while low < high:
+                    middle = (low + high + 1) // 2
+                    if at(segments[middle]).expansion_db >= target_db:
+                        low = middle
+                    else:
+                        high = middle - 1
+                pick = at(segments[low])
+            for candidate in judged.values():
+                if closest is None or _shortfall(candidate, target_db, limits) < _shortfall(closest, target_db, limits):
+                    closest = candidate
+            if pick.expansion_db < target_db or limits.loss.margin(pick.loss_db) < 0:
+                continue
+            if best is None or limits.loss.margin(pick.loss_db) > limits.loss.margin(best.loss_db):
+                best = pick
+    if best is None:
+        if closest is None:
+            raise SizerError("no drawable network keeps Rb x 2Cb x tone spacing at or below "
+                             f"{RECOVERY_LIMIT:g}")
+        raise SizerError(
+            f"no drawable network reaches {target_db:g} dB of expansion with the loss at or below "
+            f"{limits.loss.bound:g} dB; the closest ({_describe(closest)}) gives {closest.expansion_db:.3f} dB "
+            f"at {point_name(closest.expansion_point)} and loses {closest.loss_db:.3f} dB at "
+            f"{point_name(closest.loss_point)}")
+    return best
+
+
+def _recovery(steps, choice, limits):
+    return (choice.rb_segments * steps.rb_segment_ohm * 2 * choice.cb_units * steps.cb_unit_pf * 1e-12
+            * limits.tone_spacing_hz)
+
+
+def _judge(choice, steps, evaluator, limits):
+    loss_point, loss, expansion_point, expansion, phase = judge(choice, evaluator, limits)
+    return Judged(choice, loss_point, loss, expansion_point, expansion, phase,
+                  choice.rb_segments * steps.rb_segment_ohm, choice.cb_units * steps.cb_unit_pf,
+                  _recovery(steps, choice, limits))
+
+
+def _shortfall(judged, target_db, limits):
+    return max(target_db - judged.expansion_db, 0.0) + max(-limits.loss.margin(judged.loss_db), 0.0)
+
+
+def point_name(point):
+    return f"{point[0]} at VREF {point[1]:g} V"
+
+
+def _describe(judged):
+    return (f"{judged.choice.anode_count} anodes, Rb {judged.rb_ohm / 1e3:g} kOhm, "
+            f"Cb {judged.cb_pf:g} pF")
+
+
+# WRITING
+
+def write_sizes(path, record):
+    """Write sizes.json whole or not at all."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_suffix(".json.partial")
+    partial.write_text(json.dumps(record, indent=2) + "\n")
+    os.replace(partial, path)
+
+
+def record(steps, judged, confirmation):
+    return {
+        "anode_um": steps.anode_um,
+        "anode_count": judged.choice.anode_count,
+        "rb_segments": judged.choice.rb_segments,
+        "rb_segment_ohm": steps.rb_segment_ohm,
+        "cb_units": judged.choice.cb_units,
+        "cb_unit_pf": steps.cb_unit_pf,
+        "predicted": {
+            "loss_db": judged.loss_db, "loss_point": point_name(judged.loss_point),
+            "expansion_db": judged.expansion_db, "expansion_point": point_name(judged.expansion_point),
+            "phase_dev_deg": judged.phase_dev_deg, "rb_ohm": judged.rb_ohm, "cb_pf": judged.cb_pf,
+            "recovery": judged.recovery},
+        "confirmed": confirmation,
+    }
+
+
+# MODEL EVALUATION
+
+class ModelEvaluator:
+    """Predictions of the paper's model with the kit's diode card, Rb and Cb at each corner, kept once made."""
+
+    def __init__(self, kit, steps, limits, frequency_hz):
+        self.kit, self.steps, self.limits, self.frequency_hz = kit, steps, limits, frequency_hz
+        self.made = {}
+
+    def network(self, choice, corner, vref):
+        corner = self.limits.corners[corner]
+        branches = self.kit.diode(self.steps.anode_um, choice.anode_count, corner)
+        rb = self.kit.rb_ohm(choice.rb_segments, self.steps.rb_length_um, self.steps.rb_width_um, corner)
+        cb = self.kit.cb_f(choice.cb_units, self.steps.cb_side_um, corner)
+        return model.Network(branches, rb, cb, vref, self.frequency_hz)
+
+    def expansion(self, choice, corner, vref):
+        key = ("expansion", choice, corner, vref)
+        if key not in self.made:
+            prediction = model.predict(self.network(choice, corner, vref))
+            self.made[key] = (prediction.expansion_db, prediction.phase_dev_deg)
+        return self.made[key]
+
+    def loss(self, choice, corner, vref):
+        key = ("loss", choice, corner, vref)
+        if key not in self.made:
+            self.made[key] = -model.solve(self.network(choice, corner, vref)).s21_db
+        return self.made[key]
+
+
+# SIZES FILE
+
+@dataclass(frozen=True)
+class Sizes:
+    anode_count: int
+    rb_segments: int
+    cb_units: int
+
+
+def load_sizes(path, spec):
+    """The sizer's counts, refused if missing, garbled or made for other drawable steps."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except OSError:
+        raise SizerError(f"missing {path}; run 'ardent-sizer size {spec.kit}' first") from None
+    except json.JSONDecodeError as error:
+        raise SizerError(f"{path}: not valid JSON ({error.msg}, line {error.lineno})") from None
+    if not isinstance(data, dict):
+        raise SizerError(f"{path}: not a table of sizes")
+    network = spec.network
+    for key, step in (("anode_um", network.anode_um), ("rb_segment_ohm", network.rb_segment_ohm),
+                      ("cb_unit_pf", network.cb_unit_pf)):
+        if data.get(key) != step:
+            raise SizerError(f"{path}: made with {key} = {data.get(key)!r}, but {spec.path} has {step:g}; "
+                             f"run 'ardent-sizer size {spec.kit}' again")
+    counts = {}
+    for key, most in (("anode_count", network.max_anodes), ("rb_segments", network.max_rb_segments),
+                      ("cb_units", network.max_cb_units)):
+        value = data.get(key)
+        if isinstance(value, bool) or not isinstance(value, int) or not 1 <= value <= most:
+            raise SizerError(f"{path}: '{key}' must be a whole number from 1 to {most}, not {value!r}")
+        counts[key] = value
+    return Sizes(**counts)
+
+
+# CONFIRMATION
+
+def confirmation_netlist(kit, steps, choice, rb_ohm, cb_f):
+    """pd_network with the kit's diode array and ideal Rb and Cb at their corner values."""
+    lines = [".subckt pd_network RFIN RFOUT BIAS VSS",
+             f"C1 RFIN A {cb_f:.6g}",
+             f"C2 A RFOUT {cb_f:.6g}",
+             f"R1 A BIAS {rb_ohm:.6g}"]
+    lines += [kit.diode_instance(f"XD{unit + 1}", "A", "VSS", steps.anode_um) for unit in range(choice.anode_count)]
+    lines.append(".ends pd_network")
+    return "\n".join(lines) + "\n"
+
+
+def confirm(kit, evaluator, judged, limits, folder, bench="benches/tran.sp"):
+    """One ngspice .tran of the chosen network at the expansion's worst point, against the model."""
+    from ardent_sizer import spice
+
+    corner_name, vref = judged.expansion_point
+    network = evaluator.network(judged.choice, corner_name, vref)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(kit.bench_header(limits.corners[corner_name], vref))
+    netlist = folder / "pd_network.spice"
+    netlist.write_text(confirmation_netlist(kit, evaluator.steps, judged.choice, network.rb_ohm, network.cb_f))
+    figures = spice.run_bench(bench, header, netlist, folder / "tran", ["expansion_db", "phase_dev_deg"],
+                              card_as_is=not kit.series_term_rewrite, timeout_s=600)
+    difference = figures["expansion_db"] - judged.expansion_db
+    if abs(difference) > CONFIRM_TOLERANCE_DB or figures["expansion_db"] < limits.expansion.bound:
+        raise SizerError(
+            f"ngspice gives {figures['expansion_db']:.3f} dB of expansion at {point_name(judged.expansion_point)} where the "
+            f"model predicts {judged.expansion_db:.3f} dB; see {folder / 'tran'}")
+    return {"point": point_name(judged.expansion_point), "expansion_db": figures["expansion_db"],
+            "phase_dev_deg": figures["phase_dev_deg"], "rb_ohm": network.rb_ohm, "cb_pf": network.cb_f * 1e12}
+
+
+# SIZER
+
+def steps_of(spec, kit):
+    from ardent_sizer.network import cb_side_um, rb_segment_length_um
+
+    network = spec.network
+    return Steps(anode_um=network.anode_um, max_anodes=network.max_anodes,
+                 rb_segment_ohm=network.rb_segment_ohm, max_rb_segments=network.max_rb_segments,
+                 rb_width_um=network.rb_width_um, rb_length_um=rb_segment_length_um(kit, network),
+                 cb_unit_pf=network.cb_unit_pf, cb_side_um=cb_side_um(kit, network),
+                 max_cb_units=network.max_cb_units)
+
+
+def size(spec, kit, folder, limits_path=None, study_path="signoff/imd3_study.toml"):
+    """Pick, confirm and write the network's counts; nothing is written unless all of it succeeds."""
+    limits = load_limits(limits_path or f"signoff/predistorter_{kit.name}.limits.toml", study_path)
+    steps = steps_of(spec, kit)
+    evaluator = ModelEvaluator(kit, steps, limits, spec.frequency_ghz * 1e9)
+    judged = search(steps, spec.target_expansion_db, evaluator, limits)
+    confirmation = confirm(kit, evaluator, judged, limits, Path(folder) / "sizing")
+    chosen = record(steps, judged, confirmation)
+    write_sizes(Path(folder) / "sizes.json", chosen)
+    return chosen

@@ -1,0 +1,190 @@
+import json
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from ardent_sizer import SizerError
+from ardent_sizer.sizing import (
+    RECOVERY_LIMIT, Choice, Limits, Row, Sizes, Steps, judge, load_limits, load_sizes, search, worst,
+    write_sizes)
+from ardent_sizer.spec import load_spec
+
+ROOT = Path(__file__).resolve().parents[1]
+LOCKED = ROOT / "signoff" / "predistorter_sky130.limits.toml"
+STUDY = ROOT / "signoff" / "imd3_study.toml"
+
+LOSS = Row("insertion_loss", 2.0, "max", (0.9, 1.5))
+EXPANSION = Row("gain_expansion", 0.5, "min", (1.5,))
+CORNERS = {"tt": {}, "ss_hot": {}, "ff_cold": {}}
+LIMITS = Limits(CORNERS, LOSS, EXPANSION, tone_spacing_hz=1e6)
+STEPS = Steps(anode_um=10.0, max_anodes=1, rb_segment_ohm=2000.0, max_rb_segments=4, rb_width_um=0.69,
+              rb_length_um=3.125, cb_unit_pf=1.85, cb_side_um=30.26, max_cb_units=1)
+
+
+class Table:
+    """An evaluator that looks figures up by (segments, corner, vref), so the search sees known values."""
+
+    def __init__(self, expansion, loss):
+        self.expansion_table, self.loss_table = expansion, loss
+
+    def expansion(self, choice, corner, vref):
+        return self.expansion_table(choice, corner, vref), 0.1
+
+    def loss(self, choice, corner, vref):
+        return self.loss_table(choice, corner, vref)
+
+
+def by_corner(values):
+    return lambda choice, corner, vref: values[corner]
+
+
+# WORST CORNER
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_loss_is_the_greatest_in_either_order(order):
+    values = {"a": 1.2, "b": 1.7}
+    assert worst({key: values[key] for key in order}, LOSS) == ("b", 1.7)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_expansion_is_the_least_in_either_order(order):
+    values = {"a": 0.81, "b": 0.62}
+    assert worst({key: values[key] for key in order}, EXPANSION) == ("b", 0.62)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(SizerError, match="no value"):
+        worst({}, LOSS)
+
+
+@pytest.mark.parametrize("loss_order", [("ff_cold", "tt"), ("tt", "ff_cold")])
+def test_judge_picks_the_worst_corner_of_each_row(loss_order):
+    corners = {name: {} for name in loss_order + ("ss_hot",)}
+    limits = replace(LIMITS, corners=corners)
+    loss = {"tt": 1.2, "ss_hot": 1.1, "ff_cold": 1.6}
+    expansion = {"tt": 0.8, "ss_hot": 0.7, "ff_cold": 0.9}
+    found = judge(Choice(1, 2, 4), Table(by_corner(expansion), by_corner(loss)), limits)
+    assert found[:4] == (("ff_cold", 0.9), 1.6, ("ss_hot", 1.5), 0.7)
+
+
+def test_judge_takes_the_loss_at_the_worse_vref():
+    loss = Table(by_corner({"tt": 0.8, "ss_hot": 0.8, "ff_cold": 0.8}),
+                 lambda choice, corner, vref: 1.0 + vref / 10)
+    assert judge(Choice(1, 2, 4), loss, LIMITS)[:2] == (("tt", 1.5), 1.15)
+
+
+# SEARCH
+
+def falling(values):
+    """Figures that fall as Rb grows, one per segment count, the same at every corner."""
+    return lambda choice, corner, vref: values[choice.rb_segments - 1]
+
+
+def test_search_takes_the_largest_rb_that_reaches_the_target():
+    table = Table(falling([1.2, 0.9, 0.69, 0.4]), falling([2.5, 1.7, 1.3, 1.0]))
+    best = search(STEPS, 0.7, table, LIMITS)
+    assert best.choice == Choice(1, 2, 1)
+    assert best.expansion_db == 0.9 and best.loss_db == 1.7
+
+
+def test_loss_just_past_the_limit_is_infeasible():
+    table = Table(falling([1.2, 0.9, 0.69, 0.4]), falling([2.5, 2.0001, 1.3, 1.0]))
+    with pytest.raises(SizerError, match="no drawable network reaches 0.7 dB.*loses 2.000 dB at ff_cold"):
+        search(STEPS, 0.7, table, replace(LIMITS, corners={"ff_cold": {}}))
+
+
+def test_loss_at_the_limit_is_feasible():
+    table = Table(falling([1.2, 0.9, 0.69, 0.4]), falling([2.5, 2.0, 1.3, 1.0]))
+    assert search(STEPS, 0.7, table, LIMITS).loss_db == 2.0
+
+
+def test_expansion_just_short_of_the_target_is_infeasible():
+    table = Table(falling([0.6999, 0.6, 0.5, 0.4]), falling([1.5, 1.4, 1.3, 1.0]))
+    with pytest.raises(SizerError, match="gives 0.700 dB"):
+        search(STEPS, 0.7, table, LIMITS)
+
+
+def test_target_below_the_row_fails():
+    with pytest.raises(SizerError, match="below the row's 0.5 dB"):
+        search(STEPS, 0.49, Table(falling([1, 1, 1, 1]), falling([1, 1, 1, 1])), LIMITS)
+
+
+def test_recovery_limit_bars_a_slow_anode():
+    # Rb x 2Cb x 1 MHz at 4 segments of 10 kOhm and 1.85 pF is 0.148, past the limit.
+    steps = replace(STEPS, rb_segment_ohm=10e3)
+    table = Table(falling([0.9, 0.8, 0.75, 0.72]), falling([1.9, 1.5, 1.2, 1.0]))
+    best = search(steps, 0.7, table, LIMITS)
+    assert best.choice.rb_segments == 3
+    assert best.recovery <= RECOVERY_LIMIT
+
+
+# LOCKED LIMITS
+
+def test_locked_limits_read():
+    limits = load_limits(LOCKED, STUDY)
+    assert set(limits.corners) == {"tt", "ss_hot", "ff_cold"}
+    assert (limits.loss.bound, limits.loss.sense, limits.loss.vref) == (2.0, "max", (0.9, 1.5))
+    assert (limits.expansion.bound, limits.expansion.sense, limits.expansion.vref) == (0.5, "min", (1.5,))
+    assert limits.tone_spacing_hz == pytest.approx(1e6)
+
+
+def test_limits_without_the_loss_row_fail(tmp_path):
+    text = LOCKED.read_text().replace('name = "insertion_loss"', 'name = "other_loss"')
+    (tmp_path / "limits.toml").write_text(text)
+    with pytest.raises(SizerError, match="no single \\[\\[spec\\]\\] row insertion_loss"):
+        load_limits(tmp_path / "limits.toml", STUDY)
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(SizerError, match="cannot read the limits"):
+        load_limits(tmp_path / "absent.toml", STUDY)
+
+
+# SIZES FILE
+
+@pytest.fixture
+def spec():
+    return load_spec(ROOT / "spec" / "sky130.toml")
+
+
+def sizes_file(tmp_path, spec, **changes):
+    record = {"anode_um": spec.network.anode_um, "rb_segment_ohm": spec.network.rb_segment_ohm,
+              "cb_unit_pf": spec.network.cb_unit_pf, "anode_count": 1, "rb_segments": 2, "cb_units": 4}
+    record.update(changes)
+    path = tmp_path / "sizes.json"
+    write_sizes(path, record)
+    return path
+
+
+def test_sizes_read(tmp_path, spec):
+    assert load_sizes(sizes_file(tmp_path, spec), spec) == Sizes(1, 2, 4)
+
+
+def test_missing_sizes_fail(tmp_path, spec):
+    with pytest.raises(SizerError, match="run 'ardent-sizer size sky130' first"):
+        load_sizes(tmp_path / "sizes.json", spec)
+
+
+def test_garbled_sizes_fail(tmp_path, spec):
+    path = tmp_path / "sizes.json"
+    path.write_text('{"anode_count": 1,')
+    with pytest.raises(SizerError, match="not valid JSON"):
+        load_sizes(path, spec)
+
+
+def test_sizes_of_other_steps_fail(tmp_path, spec):
+    with pytest.raises(SizerError, match="made with cb_unit_pf"):
+        load_sizes(sizes_file(tmp_path, spec, cb_unit_pf=2.0), spec)
+
+
+@pytest.mark.parametrize("key, value", [("anode_count", 0), ("rb_segments", 7), ("cb_units", 2.0)])
+def test_count_out_of_its_steps_fails(tmp_path, spec, key, value):
+    with pytest.raises(SizerError, match=f"'{key}' must be a whole number"):
+        load_sizes(sizes_file(tmp_path, spec, **{key: value}), spec)
+
+
+def test_sizes_are_written_whole(tmp_path):
+    write_sizes(tmp_path / "sizes.json", {"anode_count": 1})
+    assert json.loads((tmp_path / "sizes.json").read_text()) == {"anode_count": 1}
+    assert [path.name for path in tmp_path.iterdir()] == ["sizes.json"]
