@@ -3,11 +3,22 @@ from dataclasses import dataclass
 from functools import cached_property
 from pathlib import Path
 
+from ardent_sizer.diode import (Scope, card_branch, check_array, check_branches, corner_condition, place,
+                                read_library)
 from ardent_sizer.errors import SizerError
 
 DIODE = "sky130_fd_pr__diode_pd2nw_05v5"
 CAP_MIM = "sky130_fd_pr__cap_mim_m3_1"
 RES_HIGH_PO = "sky130_fd_pr__res_high_po"
+PROCESS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
+
+# Parameters that every corner header sets ahead of the kit files
+HEADER_PARAMS = {"MC_MM_SWITCH": 0, "MC_PR_SWITCH": 0, "corner_factor": 1, "process_mc_factor": 1,
+                 "mismatch_factor": 1}
+
+# Every pd2nw_05v5 that the project simulates is placed with rs_int = 0 (see
+# spice.without_series_term), so the card's rs, which is rs_int, is 0 in our runs.
+DIODE_PLACEMENT = {"rs_int": 0.0}
 
 
 def _need(path, what):
@@ -387,6 +398,8 @@ class Sky130:
         self.xschem_devices = self.xschem_lib / "sky130_fd_pr"
         if not self.xschem_devices.is_dir():
             raise SizerError(f"missing kit xschem device symbols: {self.xschem_devices}")
+        self.diode_models = self.model_dir / "models_diodes.spice"
+        self.diode_subckt = DIODE
 
     def model_file(self, name):
         return _need(self.model_dir / name, "kit model file")
@@ -425,9 +438,9 @@ class Sky130:
             narrow_width_um=float(narrow.group(2)),
             length_grow_um=_figure(r"leff\s*=\s*\{\s*l\s*\+\s*" + _NUMBER, body, model, "leff"))
 
-    def corner_header(self, process, temp, res=None, cap=None):
-        """Model includes of one corner, with the process, resistor and capacitor corners apart."""
-        if process not in ("tt", "ss", "ff", "sf", "fs"):
+    def corner_files(self, process, res=None, cap=None):
+        """Kit files of one corner in the order the header includes them."""
+        if process not in PROCESS_CORNERS:
             raise SizerError(f"unknown sky130 process corner '{process}'")
         for name, value in (("res", res), ("cap", cap)):
             if value not in (None, "high", "low"):
@@ -444,7 +457,12 @@ class Sky130:
                   _need(combined / "corners" / process / "specialized_cells.spice", "kit corner file"),
                   _need(combined / "rescap" / f"{rescap}.spice", "kit corner file"),
                   _need(combined / "rescap" / f"{rescap}__lin.spice", "kit corner file")]
-        lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+        return files
+
+    def corner_header(self, process, temp, res=None, cap=None):
+        """Model includes of one corner, with the process, resistor and capacitor corners apart."""
+        files = self.corner_files(process, res, cap)
+        lines = [".param " + " ".join(f"{name}={value}" for name, value in HEADER_PARAMS.items())]
         lines += [f".include {path}" for path in files]
         lines.append(f".temp {temp:g}")
         return "\n".join(lines) + "\n"
@@ -453,3 +471,40 @@ class Sky130:
         """Header of one [[corner]] of the locked limits at one VREF, as signoff hands it to a bench."""
         header = self.corner_header(corner["process"], corner["temp"], corner.get("res"), corner.get("cap"))
         return f"* {corner['name']} vref={vref:g}\n{header}.param vdd={corner['vdd']:g} vref={vref:g}\n"
+
+    # DIODE CARD
+
+    def parameter_scope(self, process, res=None, cap=None):
+        """Global parameters of one corner: the header's own, then the kit's parameter files in header order.
+
+        The large model files are left out. They define no parameter that the
+        diode card reads, and a name that no file defines fails when it is read.
+        """
+        scope = Scope(values=HEADER_PARAMS)
+        for path in self.corner_files(process, res, cap):
+            if path.name.startswith("parameters_") or path.name == "models_global.spice":
+                scope = Scope(read_library(path).parameters, scope)
+        return scope
+
+    def placed_diodes(self, anode_um, corner):
+        """The diode of one anode's instance at one [[corner]], with its evaluated card.
+
+        The anode is placed as the netlist places it: area = side squared in um^2,
+        perim = 4 sides in um, and rs_int = 0.
+        """
+        process, _ = corner_condition(corner, self.name)
+        library = read_library(self.diode_models)
+        scope = Scope(library.parameters, self.parameter_scope(process, corner.get("res"), corner.get("cap")))
+        given = {"area": anode_um * anode_um, "perim": 4.0 * anode_um, **DIODE_PLACEMENT}
+        return place(library, self.diode_subckt, given, scope)
+
+    def diode(self, anode_um, count, corner):
+        """Branches of count square anodes of side anode_um at one [[corner]] of the locked limits.
+
+        Each anode is its own instance, so each gives its own branch.
+        """
+        anode_um, count = check_array(anode_um, count)
+        _, temp = corner_condition(corner, self.name)
+        anode = [card_branch(diode.card, diode.area, diode.perimeter, temp, diode.where)
+                 for diode in self.placed_diodes(anode_um, corner)]
+        return check_branches(tuple(anode) * count, self.diode_models)
