@@ -1,4 +1,5 @@
 import math
+from collections import Counter
 from dataclasses import dataclass
 
 import numpy
@@ -48,20 +49,24 @@ def ideal_drive(branch, v0, v1):
 
 
 def sampled_drive(branch, v0, v1):
-    """Any junction law under a cosine drive, averaged over one period (used with a knee)."""
+    """Any junction law under a cosine drive, averaged over one period."""
     if abs(v1) < 1e-9:
-        step = 1e-6
-        return Drive(branch.current(v0), (branch.current(v0 + step) - branch.current(v0 - step)) / (2 * step))
-    ideal = branch.saturation_a * numpy.expm1((v0 + v1 * COSINES) / branch.slope_v)
-    forward = ideal > 1e-18
-    current = numpy.where(forward, ideal / (1.0 + numpy.sqrt(numpy.where(forward, ideal, 0.0) / branch.knee_a)), ideal)
+        return Drive(branch.current(v0), branch.conductance_s(v0))
+    current = branch.currents(v0 + v1 * COSINES)
     return Drive(float(numpy.mean(current)), float(2 * numpy.mean(current * COSINES) / v1))
 
 
+# A knee this far above the largest current of the cycle changes it by under 0.1 %.
+KNEE_CLEARANCE = 1e6
+
+
 def junction_drive(branch, v0, v1):
-    if branch.knee_a:
-        return sampled_drive(branch, v0, v1)
-    return ideal_drive(branch, v0, v1)
+    """The Bessel form for a plain exponential law, the sampled law for a knee or a recombination term."""
+    if branch.recombination is None:
+        peak = branch.saturation_a * math.exp(min((v0 + abs(v1)) / branch.slope_v, 700.0))
+        if not branch.knee_a or branch.knee_a > KNEE_CLEARANCE * peak:
+            return ideal_drive(branch, v0, v1)
+    return sampled_drive(branch, v0, v1)
 
 
 @dataclass(frozen=True)
@@ -178,14 +183,18 @@ def emf_amplitude(drive_dbm, z0_ohm=Z0_OHM):
 
 
 def _diode(network, v0, v1, omega):
-    states = [branch_state(branch, v0, v1, omega) for branch in network.branches]
-    return sum(state.dc_a for state in states), sum(state.admittance_s for state in states)
+    dc, admittance = 0.0, 0j
+    for branch, count in Counter(network.branches).items():      # an array repeats one anode's branches
+        state = branch_state(branch, v0, v1, omega)
+        dc += count * state.dc_a
+        admittance += count * state.admittance_s
+    return dc, admittance
 
 
 def _anode_dc(network, swing, omega):
     """Anode DC voltage where the current through Rb equals the rectified diode current."""
     def excess(v0):
-        dc = sum(_branch_dc(branch, v0, swing, omega) for branch in network.branches)
+        dc = sum(count * _branch_dc(branch, v0, swing, omega) for branch, count in Counter(network.branches).items())
         return dc - (network.bias_v - v0) / network.rb_ohm
     return root(excess, -1.0 - swing, network.bias_v)
 
