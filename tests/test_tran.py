@@ -139,6 +139,7 @@ def test_the_first_agreeing_pair_is_near_the_settled_figure(tmp_path, kit, reque
                    kit, names=TRACE)
     assert settled["high_windows"] == 30
     error = first["expansion_db"] - (settled["high_gain_db"] - settled["low_gain_db"])
-    print(f"{network} {corner}: {first['expansion_db']:.4f} dB after {first['high_windows']:.0f} windows, "
+    print(f"{network} {corner}: {first['expansion_db']:.4f} dB after {first['low_windows']:.0f} and "
+          f"{first['high_windows']:.0f} windows, "
           f"{error:+.4f} dB against the settled run")
     assert abs(error) <= allowed
