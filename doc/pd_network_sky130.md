@@ -106,4 +106,4 @@ The fault `tests/faults/rb_16k.patch` draws Rb at 16 kOhm, and the same signoff 
 | ss_hot | 0.244 dB | +1.211 deg |
 | ff_cold | 0.287 dB | +0.513 deg |
 
-Each tran run took about 0.7 s on one core (extracted netlist at ss_hot, with the current-law check), and a run with an unsettled tone about 1 s. The whole signoff run, with the three faults, took 12 s. The bench does not yet print bias_sag_mv, which waits for pd_buffer to drive BIAS.
+Each tran run took about 0.7 s on one core (extracted netlist at ss_hot, with the current-law check), and a run with an unsettled tone about 1 s. The whole signoff run, with the three faults, took 10 s to 14 s in three runs (spec 2 s and faults 4 s to 6 s). The bench does not yet print bias_sag_mv, which waits for pd_buffer to drive BIAS.
