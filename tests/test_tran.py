@@ -7,12 +7,22 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT, corner_header, schematic_netlist
+from conftest import CASES, REFERENCE, ROOT, corner_header, schematic_netlist
 from ardent_sizer import SizerError, spice
+from ardent_sizer.sizing import Sizes
 
 BENCH = ROOT / "benches" / "tran.sp"
 FIGURES = ["expansion_db", "phase_dev_deg"]
 TRACE = ["low_gain_db", "high_gain_db", "low_windows", "high_windows", "low_change_db", "high_change_db"]
+
+# Three anodes with 6 kOhm is what the sizer picked when these tests were written, and the
+# rb_16k fault draws Rb as eight segments on the sizer's pick.
+NETWORKS = {
+    "one_anode_4k": REFERENCE,
+    "one_anode_16k": Sizes(anode_count=1, rb_segments=8, cb_units=4),
+    "three_anodes_6k": Sizes(anode_count=3, rb_segments=3, cb_units=4),
+    "three_anodes_16k": Sizes(anode_count=3, rb_segments=8, cb_units=4),
+}
 
 
 def bench_with(folder, **params):
@@ -33,13 +43,15 @@ def tran(bench, corner, netlist, folder, kit, names=FIGURES + TRACE):
 
 
 @pytest.fixture(scope="session")
-def rb_16k_netlist(kit, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("rb_16k")
-    spec = folder / "spec.toml"
-    text = (ROOT / "spec" / "sky130.toml").read_text()
-    assert "rb_ohm = 4000.0\n" in text
-    spec.write_text(text.replace("rb_ohm = 4000.0\n", "rb_ohm = 16000.0\n"))
-    return schematic_netlist(kit, spec, folder)
+def network_netlist(kit, tmp_path_factory):
+    built = {}
+
+    def netlist_of(name):
+        if name not in built:
+            built[name] = schematic_netlist(kit, ROOT / "spec" / "sky130.toml", tmp_path_factory.mktemp(name),
+                                            NETWORKS[name])
+        return built[name]
+    return netlist_of
 
 
 @pytest.fixture(scope="module")
@@ -128,18 +140,15 @@ def test_a_window_of_part_periods_fails(tmp_path, kit, netlist):
 # WEAKNESS OF THE RULE
 # Two windows can agree while the anode still drifts. The figure at the first agreeing pair is
 # held to a run of 30 windows that takes the last one.
-@pytest.mark.parametrize("network, corner, allowed", [
-    ("nominal", "tt", 0.02), ("nominal", "ss_hot", 0.02), ("nominal", "ff_cold", 0.02),
-    ("rb_16k", "tt", 0.05), ("rb_16k", "ss_hot", 0.05), ("rb_16k", "ff_cold", 0.05),
-])
-def test_the_first_agreeing_pair_is_near_the_settled_figure(tmp_path, kit, request, network, corner, allowed):
-    netlist = request.getfixturevalue("netlist" if network == "nominal" else "rb_16k_netlist")
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+@pytest.mark.parametrize("network", list(NETWORKS))
+def test_the_first_agreeing_pair_is_near_the_settled_figure(tmp_path, kit, network_netlist, network, corner):
+    netlist = network_netlist(network)
     first = tran(BENCH, corner, netlist, tmp_path / "first", kit)
     settled = tran(bench_with(tmp_path / "long", windows=30, settled_db=-1), corner, netlist, tmp_path / "settled",
                    kit, names=TRACE)
     assert settled["high_windows"] == 30
     error = first["expansion_db"] - (settled["high_gain_db"] - settled["low_gain_db"])
     print(f"{network} {corner}: {first['expansion_db']:.4f} dB after {first['low_windows']:.0f} and "
-          f"{first['high_windows']:.0f} windows, "
-          f"{error:+.4f} dB against the settled run")
-    assert abs(error) <= allowed
+          f"{first['high_windows']:.0f} windows, {error:+.4f} dB against the settled run")
+    assert abs(error) <= (0.05 if network.endswith("16k") else 0.02)
