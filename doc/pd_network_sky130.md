@@ -61,7 +61,7 @@ Two faults run in the same signoff run and fail the row by value:
 
 ## Single-tone bench
 
-The tran bench (`benches/tran.sp`) drives pd_network from a 50 ohm source into a 50 ohm load with one tone at 2.4 GHz, first at -20 dBm and then at +10 dBm of available power. BIAS comes from an ideal source at VREF until the buffer exists, and VDDA sits at the corner's supply. The two tones run in one deck, one after the other (alterparam and reset), and each starts as a sine from the operating point. signoff runs the bench at VREF = 1.5 V at each corner through `python3 -m ardent_sizer bench benches/tran.sp expansion_db phase_dev_deg --anode-balance`, so the diode is placed with rs_int = 0 and the current law at the anode is held, as for sparam.
+The tran bench (`benches/tran.sp`) drives pd_network from a 50 ohm source into a 50 ohm load with one tone at 2.4 GHz, first at -20 dBm and then at +10 dBm of available power. BIAS comes from an ideal source at VREF until the buffer exists, and VDDA sits at the corner's supply. The two tones run in one deck, one after the other (alterparam and reset), and each starts as a sine from the operating point. signoff runs the bench at VREF = 1.5 V at each corner through `python3 -m ardent_sizer bench benches/tran.sp expansion_db phase_dev_deg --anode-balance`, so the diode is placed with rs_int = 0 and the current law at the anode is held, as for sparam. The sizer's confirmation run (`ardent-sizer size`) uses the same deck.
 
 - .tran runs with a 5 ps maximum step, and ngspice saves it on the same 5 ps grid (`.options interp`). The linearize command would give the same uniform grid from a finished run, but it reads the end time of the tran command and so extrapolates a run that a breakpoint has paused.
 - The run is cut into windows of 48 carrier periods (20 ns, 4000 samples) from the start of the tone. The fundamental of v(RFOUT) and of the source EMF is taken over each window by a DFT at 2.4 GHz, and the gain is 2 v(RFOUT) over the EMF.
@@ -71,39 +71,47 @@ The tran bench (`benches/tran.sp`) drives pd_network from a 50 ohm source into a
 
 After each window the run is paused by a breakpoint and the gain of that window is compared with the one before. The first pair of successive windows whose gains agree within 0.01 dB ends the tone, and its later window gives the figure. A tone has at most 40 windows (800 ns). If no pair agrees, the deck prints neither figure and the bench command fails. The log names the tone and the change in its last window.
 
-The rule can accept a figure that is still drifting. If the gain relaxes with a time constant tau, and two windows of length W differ by d, the figure is still d / (exp(W / tau) - 1) from its end value, or about d tau / W when tau is far above W. Had the anode relaxed with Rb x 2Cb (59 ns at 4 kOhm and 237 ns at 16 kOhm), a pair just inside 0.01 dB could have been 0.025 dB and 0.11 dB off. Under a steady tone, though, the diode stays forward biased and the anode relaxes through the diode's small-signal resistance, not through Rb. By hand, 2Cb (14.8 pF) times that resistance (n = 1.36) in parallel with Rb, plus the two ports in parallel, is 3.2 ns at 174 uA (4 kOhm) and 11 ns at 46.5 uA (16 kOhm), the diode currents of the current-law check at tt in the signoff run below. A 20 ns window then leaves about a fifth of d at 16 kOhm and far less at 4 kOhm.
+The rule can accept a figure that is still drifting. If the gain relaxes with a time constant tau, and two windows of length W differ by d, the figure is still d / (exp(W / tau) - 1) from its end value, or about d tau / W when tau is far above W. Had the anode relaxed with Rb x 2Cb (89 ns at 6 kOhm and 237 ns at 16 kOhm, with Cb = 7.4 pF), a pair just inside 0.01 dB could have been 0.04 dB and 0.11 dB off. Under a steady tone, though, the diodes stay forward biased and the anode relaxes through their small-signal resistance, not through Rb. By hand, 2Cb times that resistance (n = 1.36) in parallel with Rb, plus the two ports in parallel, is 4.4 ns at 125 uA (three anodes, 6 kOhm) and 11 ns at 49 uA (three anodes, 16 kOhm), the currents of the current-law check at tt in the signoff run below. A 20 ns window then leaves about a fifth of d at 16 kOhm and far less at 6 kOhm.
 
-We held the figure at the first agreeing pair to a run of 30 windows that takes the last one, on the schematic netlist at VREF = 1.5 V (`pytest -s tests/test_tran.py -k settled_figure`, on the commit that carries this section).
+We held the figure at the first agreeing pair to a run of 30 windows that takes the last one, on schematic netlists at VREF = 1.5 V (`pytest -s tests/test_tran.py -k settled_figure`, on the commit that carries this section). One anode with 4 kOhm is the plan's starting point, three anodes with 6 kOhm is the sizer's pick on this commit, and 16 kOhm is eight 2 kOhm segments, as the rb_16k fault draws it. Cb is 7.4 pF throughout.
 
-| network | corner | expansion at the first agreeing pair | windows per tone | against 30 windows |
-|---|---|---|---|---|
-| Rb = 4 kOhm | tt | 0.8037 dB | 3 | 0.0000 dB |
-| Rb = 4 kOhm | ss_hot | 0.7381 dB | 3 | 0.0000 dB |
-| Rb = 4 kOhm | ff_cold | 0.9201 dB | 3 | 0.0000 dB |
-| Rb = 16 kOhm | tt | 0.2530 dB | 3 | +0.0003 dB |
-| Rb = 16 kOhm | ss_hot | 0.2361 dB | 3 | -0.0001 dB |
-| Rb = 16 kOhm | ff_cold | 0.2829 dB | 3 | +0.0002 dB |
+| network | corner | expansion at the first agreeing pair | against 30 windows |
+|---|---|---|---|
+| one anode, 4 kOhm | tt | 0.8037 dB | 0.0000 dB |
+| one anode, 4 kOhm | ss_hot | 0.7381 dB | 0.0000 dB |
+| one anode, 4 kOhm | ff_cold | 0.9201 dB | 0.0000 dB |
+| one anode, 16 kOhm | tt | 0.2535 dB | +0.0003 dB |
+| one anode, 16 kOhm | ss_hot | 0.2383 dB | -0.0002 dB |
+| one anode, 16 kOhm | ff_cold | 0.2817 dB | +0.0002 dB |
+| three anodes, 6 kOhm | tt | 0.6869 dB | 0.0000 dB |
+| three anodes, 6 kOhm | ss_hot | 0.6615 dB | 0.0000 dB |
+| three anodes, 6 kOhm | ff_cold | 0.7481 dB | 0.0000 dB |
+| three anodes, 16 kOhm | tt | 0.3675 dB | +0.0003 dB |
+| three anodes, 16 kOhm | ss_hot | 0.3660 dB | -0.0001 dB |
+| three anodes, 16 kOhm | ff_cold | 0.3767 dB | +0.0002 dB |
 
-No case came near the 0.05 dB at which we would count the rule as missed. The weakness remains wherever the anode must recover through Rb alone with the diode off, as on the falling envelope of two tones. Each tone of this bench starts from the operating point after a reset, so a bench that steps the drive down within one run must lengthen the window. The 5 ps step itself moves the pd2nw expansion by 0.001 dB against 0.1 ps ("Diode card against the vertical PNP card", section "Time step"). The tests also hold the rule to a tolerance just above and just below the change at the first agreeing pair (windows 3 and 4), to a count one window short of that pair (no figure), and to a network with Cb of 5 nF (`tests/cases/slow_anode.spice`), which still moves more than 0.01 dB per window after 40 windows and gives no figure.
+Both tones settled at their third window in every case, and no case came near the 0.05 dB at which we would count the rule as missed. The weakness remains wherever the anode must recover through Rb alone with the diode off, as on the falling envelope of two tones. Each tone of this bench starts from the operating point after a reset, so only a bench that steps the drive down within one run would need a longer window. The 5 ps step itself moves the pd2nw expansion by 0.001 dB against 0.1 ps ("Diode card against the vertical PNP card", section "Time step").
+
+The tests also hold the rule to a tolerance just above and just below the change at the first agreeing pair (windows 3 and 4), to a count one window short of that pair (no figure), and to a network with Cb of 5 nF (`tests/cases/slow_anode.spice`), which still moves more than 0.01 dB per window after 40 windows and gives no figure. On one anode with 4 kOhm at tt the bench gives 0.8037 dB, against 0.803 dB in "Anode recovery under a two-tone envelope" (section "Results").
 
 ### Results
 
-From `signoff run signoff/predistorter_sky130.toml` after `make build`, on the commit that carries this section, on the extracted netlists at VREF = 1.5 V. The gains are from the run logs of the same run, and every tone settled at its third window.
+From `signoff run signoff/predistorter_sky130.toml` after `make build`, on the commit that carries this section, on the extracted netlists at VREF = 1.5 V. The network is the sizer's pick (three 10 um anodes, Rb of three 2 kOhm segments, Cb of four 1.85 pF units). The gains are from the run logs of the same run, and every tone settled at its third window.
 
 | corner | gain at -20 dBm | gain at +10 dBm | expansion_db | phase_dev_deg |
 |---|---|---|---|---|
-| tt | -1.298 dB | -0.493 dB | 0.805 dB | -0.079 deg |
-| ss_hot | -1.191 dB | -0.449 dB | 0.741 dB | +0.472 deg |
-| ff_cold | -1.473 dB | -0.553 dB | 0.919 dB | -0.627 deg |
+| tt | -1.287 dB | -0.589 dB | 0.698 dB | +2.116 deg |
+| ss_hot | -1.225 dB | -0.545 dB | 0.680 dB | +3.078 deg |
+| ff_cold | -1.387 dB | -0.634 dB | 0.753 dB | +1.212 deg |
 
-The gain expansion row (at least 0.5 dB) passes at all three corners, with 0.24 dB of margin at ss_hot. The tt figures equal those of the extracted pd2nw run at a 5 ps step in "Diode card against the vertical PNP card" (0.805 dB and -0.078 deg), and the schematic gives 0.8037 dB at tt against 0.803 dB in "Anode recovery under a two-tone envelope" (section "Results"). The phase deviation stretch row (at most -2 deg) stays unmet at every corner, and its sign changes with the corner.
+The gain expansion row (at least 0.5 dB) passes at all three corners, with 0.18 dB of margin at ss_hot. The sizer's confirmation run in the same `make build` gave 0.681 dB at ss_hot, on ideal Rb and Cb at their corner values. The phase deviation stretch row (at most -2 deg) stays unmet, and the phase moves the wrong way at every corner.
 
-The fault `tests/faults/rb_16k.patch` draws Rb at 16 kOhm, and the same signoff run catches it on the gain expansion row:
+The fault `tests/faults/rb_16k.patch` draws Rb as eight 2 kOhm segments (16 kOhm) on the sizer's pick, and the same signoff run catches it on the gain expansion row:
 
 | corner | expansion_db | phase_dev_deg |
 |---|---|---|
-| tt | 0.259 dB | +0.856 deg |
-| ss_hot | 0.244 dB | +1.211 deg |
-| ff_cold | 0.287 dB | +0.513 deg |
+| tt | 0.384 dB | +2.844 deg |
+| ss_hot | 0.388 dB | +3.533 deg |
+| ff_cold | 0.389 dB | +2.109 deg |
 
-Each tran run took about 0.7 s on one core (extracted netlist at ss_hot, with the current-law check), and a run with an unsettled tone about 1 s. The whole signoff run, with the three faults, took 10 s to 14 s in three runs (spec 2 s and faults 4 s to 6 s). The bench does not yet print bias_sag_mv, which waits for pd_buffer to drive BIAS.
+Each tran run took 0.8 s to 0.9 s on one core (extracted netlist at ss_hot, with the current-law check), and a run with an unsettled tone about 1 s. The whole signoff run, with the three faults, took 18 s (spec 2 s, faults 12 s, each fault rebuilding sizes.json and the cell). The bench does not yet print bias_sag_mv, which waits for pd_buffer to drive BIAS.
