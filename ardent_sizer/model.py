@@ -7,7 +7,7 @@ import numpy
 from ardent_sizer.errors import SizerError
 
 Z0_OHM = 50.0
-QUADRATURE_POINTS = 256       # per carrier period; exact for exp(x cos t) far beyond x = 40
+QUADRATURE_POINTS = 512       # per carrier period; exact for exp(x cos t) up to x = 128
 BISECTION_STEPS = 80
 ANGLES = 2 * numpy.pi * numpy.arange(QUADRATURE_POINTS) / QUADRATURE_POINTS
 COSINES = numpy.cos(ANGLES)

@@ -18,6 +18,7 @@ class Sg13g2:
     so the corner header leaves them out for now.
     """
     name = "sg13g2"
+    series_term_rewrite = False     # dpantenna's series resistance is large and real, so it stays
 
     def __init__(self, root):
         self.root = Path(root) / "ihp-sg13g2"
@@ -93,6 +94,11 @@ class Sg13g2:
                 raise SizerError(f"{self.diode_symbol}: default {name}={defaults[name]} differs from "
                                  f"{own[name]} in {self.diode_models.name}, so the unit of {name} is unclear")
         return {"l": anode_um * 1e-6, "w": anode_um * 1e-6}
+
+    def diode_instance(self, name, anode, cathode, anode_um):
+        """One square dpantenna anode as a netlist line, l and w in metres as the kit's symbol gives them."""
+        placement = self.diode_placement(anode_um)
+        return f"{name} {anode} {cathode} {DIODE} l={placement['l']:.6g} w={placement['w']:.6g}"
 
     def placed_diodes(self, anode_um, corner):
         """The three diodes of one anode's dpantenna at one [[corner]], with their evaluated cards.
