@@ -4,12 +4,16 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from ardent_sizer import model
+from ardent_sizer import model, spice
 from ardent_sizer.errors import SizerError
 
 # Rb x 2Cb x tone spacing at or below this keeps the anode within a few mV of its steady value
 # under the locked two-tone envelope (doc/anode_recovery.md).
 RECOVERY_LIMIT = 0.12
+
+# The model meets ngspice to a few hundredths of a dB (doc/network_model.md), so loss margins
+# closer than this are taken as equal and the smaller network wins.
+LOSS_RESOLUTION_DB = 0.05
 
 # The model's expansion must agree with ngspice's at the chosen point within this.
 CONFIRM_TOLERANCE_DB = 1.0
@@ -149,12 +153,13 @@ def search(steps, target_db, evaluator, limits):
 
     For each array and Cb the expansion falls and the loss falls as Rb grows, so the largest Rb
     that still reaches the target is the best of that pair, and it is found by bisection over
-    the segment count. Ties go to the smaller array, then to the fewer Cb units.
+    the segment count. Margins within LOSS_RESOLUTION_DB of the largest count as equal, and
+    among them the smaller array, then the fewer Cb units, wins.
     """
     if target_db < limits.expansion.bound:
         raise SizerError(f"the target expansion {target_db:g} dB lies below the row's "
                          f"{limits.expansion.bound:g} dB")
-    best = closest = None
+    feasible, closest = [], None
     for anode_count in range(1, steps.max_anodes + 1):
         for cb_units in range(1, steps.max_cb_units + 1):
             judged = {}
@@ -182,11 +187,9 @@ def search(steps, target_db, evaluator, limits):
             for candidate in judged.values():
                 if closest is None or _shortfall(candidate, target_db, limits) < _shortfall(closest, target_db, limits):
                     closest = candidate
-            if pick.expansion_db < target_db or limits.loss.margin(pick.loss_db) < 0:
-                continue
-            if best is None or limits.loss.margin(pick.loss_db) > limits.loss.margin(best.loss_db):
-                best = pick
-    if best is None:
+            if pick.expansion_db >= target_db and limits.loss.margin(pick.loss_db) >= 0:
+                feasible.append(pick)
+    if not feasible:
         if closest is None:
             raise SizerError("no drawable network keeps Rb x 2Cb x tone spacing at or below "
                              f"{RECOVERY_LIMIT:g}")
@@ -195,7 +198,8 @@ def search(steps, target_db, evaluator, limits):
             f"{limits.loss.bound:g} dB; the closest ({_describe(closest)}) gives {closest.expansion_db:.3f} dB "
             f"at {point_name(closest.expansion_point)} and loses {closest.loss_db:.3f} dB at "
             f"{point_name(closest.loss_point)}")
-    return best
+    largest = max(limits.loss.margin(pick.loss_db) for pick in feasible)
+    return next(pick for pick in feasible if limits.loss.margin(pick.loss_db) >= largest - LOSS_RESOLUTION_DB)
 
 
 def _recovery(steps, choice, limits):
@@ -332,8 +336,6 @@ def confirmation_netlist(kit, steps, choice, rb_ohm, cb_f):
 
 def confirm(kit, evaluator, judged, limits, folder, bench="benches/tran.sp"):
     """One ngspice .tran of the chosen network at the expansion's worst point, against the model."""
-    from ardent_sizer import spice
-
     corner_name, vref = judged.expansion_point
     network = evaluator.network(judged.choice, corner_name, vref)
     folder = Path(folder)

@@ -187,3 +187,57 @@ def test_predict_refuses_in_one_line(arguments, message):
     lines = result.stderr.strip().splitlines()
     assert len(lines) == 1 and lines[0].startswith("ardent-sizer: error:"), result.stderr
     assert message in lines[0]
+
+
+# AGAINST THE SCHEMATIC
+
+def test_prediction_meets_ngspice_on_the_schematic_at_tt(kit, netlist, tmp_path):
+    # Our goal is 0.2 dB; the sizer is held to 1 dB.
+    from conftest import REFERENCE, corner_header
+    from ardent_sizer import sizing
+    from ardent_sizer.spec import load_spec
+
+    spec = load_spec(ROOT / "spec" / "sky130.toml")
+    limits = sizing.load_limits(LIMITS, ROOT / "signoff" / "imd3_study.toml")
+    evaluator = sizing.ModelEvaluator(kit, sizing.steps_of(spec, kit), limits, 2.4e9)
+    choice = sizing.Choice(REFERENCE.anode_count, REFERENCE.rb_segments, REFERENCE.cb_units)
+    header = corner_header(kit, "tt", 1.5, tmp_path / "header.spice")
+    loss = spice.run_bench(ROOT / "benches" / "sparam.sp", header, netlist, tmp_path / "sparam", ["il_db"])
+    tran = spice.run_bench(ROOT / "benches" / "tran.sp", header, netlist, tmp_path / "tran", ["expansion_db"])
+    assert evaluator.loss(choice, "tt", 1.5) == pytest.approx(loss["il_db"], abs=0.2)
+    assert evaluator.expansion(choice, "tt", 1.5)[0] == pytest.approx(tran["expansion_db"], abs=0.2)
+
+
+RC_DECK = """* kit Rb and Cb at one corner
+Vr top 0 dc 1
+XR1 top m1 0 sky130_fd_pr__res_high_po_0p69 L={length} mult=1
+XR2 m1 m2 0 sky130_fd_pr__res_high_po_0p69 L={length} mult=1
+XR3 m2 0 0 sky130_fd_pr__res_high_po_0p69 L={length} mult=1
+Vc plate 0 dc 0 ac 1
+XC1 plate 0 sky130_fd_pr__cap_mim_m3_1 W={side} L={side} MF=1
+XC2 plate 0 sky130_fd_pr__cap_mim_m3_1 W={side} L={side} MF=1
+.control
+op
+let rb_ohm = 1/abs(i(vr))
+print rb_ohm
+ac lin 1 1e6 1e6
+let cb_f = abs(imag(i(vc)))/(2*pi*1e6)
+print cb_f
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_rb_and_cb_at_each_corner_meet_ngspice(kit, corner, tmp_path):
+    # The resistor body at the corner goes to VSS, so its parasitic capacitance stays out of Cb.
+    from conftest import corner_header
+    from ardent_sizer.layout.primitives import mim_side_um, segment_length_um
+
+    length, side = segment_length_um(kit, 2000.0, 0.69), mim_side_um(kit, 1.85e-12)
+    header = corner_header(kit, corner, 1.5, tmp_path / "header.spice")
+    deck = f"* rc\n.include {header}\n" + RC_DECK.format(length=length, side=side).split("\n", 1)[1]
+    figures = spice.run(deck, tmp_path / "run", ["rb_ohm", "cb_f"])
+    tables = locked_corners(LIMITS)
+    assert kit.rb_ohm(3, length, 0.69, tables[corner]) == pytest.approx(figures["rb_ohm"], rel=2e-3)
+    assert kit.cb_f(2, side, tables[corner]) == pytest.approx(figures["cb_f"], rel=2e-3)

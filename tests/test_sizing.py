@@ -6,7 +6,7 @@ import pytest
 
 from ardent_sizer import SizerError
 from ardent_sizer.sizing import (
-    RECOVERY_LIMIT, Choice, Limits, Row, Sizes, Steps, judge, load_limits, load_sizes, search, worst,
+    LOSS_RESOLUTION_DB, RECOVERY_LIMIT, Choice, Limits, Row, Sizes, Steps, judge, load_limits, load_sizes, search, size, worst,
     write_sizes)
 from ardent_sizer.spec import load_spec
 
@@ -110,6 +110,17 @@ def test_target_below_the_row_fails():
         search(STEPS, 0.49, Table(falling([1, 1, 1, 1]), falling([1, 1, 1, 1])), LIMITS)
 
 
+@pytest.mark.parametrize("two_anode_loss, picked", [(1.651, 1), (1.649, 2)])
+def test_margins_within_the_resolution_go_to_the_smaller_array(two_anode_loss, picked):
+    assert LOSS_RESOLUTION_DB == 0.05
+    # One anode loses 1.7 dB; two anodes win only when they lose more than 0.05 dB less.
+    steps = replace(STEPS, max_anodes=2)
+    loss = {1: 1.7, 2: two_anode_loss}
+    table = Table(falling([1.2, 0.9, 0.69, 0.4]),
+                  lambda choice, corner, vref: loss[choice.anode_count] + 0.1 * (choice.rb_segments - 2))
+    assert search(steps, 0.7, table, LIMITS).choice.anode_count == picked
+
+
 def test_recovery_limit_bars_a_slow_anode():
     # Rb x 2Cb x 1 MHz at 4 segments of 10 kOhm and 1.85 pF is 0.148, past the limit.
     steps = replace(STEPS, rb_segment_ohm=10e3)
@@ -188,3 +199,29 @@ def test_sizes_are_written_whole(tmp_path):
     write_sizes(tmp_path / "sizes.json", {"anode_count": 1})
     assert json.loads((tmp_path / "sizes.json").read_text()) == {"anode_count": 1}
     assert [path.name for path in tmp_path.iterdir()] == ["sizes.json"]
+
+
+# SIZER ON THE KIT
+
+@pytest.fixture(scope="module")
+def kit():
+    from ardent_sizer.kits import get_kit
+    return get_kit("sky130")
+
+
+def test_infeasible_target_fails_and_writes_nothing(kit, spec, tmp_path):
+    with pytest.raises(SizerError, match="no drawable network reaches 3 dB of expansion"):
+        size(replace(spec, target_expansion_db=3.0), kit, tmp_path, LOCKED, STUDY)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_failed_confirmation_writes_no_sizes(kit, spec, tmp_path, monkeypatch):
+    import ardent_sizer.sizing as sizing
+
+    def no_bench(*arguments, **keywords):
+        raise SizerError("missing bench benches/absent.sp")
+
+    monkeypatch.setattr(sizing.spice, "run_bench", no_bench)
+    with pytest.raises(SizerError, match="missing bench"):
+        size(spec, kit, tmp_path, LOCKED, STUDY)
+    assert not (tmp_path / "sizes.json").exists()

@@ -379,13 +379,19 @@ class ResHighPoFigures:
     narrow_slope: float
     narrow_width_um: float
     length_grow_um: float    # leff = l + length_grow_um
+    body_tc1: float          # the body's temperature terms about body_tnom_c; the head has none
+    body_tc2: float
+    body_tnom_c: float
 
     def effective_width(self, width_um):
         return width_um + self.body_grow_um - self.narrow_slope * max(self.narrow_width_um - width_um, 0.0)
 
-    def ohms(self, width_um, length_um):
+    def ohms(self, width_um, length_um, temp_c=None):
+        """Head and body in series, the body at temp_c (at its own tnom when None)."""
         weff = self.effective_width(width_um)
-        return self.head_ohm / (weff + self.head_grow_um) + self.sheet_ohm * (length_um + self.length_grow_um) / weff
+        rise = 0.0 if temp_c is None else temp_c - self.body_tnom_c
+        body = self.sheet_ohm * (length_um + self.length_grow_um) / weff
+        return self.head_ohm / (weff + self.head_grow_um) + body * (1 + self.body_tc1 * rise + self.body_tc2 * rise ** 2)
 
     def length(self, ohms, width_um):
         weff = self.effective_width(width_um)
@@ -453,7 +459,18 @@ class Sky130:
         narrow = re.search(r"weff\s*=\s*\{w\+rbody_dw-" + _NUMBER + r"\*max\(" + _NUMBER + r"-w,0\)", body)
         if not narrow:
             raise SizerError(f"{model}: cannot read the narrow-width term of weff")
+        card = _read(model)
+        body_model = re.search(r"^\.model\s+rbody_model\s+r\b(.*?)(?=^[^+])", body + "\n.", re.M | re.S)
+        terms = body_model and re.search(r"tc1\s*=\s*\{(\w+)\}\s*tc2\s*=\s*\{(\w+)\}\s*tnom\s*=\s*" + _NUMBER,
+                                         body_model.group(1))
+        if not terms:
+            raise SizerError(f"{model}: cannot read the temperature terms of rbody_model")
+        coefficients = {name: float(value) for name, value in
+                        re.findall(r"^\.param\s+(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$", card, re.M)}
         return ResHighPoFigures(
+            body_tc1=_param(coefficients, terms.group(1), model),
+            body_tc2=_param(coefficients, terms.group(2), model),
+            body_tnom_c=float(terms.group(3)),
             sheet_ohm=_param(params, "sw_sky130_fd_pr__res_high_po_rs", where),
             head_ohm=head_sheet * params.get("sw_poly_head_res", 1.0),
             head_grow_um=_figure(r"rhead\s.*?w\s*=\s*\{\s*weff\s*\+\s*" + _NUMBER, body, model, "the head width"),
@@ -465,7 +482,7 @@ class Sky130:
     def rb_ohm(self, segments, length_um, width_um, corner):
         """Rb of drawn res_high_po segments in series at one locked corner."""
         figures = self.res_high_po_at(corner.get("res"), corner["process"])
-        return segments * figures.ohms(width_um, length_um)
+        return segments * figures.ohms(width_um, length_um, corner["temp"])
 
     def cb_f(self, units, side_um, corner):
         """Capacitance of drawn square MIM units in parallel at one locked corner."""
