@@ -95,8 +95,9 @@ def spiceinit(seed=1):
 def run(deck_text, folder, names, timeout_s=120, seed=1):
     """Run one deck in its own folder with one thread and return the named figures.
 
-    The DC counts are placed under the title line. The wall-clock guard is the bound
-    of a .tran, for which ngspice has no count.
+    The DC counts are placed under the title line. ngspice has no count for a .tran,
+    so a deck bounds its own (the tran bench counts its windows), and the wall-clock
+    guard is the backstop whose expiry fails the run.
     """
     if shutil.which("ngspice") is None:
         raise SizerError("ngspice is not on PATH")

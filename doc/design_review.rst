@@ -18,15 +18,15 @@ First review
      - Fix or reason
      - Covered by
    * - 1
-     - SKY130 diode sized in metres (area = 625e-12), about 1e12 too small, because the kit library sets scale = 1e-6 and the card takes um^2 and um.
+     - SKY130 diode sized in metres (area = 625e-12), about 1e12 too small, because the card takes um^2 and um.
      - blocker
-     - Every size is kept in the card's units. The 10 um anode is area = 100, perim = 40, drawn and netlisted from one plan.
-     - ``tests/test_network.py::test_diode_in_kit_units``, ``tests/test_primitives.py`` (drawn anode area and perimeter), and lvs of pd_network in ``signoff run``, which compares area and perimeter within 1 %. The model-card test against ngspice is open under ``sizer:model:diode_law``.
+     - Every size is kept in the card's units. The 10 um anode is area = 100, perim = 40, drawn and netlisted from one plan. ngspice 45 takes area and pj as written on the instance (the scale option acts only on w and l), so the card's js and cj are per um^2, which the model-card test showed.
+     - ``tests/test_network.py::test_diode_in_kit_units``, ``tests/test_primitives.py`` (drawn anode area and perimeter), lvs of pd_network in ``signoff run``, which compares area and perimeter within 1 %, and the model-card test ``tests/test_cards.py::test_branches_meet_ngspice_at_the_operating_point``, which holds the anode, current and capacitance of one 10 um and one 25 um diode from the kit's card to ngspice .op at every corner (0.906 pF at 25 um and tt, ``doc/network_model.md``).
    * - 2
      - Loss and expansion picked at tt only. At 25 um and 4 kOhm the loss rises from 1.92 dB at tt to 2.15 dB at ff_cold.
      - major
-     - The network sizer must hold the loss row at ff_cold and the expansion row at ss_hot and check all three corners.
-     - ``signoff run`` holds insertion_loss at tt, ss_hot and ff_cold after extraction. The sizer is open under ``sizer:sizing:network``.
+     - The network sizer judges every candidate at all three corners, with the kit's Rb and Cb at each, and keeps the worst loss over both VREF points (ff_cold at 1.5 V for the pick) and the worst expansion (ss_hot).
+     - ``tests/test_sizing.py::test_judge_picks_the_worst_corner_of_each_row`` and ``::test_worst_loss_is_the_greatest_in_either_order`` (unequal values in both orders), ``::test_loss_just_past_the_limit_is_infeasible``, ``::test_expansion_just_short_of_the_target_is_infeasible``, and ``signoff run``, which holds insertion_loss and gain_expansion at the three corners after extraction.
    * - 3
      - SKY130 input pair in triode at VREF = 1.5 V, loop gain -30 dB, because a gate-drain resistor lifts nothing.
      - blocker
@@ -40,8 +40,8 @@ First review
    * - 5
      - Junction capacitance undefined above the built-in potential at the Figure 2 point.
      - major
-     - SPICE's linear extension above FC times PB, as ngspice does.
-     - Not built. Open under ``sizer:model:diode_law``.
+     - SPICE's linear extension above FC times PB, as ngspice does, for every depletion term of the card (``diode.Capacitance.at``).
+     - ``tests/test_cards.py::test_branches_meet_ngspice_at_the_operating_point``: at 25 um and tt the anode sits at 0.816 V, above FC PB (0.33 V), and the card's capacitance from the model is 0.90638 pF against ngspice's 0.90637 pF.
    * - 6
      - Rb shorted on SG13G2 moves the current from 0.995 mA to 1.040 mA only, so a fault on bias_current is not caught.
      - major
@@ -51,17 +51,17 @@ First review
      - A starved output lets BIAS sag at high drive, which looks like expansion.
      - major
      - Output device sized for the largest drive current at ss_hot, and bias_sag_mv held to 20 mV as a goal.
-     - Not built. Open under ``predistorter_sky130:spec:gain_expansion``, whose tran bench will print bias_sag_mv for the goal.
+     - Not built. Open under ``sizer:sizing:opamp:bias_sag_mv``: the tran bench must print bias_sag_mv for the goal once pd_buffer drives BIAS.
    * - 8
      - Phase deviation positive at 25 um, about 0.02 degrees at 10 um and 4 kOhm.
      - minor
      - Reported with its sign; the stretch row is expected to stay unmet.
-     - Not built. Open under ``predistorter_sky130:spec:gain_expansion`` (the tran bench prints both figures). The PNP comparison's run gives -0.084 degrees on the extracted network at tt and VREF = 1.5 V, and +5.37 degrees with ten anodes (``doc/pnp_comparison.md``), so the sign follows the size.
+     - The tran bench prints phase_dev_deg with its sign, and signoff prints the stretch row as missed: +0.08 degrees at tt, +0.59 at ss_hot and -0.40 at ff_cold on the sizer's pick (``doc/pd_network_sky130.md``). The sizer writes the predicted sign into ``sizes.json``. In the Figure 2 case the 25 um anode turns positive near +10 dBm in the model and in ngspice (``doc/network_model.md``), and the PNP comparison gives +5.37 degrees with ten anodes (``doc/pnp_comparison.md``), so the sign follows the size.
    * - 9
      - Series resistance left out of the model, which on SG13G2 removes the expansion.
      - major
-     - The model puts the card's series resistance in series with the junction on both kits.
-     - Not built. Open under ``sizer:model:diode_law``.
+     - The model puts the card's series resistance in series with the junction on both kits (``model.branch_state``).
+     - ``tests/test_model.py::test_series_resistance_takes_its_share_of_the_swing``, the model-card test on dpantenna at every corner, and the Figure 2 case on SG13G2, where the model and ngspice .tran both give no expansion (+0.003 dB and +0.002 dB at 10 um, -0.005 dB and -0.015 dB at 25 um, ``doc/network_model.md``).
 
 Second review
 -------------
@@ -79,7 +79,7 @@ Second review
      - The anode can't follow a two-tone envelope, because only Rb recharges both Cb (59 ns at 4 kOhm).
      - wrong at the locked 1 MHz spacing, holds from 4 MHz
      - At 1 MHz and 4 kOhm the anode stays within 8.7 mV of its quasi-static value and IMD3 within 0.33 dB. From 4 MHz it lags and the falling-edge expansion drops from 0.80 dB to 0.23 dB. The network sizer must hold Rb x 2Cb x spacing at or below 0.12.
-     - ``doc/anode_recovery.md`` (``python3 studies/anode_recovery/run.py``). The sizer's limit is open under ``sizer:sizing:network``, the locked study under ``study:imd3_two_tone``.
+     - ``doc/anode_recovery.md`` (``python3 studies/anode_recovery/run.py``). The sizer skips every candidate past 0.12 (``tests/test_sizing.py::test_recovery_limit_bars_a_slow_anode``), and its pick has 0.089. The locked study is open under ``study:imd3_two_tone``.
    * - 2
      - SG13G2 phase margin is checked only at the quiescent load, and full drive starves the second-stage NMOS.
      - not built yet
@@ -116,7 +116,7 @@ Review of the diode series-term change
    * - 12
      - Counts do not bound ngspice 45. With the card as it stands and itl1 = itl2 = 100, gminsteps = srcsteps = 10, it fell back to a transient operating point that ran past 60 s, and a shortened fallback ended "successfully" with 1.43 dB where the network loses 2.86 dB.
      - major
-     - The project's runner (``ardent_sizer/spice.py``) reads ngspice's stepping notes as they come and stops a run at "source stepping failed" or "Transient op started". Such a run is void whatever it printed. The counts itl1, itl2, gminsteps and srcsteps are set once (``DC_COUNTS``) and placed in every deck. For .tran the wall-clock guard is the bound, and its expiry fails the run.
+     - The project's runner (``ardent_sizer/spice.py``) reads ngspice's stepping notes as they come and stops a run at "source stepping failed" or "Transient op started". Such a run is void whatever it printed. The counts itl1, itl2, gminsteps and srcsteps are set once (``DC_COUNTS``) and placed in every deck. The tran bench is bounded by its count of windows (at most 40 of 20 ns per tone), and the wall-clock guard stays as a backstop whose expiry fails the run.
      - ``tests/test_spice.py::test_a_run_that_printed_its_figure_still_fails`` (a stand-in ngspice prints the fallback or failed source stepping and il_db = 1.43, then exits 0), ``::test_ten_anodes_with_the_card_as_it_stands_are_void`` and ``::test_card_as_it_stands_at_ff_cold_is_void``.
    * - 13
      - The planned PNP comparison measured stored charge, not the substrate path. On the ten-anode network, 86 units of pnp_05v5_W3p40L3p40 gave 8.97 dB of loss and 6.16 dB of expansion against 2.86 dB and 1.38 dB for pd2nw, because that card has tf = 615 ps, while 100 ohm in the collector moved the expansion by about 0.5 dB.
@@ -139,8 +139,8 @@ Found while building
    * - B1
      - The kit's sky130_fd_pr__diode_pd2nw_05v5 card sets rs_int = 600e-12 and ngspice divides it by the area in um^2, so a 10 um anode has 6e-12 ohm in series. Its conductance leaves about 1e-5 A of error in the KCL of the DC solution. Whether ngspice then converges depends on the matrix order: the schematic netlist at ff_cold and VREF = 0.9 V found no DC point with the default solver, and the extracted netlist found none with KLU. Where it converges, the point can still be wrong. With the card as it stands, the one-anode schematic at tt and VREF = 0.9 V carries 34.7 uA in the diode against 38.4 uA in Rb, and at ss_hot and 0.9 V 96.3 uA against 84.2 uA. Ten anodes found no DC point at five of the six points and at the sixth carried 142 uA against 231 uA. The same card sits under every later bench (tran, op, loop).
      - major
-     - Every simulation places each pd2nw_05v5 with rs_int = 0, as the kit's own ESD wrapper does. signoff's benches get it from the command bench of row 11, and the project's own runs (the tests, the anode recovery study, the PNP comparison and the sizer to come) from the same runner, through one function (``spice.without_series_term``). This is the design's model choice: a real 6 ohm per anode moves the loss by 0.02 dB (third review). ``make loss-check`` is retired, because signoff's sparam figures are now made with rs_int = 0 on signoff's own extraction, which is all that the check measured. The listed miss ``misses:card_dc_point_ff_cold`` is retired with it, because that point now stops as void in under a second. The card as it stands is run only by the tests that show its faults and by one comparison run of the anode recovery study.
-     - ``signoff run`` (sparam at six points after extraction, 0.488 dB to 1.591 dB, and the ten_anodes fault at 1.955 dB to 2.884 dB, both by value). In the same runs the command holds Rb current to diode current within 1 % in one .op of the netlist that each run used (``--anode-balance``), and ``tests/test_spice.py::test_bench_command_holds_the_current_law_at_the_anode`` shows it failing a netlist with 10 kOhm from the anode to VSS. ``tests/test_anode_balance.py::test_rb_current_equals_diode_current`` holds Rb current to diode current within 1 % in one .op of the netlist that the sparam bench ran, at all six points for one and for ten anodes, and ``::test_rb_current_matches_a_hand_calculation`` holds the Rb current to (VREF - anode) / 4 kOhm. ``::test_card_as_it_stands_breaks_the_law_or_is_void`` shows the card's fault at the same twelve points, and ``tests/test_spice.py::test_card_as_it_stands_at_ff_cold_is_void`` is the retired miss. The currents quoted above come from a scratch run of the same measure (``anode_balance.measure``) outside the tests.
+     - Every simulation places each pd2nw_05v5 with rs_int = 0, as the kit's own ESD wrapper does. signoff's benches get it from the command bench of row 11, and the project's own runs (the tests, the anode recovery study, the PNP comparison, the Figure 2 study and the sizer) from the same runner, through one function (``spice.without_series_term``). This is the design's model choice: a real 6 ohm per anode moves the loss by 0.02 dB (third review). ``make loss-check`` is retired, because signoff's sparam figures are now made with rs_int = 0 on signoff's own extraction, which is all that the check measured. The listed miss ``misses:card_dc_point_ff_cold`` is retired with it, because that point now stops as void in under a second. The card as it stands is run only by the tests that show its faults and by one comparison run of the anode recovery study.
+     - ``signoff run`` (sparam at six points after extraction, 0.393 dB to 1.496 dB on the sizer's pick, and the ten_anodes fault at 1.749 dB to 2.741 dB, both by value, and the tran bench at three points). In the same runs the command holds Rb current to diode current within 1 % in one .op of the netlist that each run used (``--anode-balance``), and ``tests/test_spice.py::test_bench_command_holds_the_current_law_at_the_anode`` shows it failing a netlist with 10 kOhm from the anode to VSS. ``tests/test_anode_balance.py::test_rb_current_equals_diode_current`` holds Rb current to diode current within 1 % in one .op of the netlist that the sparam bench ran, at all six points for one and for ten anodes, and ``::test_rb_current_matches_a_hand_calculation`` holds the Rb current to (VREF - anode) / 4 kOhm. ``::test_card_as_it_stands_breaks_the_law_or_is_void`` shows the card's fault at the same twelve points, and ``tests/test_spice.py::test_card_as_it_stands_at_ff_cold_is_void`` is the retired miss. The currents quoted above come from a scratch run of the same measure (``anode_balance.measure``) outside the tests.
    * - B2
      - The forward-biased p+ anode in its n-well is also the emitter of the vertical PNP to the substrate. In a scratch run of the kit's pnp_05v5 at 0.8 V and tt, 76.8 uA of 83.0 uA of emitter current went to the substrate, so most of the anode current returns through the p-substrate to the tie, not through the n+ ring. Neither that path nor the well's resistance is in the diode card, in LVS or in the extraction with "c".
      - major

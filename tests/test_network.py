@@ -68,7 +68,7 @@ def test_cdec_units_add_to_the_spec(kit, netlist_text):
 
 
 def test_diode_in_kit_units(netlist_text):
-    # The card takes um^2 and um because the kit library sets scale = 1e-6.
+    # The card takes um^2 and um; ngspice leaves area and pj as written.
     (diode,) = devices(netlist_text, "sky130_fd_pr__diode_pd2nw_05v5")
     assert diode[1:3] == ["A", "VSS"]
     assert value(diode, "area") == 100

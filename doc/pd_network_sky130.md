@@ -1,6 +1,6 @@
 # pd_network on SKY130
 
-pd_network is the diode network of the predistorter: Cb1 from RFIN to the anode A, Cb2 from A to RFOUT, one p+/n-well diode from A to VSS, Rb from A to BIAS and Cdec from BIAS to VSS. BIAS is driven by the bench until the buffer exists. The sizes are the plan's starting point and live in `spec/sky130.toml`, from which `make build` writes the xschem schematic and symbol, the netlist and the GDS into `build/sky130/`.
+pd_network is the diode network of the predistorter: Cb1 from RFIN to the anode A, Cb2 from A to RFOUT, one p+/n-well diode from A to VSS, Rb from A to BIAS and Cdec from BIAS to VSS. BIAS is driven by the bench until the buffer exists. `spec/sky130.toml` gives the drawable steps (the anode, the Rb segment and the Cb unit) and the target expansion. The network sizer picks the counts and writes them into `build/sky130/sizes.json` ("The paper's model and the network sizer"), and `make build` then writes the xschem schematic and symbol, the netlist and the GDS into `build/sky130/`.
 
 ## Ports
 
@@ -15,12 +15,12 @@ pd_network is the diode network of the predistorter: Cb1 from RFIN to the anode 
 
 | part | device | drawn | value |
 |---|---|---|---|
-| Cb1, Cb2 | sky130_fd_pr__cap_mim_m3_1 | 4 units of 30.26 um square each | 7.398 pF each |
+| Cb1, Cb2 | sky130_fd_pr__cap_mim_m3_1 | 6 units of 30.26 um square each | 11.097 pF each |
 | Cdec | sky130_fd_pr__cap_mim_m3_1 | 2 units of 29.85 um square | 3.600 pF |
 | D1 | sky130_fd_pr__diode_pd2nw_05v5 | one 10 um square anode, n+ ring as cathode | area = 100, perim = 40 |
 | Rb | sky130_fd_pr__res_high_po_0p69 | 2 segments of L = 3.125 um | 4.0 kOhm at tt |
 
-The MIM values follow the card (2 fF/um^2 over the plate grown by 0.15 um). The diode is sized in the card's own units, um^2 and um, because the kit library sets scale = 1e-6. The MIM top plates (metal 4) sit on A and BIAS, so the bottom-plate capacitance to substrate loads the 50 ohm ports and VSS rather than the anode. The drawn sizes and values in this note are the figures that the layout build (`pd_network.build`) returns on the commit that carries it, and the resistor's value is the card's at tt.
+The MIM values follow the card (2 fF/um^2 over the plate grown by 0.15 um). The diode is sized in the card's own units, um^2 and um. ngspice 45 takes area and pj as written (the kit's scale option acts only on w and l), and the card's js and cj are per um^2. The MIM top plates (metal 4) sit on A and BIAS, so the bottom-plate capacitance to substrate loads the 50 ohm ports and VSS rather than the anode. The drawn sizes and values in this note are the figures that the layout build (`pd_network.build`) returns on the commit that carries it, and the resistor's value is the card's at tt.
 
 ## Substrate ring
 
@@ -35,29 +35,31 @@ The forward-biased anode is also the emitter of a vertical PNP whose collector i
 
 We estimate the substrate resistance in the collector from the kit's own pwell sheet resistance in the Magic technology file (4.4 kOhm per square). The lateral path from the well edge to the ring gives 4.4 kOhm x 0.0027 = 11.9 ohm. The current is injected over the whole well bottom, though, and the sideways spread under a uniformly fed square well adds about 0.035 times the sheet resistance, or 155 ohm, whatever the ring. The material under the well is not the pwell implant, so this part is only indicative, and the vertical path into the bulk is not counted. We take 12 ohm to 170 ohm as the range, which the PNP comparison (doc/pnp_comparison.md) brackets.
 
-The cell is 128.92 um by 109.38 um (signoff's pd_network.area_um2 = 14101).
+The cell is 191.84 um by 109.38 um (signoff's pd_network.area_um2 = 20983).
 
 ## Results
 
-From `make test` (signoff run signoff/predistorter_sky130.toml) on the commit that carries this note. drc, lvs (13 devices and 4 ports) and pex pass, and Magic extracts 958.0 fF of wiring capacitance. Every sparam run goes through `python3 -m ardent_sizer bench`, which places the diode with rs_int = 0 on the netlist that signoff extracted (design review, row B1).
+From `make build` and `signoff run signoff/predistorter_sky130.toml` on commit 5bc12a7, with the sizer's pick (one 10 um anode, Rb of two 2 kOhm segments, Cb of six 1.85 pF units). drc, lvs (17 devices and 4 ports) and pex pass, and Magic extracts 1343 fF of wiring capacitance. Every sparam run goes through `python3 -m ardent_sizer bench`, which places the diode with rs_int = 0 on the netlist that signoff extracted (design review, row B1).
 
 | corner | VREF | il_db after extraction |
 |---|---|---|
-| tt | 0.9 V | 0.599 dB |
-| tt | 1.5 V | 1.363 dB |
-| ss_hot | 0.9 V | 0.722 dB |
-| ss_hot | 1.5 V | 1.226 dB |
-| ff_cold | 0.9 V | 0.488 dB |
-| ff_cold | 1.5 V | 1.591 dB |
+| tt | 0.9 V | 0.522 dB |
+| tt | 1.5 V | 1.286 dB |
+| ss_hot | 0.9 V | 0.660 dB |
+| ss_hot | 1.5 V | 1.163 dB |
+| ff_cold | 0.9 V | 0.393 dB |
+| ff_cold | 1.5 V | 1.496 dB |
 
-The limit is 2 dB, so the worst point (ff_cold at 1.5 V) has 0.41 dB of margin. The same bench run through `spice.run_bench` on the schematic netlist (build/sky130/pd_network.spice), a run made for this note and not kept in the tests, gave 0.084 dB to 0.091 dB less at every point. Magic adds 57 fF from each port to VSS (the MIM bottom plates) and 0.33 pF from A to each port (metal 4 over metal 3), and we have not run which of them makes the difference.
+The limit is 2 dB, so the worst point (ff_cold at 1.5 V) has 0.50 dB of margin. On the schematic netlist the same bench gives 1.178 dB at tt and 1.388 dB at ff_cold, both at 1.5 V (`python3 studies/prediction/run.py sky130` on 5bc12a7), so extraction adds about 0.11 dB. On the earlier one-anode network with four Cb units, Magic added 57 fF from each port to VSS (the MIM bottom plates) and 0.33 pF from A to each port (metal 4 over metal 3), and we have not run which of them makes the difference.
 
 Two faults run in the same signoff run and fail the row by value:
 
 | fault | patch | il_db |
 |---|---|---|
-| Cb cut to a tenth | `tests/faults/cb_tenth.patch` | 6.40 dB to 8.96 dB |
-| ten anodes in place of one | `tests/faults/ten_anodes.patch` | 1.95 dB to 2.88 dB, worst at ss_hot and 1.5 V |
+| Cb units drawn at a tenth | `tests/faults/cb_tenth.patch` | 4.05 dB to 6.13 dB |
+| ten anodes in place of the sizer's count | `tests/faults/ten_anodes.patch` | 1.75 dB to 2.74 dB, worst at ss_hot and 1.5 V |
+
+Both patch the drawn plan (`network.drawn`) after the sizer, so the sizer's own pick and its confirmation run are those of the clean design.
 
 ## Single-tone bench
 
@@ -71,9 +73,9 @@ The tran bench (`benches/tran.sp`) drives pd_network from a 50 ohm source into a
 
 After each window the run is paused by a breakpoint and the gain of that window is compared with the one before. The first pair of successive windows whose gains agree within 0.01 dB ends the tone, and its later window gives the figure. A tone has at most 40 windows (800 ns). If no pair agrees, the deck prints neither figure and the bench command fails. The log names the tone and the change in its last window.
 
-The rule can accept a figure that is still drifting. If the gain relaxes with a time constant tau, and two windows of length W differ by d, the figure is still d / (exp(W / tau) - 1) from its end value, or about d tau / W when tau is far above W. Had the anode relaxed with Rb x 2Cb (89 ns at 6 kOhm and 237 ns at 16 kOhm, with Cb = 7.4 pF), a pair just inside 0.01 dB could have been 0.04 dB and 0.11 dB off. Under a steady tone, though, the diodes stay forward biased and the anode relaxes through their small-signal resistance, not through Rb. By hand, 2Cb times that resistance (n = 1.36) in parallel with Rb, plus the two ports in parallel, is 4.4 ns at 125 uA (three anodes, 6 kOhm) and 11 ns at 49 uA (three anodes, 16 kOhm), the currents of the current-law check at tt in the signoff run below. A 20 ns window then leaves about a fifth of d at 16 kOhm and far less at 6 kOhm.
+The rule can accept a figure that is still drifting. If the gain relaxes with a time constant tau, and two windows of length W differ by d, the figure is still d / (exp(W / tau) - 1) from its end value, or about d tau / W when tau is far above W. Had the anode relaxed with Rb x 2Cb (89 ns at 6 kOhm and 237 ns at 16 kOhm, with Cb = 7.4 pF), a pair just inside 0.01 dB could have been 0.04 dB and 0.11 dB off. Under a steady tone, though, the diodes stay forward biased and the anode relaxes through their small-signal resistance, not through Rb. By hand, 2Cb times that resistance (n = 1.36) in parallel with Rb, plus the two ports in parallel, is 4.4 ns at 125 uA (three anodes, 6 kOhm) and 11 ns at 49 uA (three anodes, 16 kOhm), the currents of the current-law check at tt in the signoff run on 94e96a6. A 20 ns window then leaves about a fifth of d at 16 kOhm and far less at 6 kOhm.
 
-We held the figure at the first agreeing pair to a run of 30 windows that takes the last one, on schematic netlists at VREF = 1.5 V (`pytest -s tests/test_tran.py -k settled_figure`, on the commit that carries this section). One anode with 4 kOhm is the plan's starting point, three anodes with 6 kOhm is the sizer's pick on this commit, and 16 kOhm is eight 2 kOhm segments, as the rb_16k fault draws it. Cb is 7.4 pF throughout.
+We held the figure at the first agreeing pair to a run of 30 windows that takes the last one, on schematic netlists at VREF = 1.5 V (`pytest -s tests/test_tran.py -k settled_figure` on 94e96a6). One anode with 4 kOhm is the plan's starting point, three anodes with 6 kOhm was the sizer's pick on the commit that made these runs (94e96a6), and 16 kOhm is eight 2 kOhm segments, as the rb_16k fault draws it. Cb is 7.4 pF throughout.
 
 | network | corner | expansion at the first agreeing pair | against 30 windows |
 |---|---|---|---|
@@ -96,22 +98,16 @@ The tests also hold the rule to a tolerance just above and just below the change
 
 ### Results
 
-From `signoff run signoff/predistorter_sky130.toml` after `make build`, on the commit that carries this section, on the extracted netlists at VREF = 1.5 V. The network is the sizer's pick (three 10 um anodes, Rb of three 2 kOhm segments, Cb of four 1.85 pF units). The gains are from the run logs of the same run, and every tone settled at its third window.
+From `signoff run signoff/predistorter_sky130.toml` after `make build` on commit 5bc12a7, on the extracted netlists at VREF = 1.5 V. The network is the sizer's pick (one 10 um anode, Rb of two 2 kOhm segments, Cb of six 1.85 pF units). The gains are from the run logs of the same run, and every tone settled at its third window.
 
 | corner | gain at -20 dBm | gain at +10 dBm | expansion_db | phase_dev_deg |
 |---|---|---|---|---|
-| tt | -1.287 dB | -0.589 dB | 0.698 dB | +2.116 deg |
-| ss_hot | -1.225 dB | -0.545 dB | 0.680 dB | +3.078 deg |
-| ff_cold | -1.387 dB | -0.634 dB | 0.753 dB | +1.212 deg |
+| tt | -1.221 dB | -0.423 dB | 0.798 dB | +0.082 deg |
+| ss_hot | -1.128 dB | -0.394 dB | 0.734 dB | +0.593 deg |
+| ff_cold | -1.378 dB | -0.465 dB | 0.913 dB | -0.401 deg |
 
-The gain expansion row (at least 0.5 dB) passes at all three corners, with 0.18 dB of margin at ss_hot. The sizer's confirmation run in the same `make build` gave 0.681 dB at ss_hot, on ideal Rb and Cb at their corner values. The phase deviation stretch row (at most -2 deg) stays unmet, and the phase moves the wrong way at every corner.
+The gain expansion row (at least 0.5 dB) passes at all three corners, with 0.23 dB of margin at ss_hot. The sizer's confirmation run in the same `make build` gave 0.728 dB at ss_hot, on ideal Rb and Cb at their corner values. The phase deviation stretch row (at most -2 deg) stays unmet. The phase lags only at ff_cold, and by 0.4 deg.
 
-The fault `tests/faults/rb_16k.patch` draws Rb as eight 2 kOhm segments (16 kOhm) on the sizer's pick, and the same signoff run catches it on the gain expansion row:
+The fault `tests/faults/rb_16k.patch` draws Rb as eight 2 kOhm segments (16 kOhm) on the sizer's pick, and the same signoff run catches it on the gain expansion row, at 0.241 dB to 0.280 dB, worst at ss_hot.
 
-| corner | expansion_db | phase_dev_deg |
-|---|---|---|
-| tt | 0.384 dB | +2.844 deg |
-| ss_hot | 0.388 dB | +3.533 deg |
-| ff_cold | 0.389 dB | +2.109 deg |
-
-Each tran run took 0.8 s to 0.9 s on one core (extracted netlist at ss_hot, with the current-law check), and a run with an unsettled tone about 1 s. The whole signoff run, with the three faults, took 18 s (spec 2 s, faults 12 s, each fault rebuilding sizes.json and the cell). The bench does not yet print bias_sag_mv, which waits for pd_buffer to drive BIAS.
+On commit 94e96a6 each tran run took 0.8 s to 0.9 s on one core (extracted netlist at ss_hot, with the current-law check), and a run with an unsettled tone about 1 s. The signoff run on 5bc12a7, with four faults, took 19 s (spec 3 s, faults 14 s, drc 8 s, each fault rebuilding sizes.json and the cell). The bench does not yet print bias_sag_mv, which waits for pd_buffer to drive BIAS.
