@@ -8,7 +8,8 @@ from ardent_sizer import model, spice
 from ardent_sizer.errors import SizerError
 
 # Rb x 2Cb x tone spacing at or below this keeps the anode within a few mV of its steady value
-# under the locked two-tone envelope (doc/anode_recovery.md).
+# under the locked two-tone envelope ("Anode recovery under a two-tone envelope"). It is held
+# at the corner where Rb x 2Cb is longest.
 RECOVERY_LIMIT = 0.12
 
 # The model meets ngspice to a few hundredths of a dB (doc/network_model.md), so loss margins
@@ -170,7 +171,7 @@ def search(steps, target_db, evaluator, limits):
                 return judged[segments]
 
             segments = [k for k in range(1, steps.max_rb_segments + 1)
-                        if _recovery(steps, Choice(anode_count, k, cb_units), limits) <= RECOVERY_LIMIT]
+                        if _recovery(Choice(anode_count, k, cb_units), evaluator, limits) <= RECOVERY_LIMIT]
             if not segments:
                 continue
             low, high = 0, len(segments) - 1
@@ -202,16 +203,16 @@ def search(steps, target_db, evaluator, limits):
     return next(pick for pick in feasible if limits.loss.margin(pick.loss_db) >= largest - LOSS_RESOLUTION_DB)
 
 
-def _recovery(steps, choice, limits):
-    return (choice.rb_segments * steps.rb_segment_ohm * 2 * choice.cb_units * steps.cb_unit_pf * 1e-12
-            * limits.tone_spacing_hz)
+def _recovery(choice, evaluator, limits):
+    """Rb x 2Cb x tone spacing at the corner where Rb x 2Cb is longest."""
+    return max(evaluator.recharge_s(choice, corner) for corner in limits.corners) * limits.tone_spacing_hz
 
 
 def _judge(choice, steps, evaluator, limits):
     loss_point, loss, expansion_point, expansion, phase = judge(choice, evaluator, limits)
     return Judged(choice, loss_point, loss, expansion_point, expansion, phase,
                   choice.rb_segments * steps.rb_segment_ohm, choice.cb_units * steps.cb_unit_pf,
-                  _recovery(steps, choice, limits))
+                  _recovery(choice, evaluator, limits))
 
 
 def _shortfall(judged, target_db, limits):
@@ -270,6 +271,11 @@ class ModelEvaluator:
         rb = self.kit.rb_ohm(choice.rb_segments, self.steps.rb_length_um, self.steps.rb_width_um, corner)
         cb = self.kit.cb_f(choice.cb_units, self.steps.cb_side_um, corner)
         return model.Network(branches, rb, cb, vref, self.frequency_hz)
+
+    def recharge_s(self, choice, corner):
+        """Rb x 2Cb at one corner, the time constant of the anode's recovery."""
+        network = self.network(choice, corner, 0.0)
+        return network.rb_ohm * 2 * network.cb_f
 
     def expansion(self, choice, corner, vref):
         key = ("expansion", choice, corner, vref)

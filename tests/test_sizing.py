@@ -25,8 +25,14 @@ STEPS = Steps(anode_um=10.0, max_anodes=1, rb_segment_ohm=2000.0, max_rb_segment
 class Table:
     """An evaluator that looks figures up by (segments, corner, vref), so the search sees known values."""
 
-    def __init__(self, expansion, loss):
+    def __init__(self, expansion, loss, steps=None, stretch=None):
         self.expansion_table, self.loss_table = expansion, loss
+        self.steps, self.stretch = steps or STEPS, stretch or {}
+
+    def recharge_s(self, choice, corner):
+        # Rb x 2Cb at the drawn values, times a factor per corner where a test gives one
+        rb = choice.rb_segments * self.steps.rb_segment_ohm
+        return rb * 2 * choice.cb_units * self.steps.cb_unit_pf * 1e-12 * self.stretch.get(corner, 1.0)
 
     def expansion(self, choice, corner, vref):
         return self.expansion_table(choice, corner, vref), 0.1
@@ -124,10 +130,21 @@ def test_margins_within_the_resolution_go_to_the_smaller_array(two_anode_loss, p
 def test_recovery_limit_bars_a_slow_anode():
     # Rb x 2Cb x 1 MHz at 4 segments of 10 kOhm and 1.85 pF is 0.148, past the limit.
     steps = replace(STEPS, rb_segment_ohm=10e3)
-    table = Table(falling([0.9, 0.8, 0.75, 0.72]), falling([1.9, 1.5, 1.2, 1.0]))
+    table = Table(falling([0.9, 0.8, 0.75, 0.72]), falling([1.9, 1.5, 1.2, 1.0]), steps)
     best = search(steps, 0.7, table, LIMITS)
     assert best.choice.rb_segments == 3
     assert best.recovery <= RECOVERY_LIMIT
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_recovery_is_held_at_the_slowest_corner(order):
+    # Three 10 kOhm segments give 0.111 at tt; 10 % more at ss_hot is 0.122, past the limit.
+    steps = replace(STEPS, rb_segment_ohm=10e3)
+    limits = replace(LIMITS, corners={name: {} for name in order})
+    table = Table(falling([0.9, 0.8, 0.75, 0.72]), falling([1.9, 1.5, 1.2, 1.0]), steps, {"ss_hot": 1.1})
+    best = search(steps, 0.7, table, limits)
+    assert best.choice.rb_segments == 2
+    assert best.recovery == pytest.approx(2 * 10e3 * 2 * 1.85e-12 * 1.1 * 1e6)
 
 
 # LOCKED LIMITS
