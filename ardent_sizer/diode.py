@@ -31,6 +31,17 @@ class Capacitance:
     potential_v: float
     fc: float
 
+    def over(self, vj):
+        """at() over an array of junction voltages."""
+        vj = numpy.asarray(vj, dtype=float)
+        knee = self.fc * self.potential_v
+        below = numpy.minimum(vj, knee)
+        law = self.zero_bias_f * (1.0 - below / self.potential_v) ** -self.grading
+        f2 = (1.0 - self.fc) ** (1.0 + self.grading)
+        f3 = 1.0 - self.fc * (1.0 + self.grading)
+        line = self.zero_bias_f / f2 * (f3 + self.grading * vj / self.potential_v)
+        return numpy.where(vj < knee, law, line)
+
     def at(self, vj):
         """SPICE depletion capacitance, with its linear extension above fc times the potential."""
         if vj < self.fc * self.potential_v:
@@ -137,6 +148,10 @@ class Branch:
 
     def depletion_f(self, vj):
         return sum(term.at(vj) for term in self.capacitances)
+
+    def depletion_over(self, vj):
+        """depletion_f() over an array of junction voltages."""
+        return sum((term.over(vj) for term in self.capacitances), numpy.zeros_like(numpy.asarray(vj, dtype=float)))
 
     def capacitance_f(self, vj):
         """Depletion plus diffusion capacitance at the junction voltage.

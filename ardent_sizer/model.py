@@ -11,6 +11,7 @@ QUADRATURE_POINTS = 512       # per carrier period; exact for exp(x cos t) up to
 BISECTION_STEPS = 80
 ANGLES = 2 * numpy.pi * numpy.arange(QUADRATURE_POINTS) / QUADRATURE_POINTS
 COSINES = numpy.cos(ANGLES)
+SINES = numpy.sin(ANGLES)
 
 
 # MODIFIED BESSEL FUNCTIONS
@@ -77,6 +78,21 @@ class BranchState:
     admittance_s: complex
 
 
+def swept_capacitance(branch, v0, v1, conductance_s):
+    """Capacitance that the fundamental sees when the junction swings v0 + v1 cos(wt).
+
+    The fundamental of the depletion charge over the swing is v1 times the mean of
+    C(v0 + v1 cos t) 2 sin^2 t, which is C(v0) for a small swing. The diffusion charge is
+    the transit time times the current, so its share is the transit time times the
+    fundamental conductance.
+    """
+    if abs(v1) < 1e-9:
+        depletion = branch.depletion_f(v0)
+    else:
+        depletion = float(numpy.mean(branch.depletion_over(v0 + v1 * COSINES) * 2 * SINES ** 2))
+    return depletion + branch.transit_s * conductance_s
+
+
 def branch_state(branch, v0, v1, omega):
     """A branch whose terminals see v0 + v1 cos(wt): the junction sits behind the series resistance.
 
@@ -87,7 +103,7 @@ def branch_state(branch, v0, v1, omega):
     def at(swing):
         vj0 = _junction_dc(branch, v0, swing)
         drive = junction_drive(branch, vj0, swing)
-        junction = drive.conductance_s + 1j * omega * branch.capacitance_f(vj0)
+        junction = drive.conductance_s + 1j * omega * swept_capacitance(branch, vj0, swing, drive.conductance_s)
         share = 1.0 / (1.0 + branch.series_ohm * junction)     # of the terminal swing, across the junction
         return vj0, drive, junction * share, abs(v1) * abs(share)
 
@@ -103,9 +119,8 @@ def _junction_dc(branch, terminal_v0, swing):
     """Junction DC voltage that carries its own rectified current through rs."""
     if branch.series_ohm == 0.0:
         return terminal_v0
-    drop = branch.series_ohm * junction_drive(branch, terminal_v0, swing).dc_a
     return root(lambda v: v + branch.series_ohm * junction_drive(branch, v, swing).dc_a - terminal_v0,
-                min(terminal_v0, terminal_v0 - drop), max(terminal_v0, terminal_v0 - drop), tolerance=1e-9)
+                min(terminal_v0, 0.0) - 1.0 - swing, max(terminal_v0, 0.0) + 1.0, tolerance=1e-9)
 
 
 # ROOTS

@@ -12,12 +12,16 @@ from ardent_sizer.errors import SizerError
 # at the corner where Rb x 2Cb is longest.
 RECOVERY_LIMIT = 0.12
 
-# The model meets ngspice to a few hundredths of a dB (doc/network_model.md), so loss margins
-# closer than this are taken as equal and the smaller network wins.
+# The model meets ngspice to a few hundredths of a dB ("The paper's model and the network
+# sizer", section "Model against the schematic"), so loss margins closer than this are taken
+# as equal and the smaller network wins.
 LOSS_RESOLUTION_DB = 0.05
 
-# The model's expansion must agree with ngspice's at the chosen point within this.
+# The model's expansion and phase deviation must agree with ngspice's at the chosen point
+# within these. A predicted phase deviation of the wrong sign is caught wherever it is larger
+# than a quarter of a degree.
 CONFIRM_TOLERANCE_DB = 1.0
+CONFIRM_TOLERANCE_DEG = 0.5
 
 
 # LOCKED ROWS
@@ -235,8 +239,11 @@ def write_sizes(path, record):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_suffix(".json.partial")
-    partial.write_text(json.dumps(record, indent=2) + "\n")
-    os.replace(partial, path)
+    try:
+        partial.write_text(json.dumps(record, indent=2) + "\n")
+        os.replace(partial, path)
+    finally:
+        partial.unlink(missing_ok=True)
 
 
 def record(steps, judged, confirmation):
@@ -352,11 +359,14 @@ def confirm(kit, evaluator, judged, limits, folder, bench="benches/tran.sp"):
     netlist.write_text(confirmation_netlist(kit, evaluator.steps, judged.choice, network.rb_ohm, network.cb_f))
     figures = spice.run_bench(bench, header, netlist, folder / "tran", ["expansion_db", "phase_dev_deg"],
                               card_as_is=not kit.series_term_rewrite, timeout_s=600)
-    difference = figures["expansion_db"] - judged.expansion_db
-    if abs(difference) > CONFIRM_TOLERANCE_DB or figures["expansion_db"] < limits.expansion.bound:
+    held = (abs(figures["expansion_db"] - judged.expansion_db) <= CONFIRM_TOLERANCE_DB
+            and abs(figures["phase_dev_deg"] - judged.phase_dev_deg) <= CONFIRM_TOLERANCE_DEG
+            and limits.expansion.margin(figures["expansion_db"]) >= 0)
+    if not held:
         raise SizerError(
-            f"ngspice gives {figures['expansion_db']:.3f} dB of expansion at {point_name(judged.expansion_point)} where the "
-            f"model predicts {judged.expansion_db:.3f} dB; see {folder / 'tran'}")
+            f"ngspice gives {figures['expansion_db']:.3f} dB of expansion and {figures['phase_dev_deg']:+.3f} deg "
+            f"at {point_name(judged.expansion_point)} where the model predicts {judged.expansion_db:.3f} dB and "
+            f"{judged.phase_dev_deg:+.3f} deg; see {folder / 'tran'}")
     return {"point": point_name(judged.expansion_point), "expansion_db": figures["expansion_db"],
             "phase_dev_deg": figures["phase_dev_deg"], "rb_ohm": network.rb_ohm, "cb_pf": network.cb_f * 1e12}
 
@@ -375,7 +385,11 @@ def steps_of(spec, kit):
 
 
 def size(spec, kit, folder, limits_path=None, study_path="signoff/imd3_study.toml"):
-    """Pick, confirm and write the network's counts; nothing is written unless all of it succeeds."""
+    """Pick, confirm and write the network's counts; nothing is written unless all of it succeeds.
+
+    An earlier sizes.json is removed first, so a failed run never leaves the build on old counts.
+    """
+    (Path(folder) / "sizes.json").unlink(missing_ok=True)
     limits = load_limits(limits_path or f"signoff/predistorter_{kit.name}.limits.toml", study_path)
     steps = steps_of(spec, kit)
     evaluator = ModelEvaluator(kit, steps, limits, spec.frequency_ghz * 1e9)

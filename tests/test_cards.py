@@ -20,10 +20,11 @@ BIAS_OHM = 1000.0
 
 # A factor of 2 in Is moves the anode by about 23 mV, and the sidewall law with
 # ns = n in place of ngspice's ns = 1 by more than 10 mV away from tt, so 0.5 mV
-# catches both. ngspice converges to 1e-3 of the current, so 1 % on current and
-# capacitance leaves room for that alone.
+# catches both. The branches meet ngspice to 1e-5 on current and capacitance, and
+# 0.2 % still catches the capacitance temperature law taken from the card's tref,
+# which is 1.06 % off at ss_hot.
 ANODE_TOLERANCE_V = 0.5e-3
-RELATIVE_TOLERANCE = 0.01
+RELATIVE_TOLERANCE = 0.002
 
 
 def limits(kit_name):

@@ -241,3 +241,12 @@ def test_rb_and_cb_at_each_corner_meet_ngspice(kit, corner, tmp_path):
     tables = locked_corners(LIMITS)
     assert kit.rb_ohm(3, length, 0.69, tables[corner]) == pytest.approx(figures["rb_ohm"], rel=2e-3)
     assert kit.cb_f(2, side, tables[corner]) == pytest.approx(figures["cb_f"], rel=2e-3)
+
+
+@pytest.mark.parametrize("kit_name, rb_ohm, bias_v", [("sg13g2", "1000", "3.6"), ("sg13g2", "100", "2.5"),
+                                                      ("sky130", "100", "3.6")])
+def test_predict_holds_at_the_ends_of_its_range(kit_name, rb_ohm, bias_v):
+    result = run_cli("predict", kit_name, "--anode-um", "25", "--rb-ohm", rb_ohm, "--cb-pf", "7.4",
+                     "--bias-v", bias_v, "--json")
+    assert result.returncode == 0, result.stderr
+    assert json.loads(result.stdout)["loss_db"] > 0

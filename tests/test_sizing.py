@@ -6,7 +6,7 @@ import pytest
 
 from ardent_sizer import SizerError
 from ardent_sizer.sizing import (
-    LOSS_RESOLUTION_DB, RECOVERY_LIMIT, Choice, Limits, Row, Sizes, Steps, judge, load_limits, load_sizes, search, size, worst,
+    LOSS_RESOLUTION_DB, RECOVERY_LIMIT, Choice, Judged, Limits, Row, Sizes, Steps, judge, load_limits, load_sizes, search, size, worst,
     write_sizes)
 from ardent_sizer.spec import load_spec
 
@@ -242,3 +242,68 @@ def test_failed_confirmation_writes_no_sizes(kit, spec, tmp_path, monkeypatch):
     with pytest.raises(SizerError, match="missing bench"):
         size(spec, kit, tmp_path, LOCKED, STUDY)
     assert not (tmp_path / "sizes.json").exists()
+
+
+# CONFIRMATION
+
+@pytest.fixture(scope="module")
+def kit_limits():
+    return load_limits(LOCKED, STUDY)
+
+
+def judged_at(expansion_db, phase_dev_deg, choice=Choice(1, 2, 5)):
+    return Judged(choice, ("ff_cold", 1.5), 1.4, ("ss_hot", 1.5), expansion_db, phase_dev_deg, 4000.0, 9.25, 0.1)
+
+
+@pytest.mark.parametrize("model, spice_figures, held", [
+    ((0.7, 1.0), (0.500, 1.0), True),          # ngspice at the row's limit
+    ((0.7, 1.0), (0.499, 1.0), False),         # just short of it
+    ((1.7, 1.0), (0.701, 1.0), True),          # 0.999 dB from the model
+    ((1.7, 1.0), (0.699, 1.0), False),         # 1.001 dB from it
+    ((0.7, 1.0), (0.7, 0.51), True),           # 0.49 deg from the model
+    ((0.7, 1.0), (0.7, 0.49), False),          # 0.51 deg from it
+    ((0.7, -1.0), (0.7, 1.0), False),          # the sign swapped
+])
+def test_confirmation_holds_the_model_to_ngspice(kit, spec, kit_limits, tmp_path, monkeypatch, model, spice_figures, held):
+    import ardent_sizer.sizing as sizing
+
+    monkeypatch.setattr(sizing.spice, "run_bench", lambda *arguments, **keywords: {
+        "expansion_db": spice_figures[0], "phase_dev_deg": spice_figures[1]})
+    evaluator = sizing.ModelEvaluator(kit, sizing.steps_of(spec, kit), kit_limits, 2.4e9)
+    judged = judged_at(*model)
+    if held:
+        assert sizing.confirm(kit, evaluator, judged, kit_limits, tmp_path)["expansion_db"] == spice_figures[0]
+    else:
+        with pytest.raises(SizerError, match="where the model predicts"):
+            sizing.confirm(kit, evaluator, judged, kit_limits, tmp_path)
+
+
+def test_model_phase_deviation_meets_ngspice_where_it_is_large(kit, spec, kit_limits, tmp_path):
+    # Four anodes with 6 kOhm and 9.25 pF lead by several degrees at ss_hot.
+    import ardent_sizer.sizing as sizing
+
+    evaluator = sizing.ModelEvaluator(kit, sizing.steps_of(spec, kit), kit_limits, 2.4e9)
+    choice = Choice(4, 3, 5)
+    expansion, phase = evaluator.expansion(choice, "ss_hot", 1.5)
+    assert phase > 2.0
+    confirmed = sizing.confirm(kit, evaluator, judged_at(expansion, phase, choice), kit_limits, tmp_path)
+    assert confirmed["phase_dev_deg"] == pytest.approx(phase, abs=0.5)
+
+
+def test_failed_size_removes_earlier_sizes(kit, spec, tmp_path):
+    old = sizes_file(tmp_path, spec)
+    with pytest.raises(SizerError, match="no drawable network"):
+        size(replace(spec, target_expansion_db=3.0), kit, tmp_path, LOCKED, STUDY)
+    assert not old.exists()
+
+
+def test_interrupted_write_leaves_no_file(tmp_path, monkeypatch):
+    import ardent_sizer.sizing as sizing
+
+    def fail(*arguments):
+        raise OSError("disk full")
+
+    monkeypatch.setattr(sizing.os, "replace", fail)
+    with pytest.raises(OSError):
+        write_sizes(tmp_path / "sizes.json", {"anode_count": 1})
+    assert list(tmp_path.iterdir()) == []
