@@ -21,7 +21,7 @@ First review
      - SKY130 diode sized in metres (area = 625e-12), about 1e12 too small, because the card takes um^2 and um.
      - blocker
      - Every size is kept in the card's units. The 10 um anode is area = 100, perim = 40, drawn and netlisted from one plan. ngspice 45 takes area and pj as written on the instance (the scale option acts only on w and l), so the card's js and cj are per um^2, which the model-card test showed.
-     - ``tests/test_network.py::test_diode_in_kit_units``, ``tests/test_primitives.py`` (drawn anode area and perimeter), lvs of pd_network in ``signoff run``, which compares area and perimeter within 1 %, and the model-card test ``tests/test_cards.py::test_branches_meet_ngspice_at_the_operating_point``, which holds the anode, current and capacitance of one 10 um and one 25 um diode from the kit's card to ngspice .op at every corner (0.906 pF at 25 um and tt, ``doc/network_model.md``).
+     - ``tests/test_network.py::test_diode_in_kit_units``, ``tests/test_primitives.py`` (drawn anode area and perimeter), lvs of pd_network in ``signoff run``, which compares area and perimeter within 1 %, and the model-card test ``tests/test_cards.py::test_branches_meet_ngspice_at_the_operating_point``, which holds the anode, current and capacitance of one 10 um and one 25 um diode from the kit's card to ngspice .op at every corner (0.906 pF at 25 um and tt, "The paper's model and the network sizer", section "Model-card test").
    * - 2
      - Loss and expansion picked at tt only. At 25 um and 4 kOhm the loss rises from 1.92 dB at tt to 2.15 dB at ff_cold.
      - major
@@ -56,12 +56,12 @@ First review
      - Phase deviation positive at 25 um, about 0.02 degrees at 10 um and 4 kOhm.
      - minor
      - Reported with its sign; the stretch row is expected to stay unmet.
-     - The tran bench prints phase_dev_deg with its sign, and signoff prints the stretch row as missed: +0.08 degrees at tt, +0.59 at ss_hot and -0.40 at ff_cold on the sizer's pick (``doc/pd_network_sky130.md``). The sizer writes the predicted sign into ``sizes.json``. In the Figure 2 case the 25 um anode turns positive near +10 dBm in the model and in ngspice (``doc/network_model.md``), and the PNP comparison gives +5.37 degrees with ten anodes (``doc/pnp_comparison.md``), so the sign follows the size.
+     - The tran bench prints phase_dev_deg with its sign, and signoff prints the stretch row as missed: -0.02 degrees at tt, +0.51 at ss_hot and -0.53 at ff_cold on the sizer's pick ("pd_network on SKY130", section "Single-tone bench"). The sizer writes the predicted sign into ``sizes.json``, and its confirmation holds it to ngspice within 0.5 degrees (row R1). In the Figure 2 case at 25 um and 1 kOhm the lag is largest near 0 dBm and turns into a lead above +10 dBm in the model and in ngspice, four anodes with 6 kOhm and 9.25 pF lead by more than 2 degrees at ss_hot, and the PNP comparison gives +5.37 degrees with ten anodes ("The paper's model and the network sizer", section "The Figure 2 case"; "Diode card against the vertical PNP card"), so the sign follows the size, the bias and the corner.
    * - 9
      - Series resistance left out of the model, which on SG13G2 removes the expansion.
      - major
      - The model puts the card's series resistance in series with the junction on both kits (``model.branch_state``).
-     - ``tests/test_model.py::test_series_resistance_takes_its_share_of_the_swing``, the model-card test on dpantenna at every corner, and the Figure 2 case on SG13G2, where the model and ngspice .tran both give no expansion (+0.003 dB and +0.002 dB at 10 um, -0.005 dB and -0.015 dB at 25 um, ``doc/network_model.md``).
+     - ``tests/test_model.py::test_series_resistance_takes_its_share_of_the_swing``, the model-card test on dpantenna at every corner, and the Figure 2 case on SG13G2, where the model and ngspice .tran both give no expansion (+0.003 dB and +0.002 dB at 10 um, -0.006 dB and -0.015 dB at 25 um, "The paper's model and the network sizer", section "The Figure 2 case").
 
 Second review
 -------------
@@ -79,7 +79,7 @@ Second review
      - The anode can't follow a two-tone envelope, because only Rb recharges both Cb (59 ns at 4 kOhm).
      - wrong at the locked 1 MHz spacing, holds from 4 MHz
      - At 1 MHz and 4 kOhm the anode stays within 8.7 mV of its quasi-static value and IMD3 within 0.33 dB. From 4 MHz it lags and the falling-edge expansion drops from 0.80 dB to 0.23 dB. The network sizer must hold Rb x 2Cb x spacing at or below 0.12.
-     - ``doc/anode_recovery.md`` (``python3 studies/anode_recovery/run.py``). The sizer skips every candidate past 0.12 (``tests/test_sizing.py::test_recovery_limit_bars_a_slow_anode``), and its pick has 0.089. The locked study is open under ``study:imd3_two_tone``.
+     - "Anode recovery under a two-tone envelope" (``python3 studies/anode_recovery/run.py``). The sizer skips every candidate past 0.12 at the corner where Rb x 2Cb is longest (``tests/test_sizing.py::test_recovery_limit_bars_a_slow_anode`` and ``::test_recovery_is_held_at_the_slowest_corner``), and its pick has 0.097 at ss_hot. The locked study is open under ``study:imd3_two_tone``.
    * - 2
      - SG13G2 phase margin is checked only at the quiescent load, and full drive starves the second-stage NMOS.
      - not built yet
@@ -122,7 +122,7 @@ Review of the diode series-term change
      - The planned PNP comparison measured stored charge, not the substrate path. On the ten-anode network, 86 units of pnp_05v5_W3p40L3p40 gave 8.97 dB of loss and 6.16 dB of expansion against 2.86 dB and 1.38 dB for pd2nw, because that card has tf = 615 ps, while 100 ohm in the collector moved the expansion by about 0.5 dB.
      - major
      - The comparison is run four ways on the signed-off network at tt and VREF = 1.5 V: pd2nw_05v5 as signed off, nine pnp_05v5_W3p40L3p40 units of the same emitter area, the same with the substrate resistance in their collectors, and the pnp with tf = 0, set by altermod on each unit's copy of the model without a copy of the card. What a difference would mean for the rows was written down before the runs. The difference stays a model uncertainty (row B2), and sign-off stays on pd2nw_05v5.
-     - ``python3 studies/pnp_comparison/run.py`` and ``doc/pnp_comparison.md``. Its ten-anode runs reproduce the review's losses (2.864, 8.970 and 3.093 dB) and expansions without transit time (1.390 and 1.499 dB). The pnp expansion is 6.248 dB against 6.16 dB, which moves with the step (5.80 dB at 5 ps), and 100 ohm in the collectors moved it by 0.13 dB, not 0.5 dB.
+     - ``python3 studies/pnp_comparison/run.py`` and "Diode card against the vertical PNP card". Its ten-anode runs reproduce the review's losses (2.864, 8.970 and 3.093 dB) and expansions without transit time (1.390 and 1.499 dB). The pnp expansion is 6.248 dB against 6.16 dB, which moves with the step (5.80 dB at 5 ps), and 100 ohm in the collectors moved it by 0.13 dB, not 0.5 dB.
 
 Found while building
 --------------------
@@ -140,9 +140,69 @@ Found while building
      - The kit's sky130_fd_pr__diode_pd2nw_05v5 card sets rs_int = 600e-12 and ngspice divides it by the area in um^2, so a 10 um anode has 6e-12 ohm in series. Its conductance leaves about 1e-5 A of error in the KCL of the DC solution. Whether ngspice then converges depends on the matrix order: the schematic netlist at ff_cold and VREF = 0.9 V found no DC point with the default solver, and the extracted netlist found none with KLU. Where it converges, the point can still be wrong. With the card as it stands, the one-anode schematic at tt and VREF = 0.9 V carries 34.7 uA in the diode against 38.4 uA in Rb, and at ss_hot and 0.9 V 96.3 uA against 84.2 uA. Ten anodes found no DC point at five of the six points and at the sixth carried 142 uA against 231 uA. The same card sits under every later bench (tran, op, loop).
      - major
      - Every simulation places each pd2nw_05v5 with rs_int = 0, as the kit's own ESD wrapper does. signoff's benches get it from the command bench of row 11, and the project's own runs (the tests, the anode recovery study, the PNP comparison, the Figure 2 study and the sizer) from the same runner, through one function (``spice.without_series_term``). This is the design's model choice: a real 6 ohm per anode moves the loss by 0.02 dB (third review). ``make loss-check`` is retired, because signoff's sparam figures are now made with rs_int = 0 on signoff's own extraction, which is all that the check measured. The listed miss ``misses:card_dc_point_ff_cold`` is retired with it, because that point now stops as void in under a second. The card as it stands is run only by the tests that show its faults and by one comparison run of the anode recovery study.
-     - ``signoff run`` (sparam at six points after extraction, 0.393 dB to 1.496 dB on the sizer's pick, and the ten_anodes fault at 1.749 dB to 2.741 dB, both by value, and the tran bench at three points). In the same runs the command holds Rb current to diode current within 1 % in one .op of the netlist that each run used (``--anode-balance``), and ``tests/test_spice.py::test_bench_command_holds_the_current_law_at_the_anode`` shows it failing a netlist with 10 kOhm from the anode to VSS. ``tests/test_anode_balance.py::test_rb_current_equals_diode_current`` holds Rb current to diode current within 1 % in one .op of the netlist that the sparam bench ran, at all six points for one and for ten anodes, and ``::test_rb_current_matches_a_hand_calculation`` holds the Rb current to (VREF - anode) / 4 kOhm. ``::test_card_as_it_stands_breaks_the_law_or_is_void`` shows the card's fault at the same twelve points, and ``tests/test_spice.py::test_card_as_it_stands_at_ff_cold_is_void`` is the retired miss. The currents quoted above come from a scratch run of the same measure (``anode_balance.measure``) outside the tests.
+     - ``signoff run`` (sparam at six points after extraction, 0.446 dB to 1.547 dB on the sizer's pick, and the ten_anodes fault at 1.863 dB to 2.831 dB, both by value, and the tran bench at three points). In the same runs the command holds Rb current to diode current within 1 % in one .op of the netlist that each run used (``--anode-balance``), and ``tests/test_spice.py::test_bench_command_holds_the_current_law_at_the_anode`` shows it failing a netlist with 10 kOhm from the anode to VSS. ``tests/test_anode_balance.py::test_rb_current_equals_diode_current`` holds Rb current to diode current within 1 % in one .op of the netlist that the sparam bench ran, at all six points for one and for ten anodes, and ``::test_rb_current_matches_a_hand_calculation`` holds the Rb current to (VREF - anode) / 4 kOhm. ``::test_card_as_it_stands_breaks_the_law_or_is_void`` shows the card's fault at the same twelve points, and ``tests/test_spice.py::test_card_as_it_stands_at_ff_cold_is_void`` is the retired miss. The currents quoted above come from a scratch run of the same measure (``anode_balance.measure``) outside the tests.
    * - B2
      - The forward-biased p+ anode in its n-well is also the emitter of the vertical PNP to the substrate. In a scratch run of the kit's pnp_05v5 at 0.8 V and tt, 76.8 uA of 83.0 uA of emitter current went to the substrate, so most of the anode current returns through the p-substrate to the tie, not through the n+ ring. Neither that path nor the well's resistance is in the diode card, in LVS or in the extraction with "c".
      - major
-     - A closed p+ substrate ring (``substrate_ring``) is drawn around the diode's n-well at difftap.11 (0.13 um) and joined to the cathode ring and to VSS. From the kit's pwell sheet resistance (4.4 kOhm per square in the Magic technology file) the lateral path to the ring is 11.9 ohm, and the spread under a uniformly fed well adds about 155 ohm, so we take 12 ohm to 170 ohm. In the PNP comparison at tt and VREF = 1.5 V, that range moves the pnp card's loss by 0.03 dB, its expansion from 5.576 dB to 5.500 dB and its phase deviation from +18.31 to +17.78 degrees, while the transit time of the same card adds 5.4 dB of loss. The model uncertainty that each datasheet will carry is therefore the card's, and its table is in ``doc/pnp_comparison.md`` ("Model uncertainty on the rows"). Under the pnp card the loss row fails at both VREF points.
-     - ``tests/test_primitives.py`` (the ring is one closed tap ring around the whole n-well, at the rule's gap, at the least and the drawn anode), drc and lvs of pd_network in ``signoff run``, ``doc/pd_network_sky130.md`` for the estimate, and ``python3 studies/pnp_comparison/run.py`` with ``doc/pnp_comparison.md`` for the comparison. The datasheet that carries the uncertainty is open under ``views:*``.
+     - A closed p+ substrate ring (``substrate_ring``) is drawn around the diode's n-well at difftap.11 (0.13 um) and joined to the cathode ring and to VSS. From the kit's pwell sheet resistance (4.4 kOhm per square in the Magic technology file) the lateral path to the ring is 11.9 ohm, and the spread under a uniformly fed well adds about 155 ohm, so we take 12 ohm to 170 ohm. In the PNP comparison at tt and VREF = 1.5 V, that range moves the pnp card's loss by 0.03 dB, its expansion from 5.576 dB to 5.500 dB and its phase deviation from +18.31 to +17.78 degrees, while the transit time of the same card adds 5.4 dB of loss. The model uncertainty that each datasheet will carry is therefore the card's, and its table is in "Diode card against the vertical PNP card", section "Model uncertainty on the rows". Under the pnp card the loss row fails at both VREF points.
+     - ``tests/test_primitives.py`` (the ring is one closed tap ring around the whole n-well, at the rule's gap, at the least and the drawn anode), drc and lvs of pd_network in ``signoff run``, "pd_network on SKY130" (section "Substrate ring") for the estimate, and ``python3 studies/pnp_comparison/run.py`` with "Diode card against the vertical PNP card" for the comparison. The datasheet that carries the uncertainty is open under ``views:*``.
+
+Review of the model and the network sizer
+-----------------------------------------
+
+One fresh reviewer read the model, the card readers, the tran bench, the sizer, their tests and notes on 29df06a and 2a56ecc, with mutants and runs of their own. The rows below are its findings and their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - R1
+     - The model's phase deviation was printed and written with its sign, and nothing compared it with ngspice. With the sign flipped in ``model.predict`` every test passed and the sizer printed -1.19 degrees beside ngspice's +0.92.
+     - major
+     - The sizer's confirmation holds the model's phase deviation to ngspice's within 0.5 degrees, which catches a wrong sign wherever the deviation is larger than a quarter degree.
+     - ``tests/test_sizing.py::test_confirmation_holds_the_model_to_ngspice`` (just inside and just past each bound, and a swapped sign) and ``::test_model_phase_deviation_meets_ngspice_where_it_is_large`` (four anodes, 6 kOhm and 9.25 pF at ss_hot, where the model leads by more than 2 degrees).
+   * - R2
+     - The sizer's confirmation condition could be replaced by ``if False`` with every test passing, because its test only made the bench raise.
+     - major
+     - The confirmation is tested from each side of each bound with a stand-in bench.
+     - ``tests/test_sizing.py::test_confirmation_holds_the_model_to_ngspice``.
+   * - R3
+     - The model took Cj at V0. In the Figure 2 case at 25 um the phase deviation came out +0.97 degrees against ngspice's -0.53, and at ff_cold on the sizer's pick the sign was wrong too.
+     - major
+     - The capacitance is the fundamental of the depletion charge over the swing, the mean of C(V0 + V1 cos t) 2 sin^2 t, which is C(V0) for a small swing (``model.swept_capacitance``). The plan's wording (Cj at V0) is the small-signal case of it. At 25 um the model now gives -0.08 degrees against -0.53, and on the sizer's pick it meets ngspice within 0.03 degrees at every corner.
+     - ``python3 studies/figure2/run.py sky130`` and ``python3 studies/prediction/run.py sky130`` ("The paper's model and the network sizer"), and the tests of row R1.
+   * - R4
+     - The docs on 2a56ecc described a pick that the build no longer made, after the recovery limit moved to the slowest corner.
+     - major
+     - Every figure in "The paper's model and the network sizer" and "pd_network on SKY130" was rerun on d7c0607 and names that commit.
+     - The runs named in both notes.
+   * - R5
+     - The recovery limit was held at the drawn Rb and Cb. At a target of 0.5 dB the pick recorded 0.111 while ss_hot reached 0.146.
+     - major
+     - Held at the corner where Rb x 2Cb is longest, from the kit's corner values (fixed on 2a56ecc, before the review ended).
+     - ``tests/test_sizing.py::test_recovery_is_held_at_the_slowest_corner``, in both corner orders.
+   * - R6
+     - ``predict sg13g2 --anode-um 25 --rb-ohm 1000 --cb-pf 7.4 --bias-v 2.5`` failed with "no root found", because the junction's bracket was taken from the current at the terminal voltage, about -2.4e20 V for the corner branch. 37 of 72 points failed, all at 2.5 V or 3.6 V.
+     - minor
+     - The bracket runs from below zero by one volt and the swing to one volt above the terminal voltage, as ``Branch.junction_voltage`` has it.
+     - ``tests/test_model.py::test_predict_holds_at_the_ends_of_its_range`` on both kits.
+   * - R7
+     - A failed re-size left the old sizes.json in place, and ``ardent-sizer build`` then built the old counts. The test of the whole write could not fail.
+     - minor
+     - The sizer removes sizes.json before it starts, and a failed write leaves neither the file nor its partial copy. make stopped at the sizer before, so CI was not exposed.
+     - ``tests/test_sizing.py::test_failed_size_removes_earlier_sizes`` and ``::test_interrupted_write_leaves_no_file``.
+   * - R8
+     - The model-card test held current and capacitance to 1 %, and the capacitance temperature law referred to the card's tref (1.06 % off at ss_hot) passed at tt and ff_cold.
+     - minor
+     - 0.2 %, against the 1e-5 at which the branches meet ngspice.
+     - ``tests/test_cards.py::test_branches_meet_ngspice_at_the_operating_point``.
+   * - R9
+     - Rows 1, 8 and 9 of this table and the notes cited documents by file name, and the card tables named a command that fails without ``PYTHONPATH``.
+     - minor
+     - Cited by title and section, and the command given in full.
+     - This table and "The paper's model and the network sizer".

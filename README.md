@@ -2,7 +2,7 @@
 
 ardent-sizer sizes, draws and signs off the diode predistorter of "A Study on a Predistorter Using CMOS Process Technology" (section 2) for a 2.4 GHz transmit path. A p+/n-well diode is fed from the bias node through Rb, and two DC-block capacitors Cb place it as a shunt element between 50 ohm ports. As the drive rises the diode rectifies, its anode falls and the network loses less, so the gain expands ahead of the power amplifier.
 
-From a design specification (`spec/KIT.toml`: the target expansion and the drawable steps of the network) the network sizer picks the anode count, the Rb segment count and the Cb unit count by the paper's model over the three locked corners, confirms its pick in one ngspice .tran and writes `build/KIT/sizes.json`. The tool then writes the xschem schematic and symbol, netlists them with xschem, and draws the layout with its own klayout.db primitives into `build/KIT/`. The model and the sizer are described in doc/network_model.md. The benches in `benches/` are plain ngspice decks. They and the Cb and Cdec sizes hold at 2.4 GHz alone, so a specification with another `frequency_ghz` is refused.
+From a design specification (`spec/KIT.toml`: the target expansion and the drawable steps of the network) the network sizer picks the anode count, the Rb segment count and the Cb unit count by the paper's model over the three locked corners, confirms its pick in one ngspice .tran and writes `build/KIT/sizes.json`. The tool then writes the xschem schematic and symbol, netlists them with xschem, and draws the layout with its own klayout.db primitives into `build/KIT/`. The model and the sizer are described in "The paper's model and the network sizer". The benches in `benches/` are plain ngspice decks. They and the Cb and Cdec sizes hold at 2.4 GHz alone, so a specification with another `frequency_ghz` is refused.
 
 ## Set-up on a fresh machine
 
@@ -24,7 +24,7 @@ make test       # builds, runs the tests and signoff, and prints signoff/pending
 | Magic, netgen | extraction and LVS, run by signoff |
 | process kits under `$PDK_ROOT` | sky130A, with its models, decks and xschem symbols; ihp-sg13g2 for its dpantenna card |
 
-signoff runs every bench through `python3 -m ardent_sizer bench DECK FIGURE...`, which takes the corner header and the extracted netlist that signoff hands it, places every sky130_fd_pr__diode_pd2nw_05v5 with rs_int = 0 (doc/design_review.rst, row B1), runs the plain deck from `benches/` in ngspice with one thread, and fails a run whose DC solution fell back to ngspice's transient operating point. The project's own runs go through the same runner (`ardent_sizer/spice.py`).
+signoff runs every bench through `python3 -m ardent_sizer bench DECK FIGURE...`, which takes the corner header and the extracted netlist that signoff hands it, places every sky130_fd_pr__diode_pd2nw_05v5 with rs_int = 0 (design review, row B1), runs the plain deck from `benches/` in ngspice with one thread, and fails a run whose DC solution fell back to ngspice's transient operating point. The project's own runs go through the same runner (`ardent_sizer/spice.py`).
 
 The model's figures for one network are printed by
 

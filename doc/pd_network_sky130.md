@@ -15,7 +15,7 @@ pd_network is the diode network of the predistorter: Cb1 from RFIN to the anode 
 
 | part | device | drawn | value |
 |---|---|---|---|
-| Cb1, Cb2 | sky130_fd_pr__cap_mim_m3_1 | 6 units of 30.26 um square each | 11.097 pF each |
+| Cb1, Cb2 | sky130_fd_pr__cap_mim_m3_1 | 5 units of 30.26 um square each | 9.248 pF each |
 | Cdec | sky130_fd_pr__cap_mim_m3_1 | 2 units of 29.85 um square | 3.600 pF |
 | D1 | sky130_fd_pr__diode_pd2nw_05v5 | one 10 um square anode, n+ ring as cathode | area = 100, perim = 40 |
 | Rb | sky130_fd_pr__res_high_po_0p69 | 2 segments of L = 3.125 um | 4.0 kOhm at tt |
@@ -33,31 +33,31 @@ The forward-biased anode is also the emitter of a vertical PNP whose collector i
 | inner perimeter of the ring | 47.92 um |
 | lateral path, gap over inner perimeter | 0.0027 squares |
 
-We estimate the substrate resistance in the collector from the kit's own pwell sheet resistance in the Magic technology file (4.4 kOhm per square). The lateral path from the well edge to the ring gives 4.4 kOhm x 0.0027 = 11.9 ohm. The current is injected over the whole well bottom, though, and the sideways spread under a uniformly fed square well adds about 0.035 times the sheet resistance, or 155 ohm, whatever the ring. The material under the well is not the pwell implant, so this part is only indicative, and the vertical path into the bulk is not counted. We take 12 ohm to 170 ohm as the range, which the PNP comparison (doc/pnp_comparison.md) brackets.
+We estimate the substrate resistance in the collector from the kit's own pwell sheet resistance in the Magic technology file (4.4 kOhm per square). The lateral path from the well edge to the ring gives 4.4 kOhm x 0.0027 = 11.9 ohm. The current is injected over the whole well bottom, though, and the sideways spread under a uniformly fed square well adds about 0.035 times the sheet resistance, or 155 ohm, whatever the ring. The material under the well is not the pwell implant, so this part is only indicative, and the vertical path into the bulk is not counted. We take 12 ohm to 170 ohm as the range, which the PNP comparison ("Diode card against the vertical PNP card") brackets.
 
 The cell is 191.84 um by 109.38 um (signoff's pd_network.area_um2 = 20983).
 
 ## Results
 
-From `make build` and `signoff run signoff/predistorter_sky130.toml` on commit 5bc12a7, with the sizer's pick (one 10 um anode, Rb of two 2 kOhm segments, Cb of six 1.85 pF units). drc, lvs (17 devices and 4 ports) and pex pass, and Magic extracts 1343 fF of wiring capacitance. Every sparam run goes through `python3 -m ardent_sizer bench`, which places the diode with rs_int = 0 on the netlist that signoff extracted (design review, row B1).
+From `make build` and `signoff run signoff/predistorter_sky130.toml` on commit d7c0607, with the sizer's pick (one 10 um anode, Rb of two 2 kOhm segments, Cb of five 1.85 pF units). drc, lvs (15 devices and 4 ports) and pex pass, and Magic extracts 1343 fF of wiring capacitance. The units of Cb1 and Cb2 stand in a grid of three columns, so five and six units give the same cell. Every sparam run goes through `python3 -m ardent_sizer bench`, which places the diode with rs_int = 0 on the netlist that signoff extracted (design review, row B1).
 
 | corner | VREF | il_db after extraction |
 |---|---|---|
-| tt | 0.9 V | 0.522 dB |
-| tt | 1.5 V | 1.286 dB |
-| ss_hot | 0.9 V | 0.660 dB |
-| ss_hot | 1.5 V | 1.163 dB |
-| ff_cold | 0.9 V | 0.393 dB |
-| ff_cold | 1.5 V | 1.496 dB |
+| tt | 0.9 V | 0.568 dB |
+| tt | 1.5 V | 1.331 dB |
+| ss_hot | 0.9 V | 0.700 dB |
+| ss_hot | 1.5 V | 1.203 dB |
+| ff_cold | 0.9 V | 0.446 dB |
+| ff_cold | 1.5 V | 1.547 dB |
 
-The limit is 2 dB, so the worst point (ff_cold at 1.5 V) has 0.50 dB of margin. On the schematic netlist the same bench gives 1.178 dB at tt and 1.388 dB at ff_cold, both at 1.5 V (`python3 studies/prediction/run.py sky130` on 5bc12a7), so extraction adds about 0.11 dB. On the earlier one-anode network with four Cb units, Magic added 57 fF from each port to VSS (the MIM bottom plates) and 0.33 pF from A to each port (metal 4 over metal 3), and we have not run which of them makes the difference.
+The limit is 2 dB, so the worst point (ff_cold at 1.5 V) has 0.45 dB of margin. On the schematic netlist the same bench gives 1.215 dB at tt and 1.431 dB at ff_cold, both at 1.5 V (`python3 studies/prediction/run.py sky130` on d7c0607), so extraction adds about 0.12 dB. On the earlier one-anode network with four Cb units, Magic added 57 fF from each port to VSS (the MIM bottom plates) and 0.33 pF from A to each port (metal 4 over metal 3), and we have not run which of them makes the difference.
 
 Two faults run in the same signoff run and fail the row by value:
 
 | fault | patch | il_db |
 |---|---|---|
-| Cb units drawn at a tenth | `tests/faults/cb_tenth.patch` | 4.05 dB to 6.13 dB |
-| ten anodes in place of the sizer's count | `tests/faults/ten_anodes.patch` | 1.75 dB to 2.74 dB, worst at ss_hot and 1.5 V |
+| Cb units drawn at a tenth | `tests/faults/cb_tenth.patch` | 4.98 dB to 7.24 dB |
+| ten anodes in place of the sizer's count | `tests/faults/ten_anodes.patch` | 1.86 dB to 2.83 dB, worst at ss_hot and 1.5 V |
 
 Both patch the drawn plan (`network.drawn`) after the sizer, so the sizer's own pick and its confirmation run are those of the clean design.
 
@@ -98,16 +98,16 @@ The tests also hold the rule to a tolerance just above and just below the change
 
 ### Results
 
-From `signoff run signoff/predistorter_sky130.toml` after `make build` on commit 5bc12a7, on the extracted netlists at VREF = 1.5 V. The network is the sizer's pick (one 10 um anode, Rb of two 2 kOhm segments, Cb of six 1.85 pF units). The gains are from the run logs of the same run, and every tone settled at its third window.
+From `signoff run signoff/predistorter_sky130.toml` after `make build` on commit d7c0607, on the extracted netlists at VREF = 1.5 V. The network is the sizer's pick (one 10 um anode, Rb of two 2 kOhm segments, Cb of five 1.85 pF units). The gains are from the run logs of the same run, and every tone settled at its third window.
 
 | corner | gain at -20 dBm | gain at +10 dBm | expansion_db | phase_dev_deg |
 |---|---|---|---|---|
-| tt | -1.221 dB | -0.423 dB | 0.798 dB | +0.082 deg |
-| ss_hot | -1.128 dB | -0.394 dB | 0.734 dB | +0.593 deg |
-| ff_cold | -1.378 dB | -0.465 dB | 0.913 dB | -0.401 deg |
+| tt | -1.266 dB | -0.465 dB | 0.801 dB | -0.023 deg |
+| ss_hot | -1.168 dB | -0.430 dB | 0.738 dB | +0.506 deg |
+| ff_cold | -1.429 dB | -0.514 dB | 0.915 dB | -0.534 deg |
 
-The gain expansion row (at least 0.5 dB) passes at all three corners, with 0.23 dB of margin at ss_hot. The sizer's confirmation run in the same `make build` gave 0.728 dB at ss_hot, on ideal Rb and Cb at their corner values. The phase deviation stretch row (at most -2 deg) stays unmet. The phase lags only at ff_cold, and by 0.4 deg.
+The gain expansion row (at least 0.5 dB) passes at all three corners, with 0.24 dB of margin at ss_hot. The sizer's confirmation run in the same `make build` gave 0.732 dB and +0.829 deg at ss_hot, on ideal Rb and Cb at their corner values. The phase deviation stretch row (at most -2 deg) stays unmet, and its sign changes with the corner.
 
-The fault `tests/faults/rb_16k.patch` draws Rb as eight 2 kOhm segments (16 kOhm) on the sizer's pick, and the same signoff run catches it on the gain expansion row, at 0.241 dB to 0.280 dB, worst at ss_hot.
+The fault `tests/faults/rb_16k.patch` draws Rb as eight 2 kOhm segments (16 kOhm) on the sizer's pick, and the same signoff run catches it on the gain expansion row, at 0.244 dB to 0.282 dB, worst at ss_hot.
 
-On commit 94e96a6 each tran run took 0.8 s to 0.9 s on one core (extracted netlist at ss_hot, with the current-law check), and a run with an unsettled tone about 1 s. The signoff run on 5bc12a7, with four faults, took 19 s (spec 3 s, faults 14 s, drc 8 s, each fault rebuilding sizes.json and the cell). The bench does not yet print bias_sag_mv, which waits for pd_buffer to drive BIAS.
+On commit 94e96a6 each tran run took 0.8 s to 0.9 s on one core (extracted netlist at ss_hot, with the current-law check), and a run with an unsettled tone about 1 s. In the signoff run on d7c0607 the four faults took 14 s, drc 6 s and spec 2 s, and each fault rebuilds sizes.json and the cell. The bench does not yet print bias_sag_mv, which waits for pd_buffer to drive BIAS.

@@ -122,7 +122,7 @@ The phase deviations of the ten-anode network are +5.37 degrees (pd2nw), +24.56 
 
 ### Against the anode recovery study
 
-The steady single tone of `doc/anode_recovery.md` at 4 kOhm gives 0.803 dB of expansion, and our signed-off pd2nw run gives 0.806 dB, so the two simulations agree within 0.003 dB. The gains themselves differ by about 0.08 dB (-1.215 dB and -0.412 dB there, against -1.297 dB and -0.491 dB here). That study runs the schematic without Cdec at a 5 ps step. The step accounts for under 0.01 dB here, so we attribute the offset to the extracted wiring capacitance at the ports, which we have not checked by a run. The operating points agree (0.8037 V in both, 0.1741 mA against 0.1743 mA).
+The steady single tone of "Anode recovery under a two-tone envelope" at 4 kOhm gives 0.803 dB of expansion, and our signed-off pd2nw run gives 0.806 dB, so the two simulations agree within 0.003 dB. The gains themselves differ by about 0.08 dB (-1.215 dB and -0.412 dB there, against -1.297 dB and -0.491 dB here). That study runs the schematic without Cdec at a 5 ps step. The step accounts for under 0.01 dB here, so we attribute the offset to the extracted wiring capacitance at the ports, which we have not checked by a run. The operating points agree (0.8037 V in both, 0.1741 mA against 0.1743 mA).
 
 ## Model uncertainty on the rows
 
