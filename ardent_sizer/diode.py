@@ -161,22 +161,6 @@ class Branch:
         """
         return self.depletion_f(vj) + self.transit_s * self.conductance_s(vj)
 
-    def junction_voltage(self, terminal_v):
-        """Junction voltage at which the branch, series resistance included, sits at a terminal voltage."""
-        if self.series_ohm <= 0.0:
-            return terminal_v
-        low, high = min(terminal_v, 0.0) - 1.0, max(terminal_v, 0.0) + 1.0
-        for _ in range(200):
-            middle = 0.5 * (low + high)
-            if middle + self.current(middle) * self.series_ohm > terminal_v:
-                high = middle
-            else:
-                low = middle
-        return 0.5 * (low + high)
-
-    def terminal_current(self, terminal_v):
-        return self.current(self.junction_voltage(terminal_v))
-
 
 def check_branches(branches, where):
     if not branches:

@@ -189,7 +189,7 @@ One fresh reviewer read the model, the card readers, the tran bench, the sizer, 
    * - R6
      - ``predict sg13g2 --anode-um 25 --rb-ohm 1000 --cb-pf 7.4 --bias-v 2.5`` failed with "no root found", because the junction's bracket was taken from the current at the terminal voltage, about -2.4e20 V for the corner branch. 37 of 72 points failed, all at 2.5 V or 3.6 V.
      - minor
-     - The bracket runs from below zero by one volt and the swing to one volt above the terminal voltage, as ``Branch.junction_voltage`` has it.
+     - The bracket runs from one volt and the swing below zero to one volt above the terminal voltage. The model-card test now takes its operating point from the model's own DC solve, and the second solve that ``diode.Branch`` held for it is removed.
      - ``tests/test_model.py::test_predict_holds_at_the_ends_of_its_range`` on both kits, and a scratch run of the same 72 points (three corners, four anodes, two Rb, three biases) on d7c0607, where none fails.
    * - R7
      - A failed re-size left the old sizes.json in place, and ``ardent-sizer build`` then built the old counts. The test of the whole write could not fail.

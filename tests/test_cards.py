@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import pytest
 
 from conftest import CASES, ROOT
-from ardent_sizer import SizerError, spice
+from ardent_sizer import SizerError, model, spice
 from ardent_sizer.diode import (Branch, Capacitance, Recombination, card_saturation, evaluate,
                                 read_library)
 from ardent_sizer.kits import get_kit
@@ -46,17 +46,12 @@ class OperatingPoint:
 
 
 def branch_point(branches):
-    """Anode of the branches fed from the supply through the bias resistor, by bisection."""
-    low, high = 0.0, SUPPLY_V
-    for _ in range(80):
-        middle = 0.5 * (low + high)
-        if (SUPPLY_V - middle) / BIAS_OHM > sum(branch.terminal_current(middle) for branch in branches):
-            low = middle
-        else:
-            high = middle
-    anode = 0.5 * (low + high)
-    return OperatingPoint(anode, sum(branch.terminal_current(anode) for branch in branches),
-                          sum(branch.capacitance_f(branch.junction_voltage(anode)) for branch in branches))
+    """Anode of the branches fed from the supply through the bias resistor, by the model's own DC solve."""
+    point = model.solve(model.Network(branches, BIAS_OHM, 7.4e-12, SUPPLY_V, 2.4e9))
+    junctions = [model.branch_state(branch, point.anode_v0, 0.0, 2 * math.pi * 2.4e9).junction_v0
+                 for branch in branches]
+    return OperatingPoint(point.anode_v0, point.diode_dc_a,
+                          sum(branch.capacitance_f(junction) for branch, junction in zip(branches, junctions)))
 
 
 def instance(kit, index, anode_um):
@@ -101,10 +96,10 @@ def ngspice_points(kit, corner):
 def test_branches_meet_ngspice_at_the_operating_point(kits, kit_name, corner_name):
     kit, corner = kits[kit_name], limits(kit_name)[corner_name]
     for anode_um, simulated in zip(ANODES_UM, ngspice_points(kit, corner)):
-        model = branch_point(kit.diode(anode_um, 1, corner))
-        assert abs(model.anode_v - simulated.anode_v) <= ANODE_TOLERANCE_V, anode_um
-        assert math.isclose(model.current_a, simulated.current_a, rel_tol=RELATIVE_TOLERANCE), anode_um
-        assert math.isclose(model.capacitance_f, simulated.capacitance_f, rel_tol=RELATIVE_TOLERANCE), anode_um
+        predicted = branch_point(kit.diode(anode_um, 1, corner))
+        assert abs(predicted.anode_v - simulated.anode_v) <= ANODE_TOLERANCE_V, anode_um
+        assert math.isclose(predicted.current_a, simulated.current_a, rel_tol=RELATIVE_TOLERANCE), anode_um
+        assert math.isclose(predicted.capacitance_f, simulated.capacitance_f, rel_tol=RELATIVE_TOLERANCE), anode_um
 
 
 # DRAWN ARRAY
@@ -293,10 +288,10 @@ def report():
         for corner_name in CORNERS:
             corner = limits(kit_name)[corner_name]
             for anode_um, simulated in zip(ANODES_UM, ngspice_points(kit, corner)):
-                model = branch_point(kit.diode(anode_um, 1, corner))
-                print(f"| {corner_name} | {anode_um:g} | {simulated.anode_v:.6f} | {model.anode_v:.6f} "
-                      f"| {simulated.current_a * 1e3:.5f} | {model.current_a * 1e3:.5f} "
-                      f"| {simulated.capacitance_f * 1e12:.5f} | {model.capacitance_f * 1e12:.5f} |")
+                predicted = branch_point(kit.diode(anode_um, 1, corner))
+                print(f"| {corner_name} | {anode_um:g} | {simulated.anode_v:.6f} | {predicted.anode_v:.6f} "
+                      f"| {simulated.current_a * 1e3:.5f} | {predicted.current_a * 1e3:.5f} "
+                      f"| {simulated.capacitance_f * 1e12:.5f} | {predicted.capacitance_f * 1e12:.5f} |")
 
 
 if __name__ == "__main__":
