@@ -6,7 +6,7 @@ export PYTHON
 
 SOURCES := $(wildcard ardent_sizer/*.py ardent_sizer/*/*.py)
 
-.PHONY: all tables size build signoff test pytest pending clean
+.PHONY: all tables size build signoff test pytest pending variants clean
 
 all: signoff
 
@@ -46,6 +46,12 @@ $(PYTHON):
 # SIGNOFF
 signoff: build
 	signoff run signoff/predistorter_$(KIT).toml
+
+# VARIANTS
+# Outside CI: the default specification and each one in tests/cases/variants, built and signed
+# off in a copy of its own under build/variants, two at once.
+variants: | $(PYTHON)
+	$(PYTHON) studies/variants/run.py --jobs 2
 
 # TESTS
 pytest: | $(PYTHON)

@@ -73,7 +73,9 @@ def build(arguments):
     # NETWORK LAYOUT
     from ardent_sizer.layout import pd_network
     pd_network.build(plan, kit, folder / "pd_network.gds")
-    print(f"built pd_network for {kit.name} in {folder}")
+    print(f"built pd_network for {kit.name} in {folder}: {plan.anode_count} anodes of {plan.anode_um:g} um, "
+          f"Rb {plan.rb_segments} segments of {plan.rb_width_um:g} x {plan.rb_length_um:g} um, "
+          f"Cb {plan.cb_units} units of {plan.cb_side_um:g} um")
 
     # BUFFER AND TOP CELL SCHEMATICS
     record = json.loads(sizes_path.read_text()).get("buffer")

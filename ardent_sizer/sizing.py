@@ -126,21 +126,31 @@ class Judged:
     recovery: float
 
 
-def judge(choice, evaluator, limits):
-    """Worst expansion over the expansion row's points, and worst loss over every corner and VREF of the loss row.
+def worst_expansion(choice, evaluator, limits):
+    """(point, expansion_db, phase_dev_deg) at the least expansion over the expansion row's corners and VREF.
 
-    evaluator.expansion(choice, corner, vref) gives (expansion_db, phase_dev_deg), and
-    evaluator.loss(choice, corner, vref) the small-signal loss.
+    evaluator.expansion(choice, corner, vref) gives (expansion_db, phase_dev_deg).
     """
     expansions, phases = {}, {}
     for corner in limits.corners:
         for vref in limits.expansion.vref:
             expansions[corner, vref], phases[corner, vref] = evaluator.expansion(choice, corner, vref)
-    expansion_point, expansion = worst(expansions, limits.expansion)
+    point, expansion = worst(expansions, limits.expansion)
+    return point, expansion, phases[point]
+
+
+def worst_loss(choice, evaluator, limits):
+    """(point, loss_db) at the greatest small-signal loss over the loss row's corners and VREF."""
     losses = {(corner, vref): evaluator.loss(choice, corner, vref)
               for corner in limits.corners for vref in limits.loss.vref}
-    loss_point, loss = worst(losses, limits.loss)
-    return loss_point, loss, expansion_point, expansion, phases[expansion_point]
+    return worst(losses, limits.loss)
+
+
+def judge(choice, evaluator, limits):
+    """Worst loss and worst expansion of one network, with the phase deviation at the expansion's worst point."""
+    expansion_point, expansion, phase = worst_expansion(choice, evaluator, limits)
+    loss_point, loss = worst_loss(choice, evaluator, limits)
+    return loss_point, loss, expansion_point, expansion, phase
 
 
 @dataclass(frozen=True)
@@ -388,6 +398,12 @@ def steps_of(spec, kit):
                  max_cb_units=network.max_cb_units)
 
 
+def model_of(spec, kit, limits_path=None, study_path="signoff/imd3_study.toml"):
+    """The locked limits and the model's evaluator for the specification's drawable steps."""
+    limits = load_limits(limits_path or f"signoff/predistorter_{kit.name}.limits.toml", study_path)
+    return limits, ModelEvaluator(kit, steps_of(spec, kit), limits, spec.frequency_ghz * 1e9)
+
+
 def size(spec, kit, folder, limits_path=None, study_path="signoff/imd3_study.toml"):
     """Pick and confirm the network's counts, size the buffer for it, and write both; nothing is
     written unless all of it succeeds.
@@ -395,9 +411,8 @@ def size(spec, kit, folder, limits_path=None, study_path="signoff/imd3_study.tom
     An earlier sizes.json is removed first, so a failed run never leaves the build on old counts.
     """
     (Path(folder) / "sizes.json").unlink(missing_ok=True)
-    limits = load_limits(limits_path or f"signoff/predistorter_{kit.name}.limits.toml", study_path)
-    steps = steps_of(spec, kit)
-    evaluator = ModelEvaluator(kit, steps, limits, spec.frequency_ghz * 1e9)
+    limits, evaluator = model_of(spec, kit, limits_path, study_path)
+    steps = evaluator.steps
     judged = search(steps, spec.target_expansion_db, evaluator, limits)
     confirmation = confirm(kit, evaluator, judged, limits, Path(folder) / "sizing")
     chosen = record(steps, judged, confirmation)

@@ -17,7 +17,7 @@ FIGURES = ["expansion_db", "phase_dev_deg"]
 TRACE = ["low_gain_db", "high_gain_db", "low_windows", "high_windows", "low_change_db", "high_change_db"]
 
 # Three anodes with 6 kOhm is what the sizer picked when these tests were written, and the
-# rb_16k fault draws Rb as eight segments on the sizer's pick.
+# rb_16k fault, since replaced by added_rb_segments, drew Rb as eight segments on the sizer's pick.
 NETWORKS = {
     "one_anode_4k": REFERENCE,
     "one_anode_16k": Sizes(anode_count=1, rb_segments=8, cb_units=4),
