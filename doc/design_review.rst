@@ -182,6 +182,11 @@ Found while building
      - major
      - RZ puts the zero on the output pole, gm6 / (Cdec + CC), and the sizer holds 10 dB of gain margin at every point as well as the phase margin.
      - ``tests/test_opamp.py::test_gain_margin_of_a_three_pole_loop_against_its_closed_form``, and on cf83533 the loop bench at tt and VREF = 1.5 V, -35 dB where the phase passes -180 deg, with ``benches/tran_top.sp`` settling at all three corners.
+   * - B10
+     - The network faults were fitted to the default design. On copies of 0881920 with one change to ``spec/sky130.toml`` each, the sized blocks met every row, yet signoff ended FAIL: with anode_um = 25 (one 25 um anode, Rb 3 x 2 kOhm) rb_16k's eight segments left gain_expansion passing, and with anode_um = 5 (two 5 um anodes) ten_anodes left insertion_loss passing.
+     - major
+     - The faults follow the drawn design. added_anodes draws the fewest anodes at which the model puts the worst loss 0.5 dB past the row, and added_rb_segments the fewest Rb segments at which it puts the worst expansion 0.2 dB short of the row. added_anodes stops at a hundred times the sizer's count and added_rb_segments at ten times. On one 25 um anode no Rb string reaches the 0.2 dB, because the anode's junction capacitance alone still expands the network, so that case is a listed miss while signoff still catches it by value ("Network faults on variant specifications").
+     - ``tests/test_fault_strength.py`` (five variants and both faults, by the model alone, with ``misses:added_rb_segments_anode_25``), and ``make variants`` on ee873ec: every variant SIGNOFF OPEN with every fault caught by value.
 
 Review of the model and the network sizer
 -----------------------------------------

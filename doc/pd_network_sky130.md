@@ -52,14 +52,14 @@ From `make build` and `signoff run signoff/predistorter_sky130.toml` on commit d
 
 The limit is 2 dB, so the worst point (ff_cold at 1.5 V) has 0.45 dB of margin. On the schematic netlist the same bench gives 1.215 dB at tt and 1.431 dB at ff_cold, both at 1.5 V (`python3 studies/prediction/run.py sky130` on d7c0607), so extraction adds about 0.12 dB. On the earlier one-anode network with four Cb units, Magic added 57 fF from each port to VSS (the MIM bottom plates) and 0.33 pF from A to each port (metal 4 over metal 3), and we have not run which of them makes the difference.
 
-Two faults run in the same signoff run and fail the row by value:
+Two faults fail the row by value, cb_tenth in the same signoff run and added_anodes in the default run of `make variants` on ee873ec:
 
 | fault | patch | il_db |
 |---|---|---|
 | Cb units drawn at a tenth | `tests/faults/cb_tenth.patch` | 4.98 dB to 7.24 dB |
-| ten anodes in place of the sizer's count | `tests/faults/ten_anodes.patch` | 1.86 dB to 2.83 dB, worst at ss_hot and 1.5 V |
+| more anodes than the sizer picked, the fewest at which the model puts the worst loss 0.5 dB past the row (ten on this pick) | `tests/faults/added_anodes.patch` | 1.86 dB to 2.83 dB, worst at ss_hot and 1.5 V |
 
-Both patch the drawn plan (`network.drawn`) after the sizer, so the sizer's own pick and its confirmation run are those of the clean design.
+Both patch the drawn plan (`network.drawn`) after the sizer, so the sizer's own pick and its confirmation run are those of the clean design. added_anodes replaced ten_anodes, which drew ten anodes on any design and so missed the row on a network of small anodes (design review, row B10). On this pick both draw ten anodes, and ten_anodes gave the same figures on d7c0607.
 
 ## Single-tone bench
 
@@ -75,7 +75,7 @@ After each window the run is paused by a breakpoint and the gain of that window 
 
 The rule can accept a figure that is still drifting. If the gain relaxes with a time constant tau, and two windows of length W differ by d, the figure is still d / (exp(W / tau) - 1) from its end value, or about d tau / W when tau is far above W. Had the anode relaxed with Rb x 2Cb (89 ns at 6 kOhm and 237 ns at 16 kOhm, with Cb = 7.4 pF), a pair just inside 0.01 dB could have been 0.04 dB and 0.11 dB off. Under a steady tone, though, the diodes stay forward biased and the anode relaxes through their small-signal resistance, not through Rb. By hand, 2Cb times that resistance (n = 1.36) in parallel with Rb, plus the two ports in parallel, is 4.4 ns at 125 uA (three anodes, 6 kOhm) and 11 ns at 49 uA (three anodes, 16 kOhm), the currents of the current-law check at tt in the signoff run on 94e96a6. A 20 ns window then leaves about a fifth of d at 16 kOhm and far less at 6 kOhm.
 
-We held the figure at the first agreeing pair to a run of 30 windows that takes the last one, on schematic netlists at VREF = 1.5 V (`pytest -s tests/test_tran.py -k settled_figure` on 94e96a6). One anode with 4 kOhm is the plan's starting point, three anodes with 6 kOhm was the sizer's pick on the commit that made these runs (94e96a6), and 16 kOhm is eight 2 kOhm segments, as the rb_16k fault draws it. Cb is 7.4 pF throughout.
+We held the figure at the first agreeing pair to a run of 30 windows that takes the last one, on schematic netlists at VREF = 1.5 V (`pytest -s tests/test_tran.py -k settled_figure` on 94e96a6). One anode with 4 kOhm is the plan's starting point, three anodes with 6 kOhm was the sizer's pick on the commit that made these runs (94e96a6), and 16 kOhm is eight 2 kOhm segments, as the rb_16k fault drew it before added_rb_segments replaced it. Cb is 7.4 pF throughout.
 
 | network | corner | expansion at the first agreeing pair | against 30 windows |
 |---|---|---|---|
@@ -108,6 +108,6 @@ From `signoff run signoff/predistorter_sky130.toml` after `make build` on commit
 
 The gain expansion row (at least 0.5 dB) passes at all three corners, with 0.24 dB of margin at ss_hot. The sizer's confirmation run in the same `make build` gave 0.732 dB and +0.829 deg at ss_hot, on ideal Rb and Cb at their corner values. The phase deviation stretch row (at most -2 deg) stays unmet, and its sign changes with the corner.
 
-The fault `tests/faults/rb_16k.patch` draws Rb as eight 2 kOhm segments (16 kOhm) on the sizer's pick, and the same signoff run catches it on the gain expansion row, at 0.244 dB to 0.282 dB, worst at ss_hot.
+The fault `tests/faults/added_rb_segments.patch` draws Rb with more segments than the sizer picked, the fewest at which the model puts the worst expansion 0.2 dB short of the row. On this pick it draws six 2 kOhm segments (12 kOhm), and the default run of `make variants` on ee873ec catches it on the gain expansion row at 0.302 dB to 0.357 dB, worst at ss_hot. It replaced rb_16k, which drew eight segments on any design (0.244 dB to 0.282 dB on d7c0607) and missed the row on a 25 um anode (design review, row B10).
 
 On commit 94e96a6 each tran run took 0.8 s to 0.9 s on one core (extracted netlist at ss_hot, with the current-law check), and a run with an unsettled tone about 1 s. In the signoff run on d7c0607 the four faults took 14 s, drc 6 s and spec 2 s, and each fault rebuilds sizes.json and the cell. The bench does not yet print bias_sag_mv, which waits for pd_buffer to drive BIAS.
