@@ -1,14 +1,15 @@
 import json
+import re
 import shutil
 import subprocess
 import sys
-from dataclasses import asdict
+from dataclasses import asdict, replace
 
 import pytest
 
 from conftest import CASES, LIMITS, ROOT
 from ardent_sizer import sizing
-from ardent_sizer.spec import load_spec
+from ardent_sizer.spec import NETWORK_FIELDS, load_spec
 
 STUDY = ROOT / "signoff" / "imd3_study.toml"
 FAULTS = ROOT / "tests" / "faults"
@@ -16,21 +17,27 @@ FAULTS = ROOT / "tests" / "faults"
 # Each variant changes one setting of the default specification (anode_um 10 is the default).
 VARIANTS = {
     "default": (ROOT / "spec" / "sky130.toml", set()),
+    "anode_3": (CASES / "variants" / "sky130_anode_3.toml", {"anode_um"}),
     "anode_5": (CASES / "variants" / "sky130_anode_5.toml", {"anode_um"}),
     "anode_15": (CASES / "variants" / "sky130_anode_15.toml", {"anode_um"}),
     "anode_25": (CASES / "variants" / "sky130_anode_25.toml", {"anode_um"}),
+    "anode_28": (CASES / "variants" / "sky130_anode_28.toml", {"anode_um"}),
     "one_anode": (CASES / "variants" / "sky130_one_anode.toml", {"max_anodes"}),
 }
 
-# Fault, the count it raises, the row it must miss, by how much in the model, and its largest count
+# Fault, the drawn quantity it raises, what else may follow it, the row it must miss and by how
+# much in the model
 FAULT_ROWS = {
-    "added_anodes": ("anode_count", "loss", 0.5, 100),
-    "added_rb_segments": ("rb_segments", "expansion", 0.2, 10),
+    "larger_anodes": ("anode_um", {"diode_area_um2", "diode_perimeter_um"}, "loss", 0.5),
+    "added_rb_segments": ("rb_segments", set(), "expansion", 0.2),
 }
 
-# On a 25 um anode the expansion levels off near 0.4 dB as Rb grows, because the anode's
-# junction capacitance alone still falls under drive, so no Rb string misses the row by 0.2 dB.
-MISSES = {("anode_25", "added_rb_segments"): "misses:added_rb_segments_anode_25"}
+# On an anode of 25 um or more the expansion levels off near 0.4 dB as Rb grows, because the
+# anode's junction capacitance alone still falls under drive, so no Rb string misses the row by 0.2 dB.
+MISSES = {
+    ("anode_25", "added_rb_segments"): "misses:added_rb_segments_anode_25",
+    ("anode_28", "added_rb_segments"): "misses:added_rb_segments_anode_28",
+}
 
 # Prints the drawn plan of each variant from the copy that the driver runs in.
 DRIVER = """
@@ -47,19 +54,41 @@ print(json.dumps({"module": network.__file__, "plans": plans}))
 """
 
 
-def model(variant, kit):
+def largest(fault, clean):
+    """The most that a fault draws where no smaller step misses its row."""
+    return NETWORK_FIELDS["anode_um"][2] if fault == "larger_anodes" else 10 * clean
+
+
+def figure(variant, plan, row, kit):
+    """The model's worst figure on a row for a drawn plan of a variant."""
     spec = load_spec(VARIANTS[variant][0])
-    return (spec, *sizing.model_of(spec, kit, LIMITS, STUDY))
+    spec = replace(spec, network=replace(spec.network, anode_um=plan["anode_um"]))
+    limits, evaluator = sizing.model_of(spec, kit, LIMITS, STUDY)
+    choice = sizing.Choice(plan["anode_count"], plan["rb_segments"], plan["cb_units"])
+    if row == "loss":
+        value = sizing.worst_loss(choice, evaluator, limits)[1]
+    else:
+        value = sizing.worst_expansion(choice, evaluator, limits)[1]
+    return getattr(limits, row).margin(value)
 
 
 @pytest.fixture(scope="module")
 def sized(kit):
     """The sizer's pick on each variant, by the model alone."""
     picks = {}
-    for variant in VARIANTS:
-        spec, limits, evaluator = model(variant, kit)
+    for variant, (path, _) in VARIANTS.items():
+        spec = load_spec(path)
+        limits, evaluator = sizing.model_of(spec, kit, LIMITS, STUDY)
         picks[variant] = sizing.search(evaluator.steps, spec.target_expansion_db, evaluator, limits).choice
     return picks
+
+
+@pytest.fixture(scope="module")
+def clean(sized, kit):
+    from ardent_sizer import network
+
+    return {variant: asdict(network.drawn(load_spec(VARIANTS[variant][0]), sizing.Sizes(**asdict(choice)), kit))
+            for variant, choice in sized.items()}
 
 
 @pytest.fixture(scope="module")
@@ -84,22 +113,13 @@ def patched(sized, tmp_path_factory):
     return plans
 
 
-def figure(row, choice, evaluator, limits):
-    if row == "loss":
-        return sizing.worst_loss(choice, evaluator, limits)[1]
-    return sizing.worst_expansion(choice, evaluator, limits)[1]
-
-
-def faulted(plan):
-    return sizing.Choice(plan["anode_count"], plan["rb_segments"], plan["cb_units"])
-
-
 def cases():
     for variant in VARIANTS:
         for fault in FAULT_ROWS:
             marks = ()
             if (variant, fault) in MISSES:
-                marks = pytest.mark.xfail(strict=True, reason=f"listed miss {MISSES[variant, fault]} in signoff/pending")
+                marks = pytest.mark.xfail(strict=True, raises=AssertionError,
+                                          reason=f"listed miss {MISSES[variant, fault]} in signoff/pending")
             yield pytest.param(variant, fault, marks=marks, id=f"{variant}-{fault}")
 
 
@@ -117,41 +137,36 @@ def test_each_variant_changes_one_setting(variant):
 # FAULT STRENGTH
 
 @pytest.mark.parametrize("variant, fault", list(cases()))
-def test_fault_misses_its_row_by_a_clear_margin(variant, fault, sized, patched, kit):
-    count, row, margin, _ = FAULT_ROWS[fault]
-    _, limits, evaluator = model(variant, kit)
+def test_fault_misses_its_row_by_a_clear_margin(variant, fault, clean, patched, kit):
+    key, _, row, margin = FAULT_ROWS[fault]
     plan = patched[fault][variant]
-    assert plan[count] > getattr(sized[variant], count)
-    assert getattr(limits, row).margin(figure(row, faulted(plan), evaluator, limits)) <= -margin
+    assert plan[key] > clean[variant][key]
+    assert figure(variant, plan, row, kit) <= -margin
 
 
 @pytest.mark.parametrize("variant, fault", [pytest.param(v, f, id=f"{v}-{f}") for v in VARIANTS for f in FAULT_ROWS])
-def test_fault_draws_the_fewest_that_miss_or_its_largest(variant, fault, sized, patched, kit):
-    count, row, margin, most = FAULT_ROWS[fault]
-    _, limits, evaluator = model(variant, kit)
+def test_fault_draws_the_least_that_misses_or_its_largest(variant, fault, clean, patched, kit):
+    key, _, row, margin = FAULT_ROWS[fault]
     plan = patched[fault][variant]
-    clean = getattr(sized[variant], count)
-    drawn = faulted(plan)
-    missed = getattr(limits, row).margin(figure(row, drawn, evaluator, limits)) <= -margin
-    fewer = sizing.Choice(**{**asdict(drawn), count: plan[count] - 1})
-    if not missed:
-        assert plan[count] == most * clean
-    elif plan[count] - 1 > clean:
-        assert getattr(limits, row).margin(figure(row, fewer, evaluator, limits)) > -margin
+    if figure(variant, plan, row, kit) > -margin:
+        assert plan[key] == largest(fault, clean[variant][key])
+    elif plan[key] - 1 > clean[variant][key]:
+        assert figure(variant, {**plan, key: plan[key] - 1}, row, kit) > -margin
 
 
 @pytest.mark.parametrize("fault", FAULT_ROWS)
-def test_fault_changes_nothing_but_its_count(fault, sized, patched, kit):
-    from ardent_sizer import network
-    from ardent_sizer.sizing import Sizes
-
-    count = FAULT_ROWS[fault][0]
-    for variant, choice in sized.items():
-        clean = asdict(network.drawn(load_spec(VARIANTS[variant][0]), Sizes(**asdict(choice)), kit))
+def test_fault_changes_nothing_but_its_own_quantity(fault, clean, patched):
+    key, follows, _, _ = FAULT_ROWS[fault]
+    for variant in VARIANTS:
         plan = patched[fault][variant]
-        changed = {key for key in clean if clean[key] != plan[key]}
-        assert changed <= {count, "diode_area_um2", "diode_perimeter_um"}, variant
-        assert count in changed, variant
+        changed = {name for name in plan if plan[name] != clean[variant][name]}
+        assert key in changed and changed <= {key} | follows, variant
+
+
+def test_every_listed_miss_stands_in_pending():
+    pending = (ROOT / "signoff" / "pending").read_text()
+    for key in MISSES.values():
+        assert re.search(rf"^{re.escape(key)}\s", pending, re.M), key
 
 
 def test_every_fault_patch_says_it_is_a_test_bug():

@@ -6,6 +6,7 @@ import shutil
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
@@ -22,6 +23,7 @@ from ardent_sizer.spec import load_spec  # noqa: E402
 
 BUILD = ROOT / "build" / "variants"
 CASES = ROOT / "tests" / "cases" / "variants"
+CONFIGURATION = Path("signoff/predistorter_sky130.toml")
 REPORT = Path("build/signoff/predistorter_sky130/report.json")
 FAULTS = Path("build/signoff/predistorter_sky130/faults")
 BUILT = re.compile(r"^built pd_network for \S+ in \S+: (.+)$", re.M)
@@ -64,10 +66,24 @@ def read_json(path, what):
 
 
 def items(report, check, path):
-    section = report.get("checks", {}).get(check) if isinstance(report, dict) else None
+    """A check's items by name, each with a name, a status and a text."""
+    checks = report.get("checks") if isinstance(report, dict) else None
+    section = checks.get(check) if isinstance(checks, dict) else None
     if not isinstance(section, dict) or not isinstance(section.get("items"), list):
         raise SizerError(f"{path} has no {check} check")
+    for item in section["items"]:
+        if not isinstance(item, dict) or not all(isinstance(item.get(key), str) for key in ("name", "status", "text")):
+            raise SizerError(f"{path}: an item of the {check} check lacks its name, status or text")
     return {item["name"]: item for item in section["items"]}
+
+
+def fault_names(folder):
+    """The [[fault]] names of the configuration that the variant's run used."""
+    try:
+        faults = tomllib.loads((folder / CONFIGURATION).read_text()).get("fault", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizerError(f"cannot read {folder / CONFIGURATION} ({error})") from None
+    return {fault["name"] if "name" in fault else Path(fault["patch"]).stem for fault in faults}
 
 
 def fault_network(folder, fault):
@@ -90,8 +106,12 @@ def summary(folder):
     missing = [row for row in ROWS if row not in rows]
     if missing:
         raise SizerError(f"{folder / REPORT} has no row {missing[0]}")
-    if not faults:
-        raise SizerError(f"{folder / REPORT} lists no fault")
+    if set(faults) != fault_names(folder):
+        raise SizerError(f"{folder / REPORT} lists the faults {', '.join(sorted(faults)) or 'none'}, "
+                         f"not those of {CONFIGURATION}")
+    keys = ("anode_count", "anode_um", "rb_segments", "rb_segment_ohm", "cb_units", "cb_unit_pf")
+    if not isinstance(sizes, dict) or not all(isinstance(sizes.get(key), (int, float)) for key in keys):
+        raise SizerError(f"{folder / 'build' / 'sky130' / 'sizes.json'} lacks one of {', '.join(keys)}")
     return {
         "network": (f"{sizes['anode_count']} x {sizes['anode_um']:g} um, Rb {sizes['rb_segments']} x "
                     f"{sizes['rb_segment_ohm']:g} ohm, Cb {sizes['cb_units']} x {sizes['cb_unit_pf']:g} pF"),
@@ -148,6 +168,8 @@ def main():
     started = time.time()
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
+    if subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True).stdout.strip():
+        commit += " with uncommitted changes"
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         results = list(pool.map(lambda pair: run(*pair), variants().items()))
     BUILD.mkdir(parents=True, exist_ok=True)
