@@ -112,7 +112,7 @@ Review of the diode series-term change
      - With Rb different in layout and schematic, ``signoff extract`` refuses the layout and writes nothing, so the current leg of the Rb-short fault would never be simulated, or would be simulated on an older netlist.
      - major
      - The benches are command benches (``python3 -m ardent_sizer bench DECK FIGURE...``). signoff hands each run its header and its own extraction of the layout, the faulted one under a fault, and the command places every pd2nw_05v5 with rs_int = 0 before it runs the plain deck from ``benches/``. Nothing else in the netlist changes.
-     - A scratch run outside the project, with a configuration whose only fault drew Rb as one 1 kOhm segment in the layout and left the schematic at two 2 kOhm segments. The fault's run folders held that layout's netlist (one res_high_po_0p69 of l = 1.005 from A to BIAS) and insertion_loss caught it (0.727 dB to 4.282 dB). A second scratch fault drew Cb at a tenth in the layout alone, and its netlist held 9.465 um MIM units. In CI the faults cb_tenth and ten_anodes run through the same command. The Rb-short fault itself waits under ``faults:rb_short``.
+     - A scratch run outside the project, with a configuration whose only fault drew Rb as one 1 kOhm segment in the layout and left the schematic at two 2 kOhm segments. The fault's run folders held that layout's netlist (one res_high_po_0p69 of l = 1.005 from A to BIAS) and insertion_loss caught it (0.727 dB to 4.282 dB). A second scratch fault drew Cb at a tenth in the layout alone, and its netlist held 9.465 um MIM units. In CI the faults cb_tenth and larger_anodes (ten_anodes until row B10) run through the same command. The Rb-short fault itself waits under ``faults:rb_short``.
    * - 12
      - Counts do not bound ngspice 45. With the card as it stands and itl1 = itl2 = 100, gminsteps = srcsteps = 10, it fell back to a transient operating point that ran past 60 s, and a shortened fallback ended "successfully" with 1.43 dB where the network loses 2.86 dB.
      - major
@@ -183,10 +183,10 @@ Found while building
      - RZ puts the zero on the output pole, gm6 / (Cdec + CC), and the sizer holds 10 dB of gain margin at every point as well as the phase margin.
      - ``tests/test_opamp.py::test_gain_margin_of_a_three_pole_loop_against_its_closed_form``, and on cf83533 the loop bench at tt and VREF = 1.5 V, -35 dB where the phase passes -180 deg, with ``benches/tran_top.sp`` settling at all three corners.
    * - B10
-     - The network faults were fitted to the default design. On copies of 0881920 with one change to ``spec/sky130.toml`` each, the sized blocks met every row, yet signoff ended FAIL: with anode_um = 25 (one 25 um anode, Rb 3 x 2 kOhm) rb_16k's eight segments left gain_expansion passing, and with anode_um = 5 (two 5 um anodes) ten_anodes left insertion_loss passing.
+     - The network faults were fitted to the default design. On copies of 0881920 with one change to ``spec/sky130.toml`` each, ``make signoff`` ended FAIL on blocks whose rows passed or stood in ``signoff/pending``. With anode_um = 25 (one 25 um anode, Rb 3 x 2 kOhm, 1.887 dB and 0.904 dB after extraction) rb_16k's eight segments left gain_expansion passing, and with anode_um = 5 (two 5 um anodes, 1.486 dB and 0.716 dB) ten_anodes left insertion_loss passing.
      - major
-     - The faults follow the drawn design. added_anodes draws the fewest anodes at which the model puts the worst loss 0.5 dB past the row, and added_rb_segments the fewest Rb segments at which it puts the worst expansion 0.2 dB short of the row. added_anodes stops at a hundred times the sizer's count and added_rb_segments at ten times. On one 25 um anode no Rb string reaches the 0.2 dB, because the anode's junction capacitance alone still expands the network, so that case is a listed miss while signoff still catches it by value ("Network faults on variant specifications").
-     - ``tests/test_fault_strength.py`` (five variants and both faults, by the model alone, with ``misses:added_rb_segments_anode_25``), and ``make variants`` on ee873ec: every variant SIGNOFF OPEN with every fault caught by value.
+     - The faults follow the drawn design. larger_anodes draws the anodes at the least whole micrometre of side at which the model puts the worst loss 0.5 dB past the row (at most 50 um), and added_rb_segments the fewest Rb segments at which it puts the worst expansion 0.2 dB short of the row (at most ten times the sizer's count). On one anode of 25 um or more no Rb string reaches the 0.2 dB, because the anode's junction capacitance alone still expands the network. At 25 um signoff still catches the fault by value, and at 28 um it does not, where the clean block also fails insertion_loss after extraction ("Network faults on variant specifications").
+     - ``tests/test_fault_strength.py`` (seven variants and both faults, by the model alone, with ``misses:added_rb_segments_anode_25`` and ``misses:added_rb_segments_anode_28``), and ``make variants`` on 942acfa: every variant but anode_28 SIGNOFF OPEN with every fault caught by value, and anode_28 FAIL under ``misses:variant_anode_28_loss``.
 
 Review of the model and the network sizer
 -----------------------------------------

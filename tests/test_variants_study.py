@@ -16,6 +16,8 @@ def variant_folder(tmp_path, report=None, log=None):
     """A variant's folder as its signoff run leaves it, from the cases or from given text."""
     (tmp_path / "build" / "sky130").mkdir(parents=True)
     shutil.copy(CASES / "variant_sizes.json", tmp_path / "build" / "sky130" / "sizes.json")
+    (tmp_path / study.CONFIGURATION).parent.mkdir(parents=True)
+    shutil.copy(ROOT / study.CONFIGURATION, tmp_path / study.CONFIGURATION)
     (tmp_path / study.REPORT).parent.mkdir(parents=True, exist_ok=True)
     (tmp_path / study.REPORT).write_text(report if report is not None else (CASES / "variant_report.json").read_text())
     faulted = tmp_path / study.FAULTS / "added_rb_segments"
@@ -38,10 +40,10 @@ def test_summary_of_a_signoff_run(tmp_path):
 
 def test_fault_not_caught_is_shown(tmp_path):
     report = json.loads((CASES / "variant_report.json").read_text())
-    report["checks"]["faults"]["items"][3]["status"] = "fail"
+    report["checks"]["faults"]["items"][-1]["status"] = "fail"
     found = study.summary(variant_folder(tmp_path, json.dumps(report)))
     assert not found["faults"]["added_rb_segments"]["caught"]
-    assert found["faults"]["added_anodes"]["caught"]
+    assert found["faults"]["larger_anodes"]["caught"]
 
 
 def test_missing_report_fails(tmp_path):
@@ -69,6 +71,30 @@ def test_report_without_a_network_row_fails(tmp_path):
     report["checks"]["spec"]["items"] = report["checks"]["spec"]["items"][:1]
     with pytest.raises(SizerError, match="has no row gain_expansion"):
         study.summary(variant_folder(tmp_path, json.dumps(report)))
+
+
+def test_report_without_a_configured_fault_fails(tmp_path):
+    report = json.loads((CASES / "variant_report.json").read_text())
+    report["checks"]["faults"]["items"] = [item for item in report["checks"]["faults"]["items"]
+                                           if item["name"] != "larger_anodes"]
+    with pytest.raises(SizerError, match="not those of signoff/predistorter_sky130.toml"):
+        study.summary(variant_folder(tmp_path, json.dumps(report)))
+
+
+def test_fault_without_a_status_fails(tmp_path):
+    report = json.loads((CASES / "variant_report.json").read_text())
+    del report["checks"]["faults"]["items"][0]["status"]
+    with pytest.raises(SizerError, match="lacks its name, status or text"):
+        study.summary(variant_folder(tmp_path, json.dumps(report)))
+
+
+def test_sizes_without_a_count_fails(tmp_path):
+    folder = variant_folder(tmp_path)
+    sizes = json.loads((CASES / "variant_sizes.json").read_text())
+    del sizes["rb_segments"]
+    (folder / "build" / "sky130" / "sizes.json").write_text(json.dumps(sizes))
+    with pytest.raises(SizerError, match="lacks one of"):
+        study.summary(folder)
 
 
 def test_fault_build_without_its_network_line_fails(tmp_path):

@@ -52,14 +52,14 @@ From `make build` and `signoff run signoff/predistorter_sky130.toml` on commit d
 
 The limit is 2 dB, so the worst point (ff_cold at 1.5 V) has 0.45 dB of margin. On the schematic netlist the same bench gives 1.215 dB at tt and 1.431 dB at ff_cold, both at 1.5 V (`python3 studies/prediction/run.py sky130` on d7c0607), so extraction adds about 0.12 dB. On the earlier one-anode network with four Cb units, Magic added 57 fF from each port to VSS (the MIM bottom plates) and 0.33 pF from A to each port (metal 4 over metal 3), and we have not run which of them makes the difference.
 
-Two faults fail the row by value, cb_tenth in the same signoff run and added_anodes in the default run of `make variants` on ee873ec:
+Two faults fail the row by value, cb_tenth in the same signoff run and larger_anodes in the default run of `make variants` on 942acfa:
 
 | fault | patch | il_db |
 |---|---|---|
 | Cb units drawn at a tenth | `tests/faults/cb_tenth.patch` | 4.98 dB to 7.24 dB |
-| more anodes than the sizer picked, the fewest at which the model puts the worst loss 0.5 dB past the row (ten on this pick) | `tests/faults/added_anodes.patch` | 1.86 dB to 2.83 dB, worst at ss_hot and 1.5 V |
+| anodes drawn with a larger side, the least whole micrometre at which the model puts the worst loss 0.5 dB past the row (32 um on this pick) | `tests/faults/larger_anodes.patch` | 1.82 dB to 2.90 dB, worst at ss_hot and 1.5 V |
 
-Both patch the drawn plan (`network.drawn`) after the sizer, so the sizer's own pick and its confirmation run are those of the clean design. added_anodes replaced ten_anodes, which drew ten anodes on any design and so missed the row on a network of small anodes (design review, row B10). On this pick both draw ten anodes, and ten_anodes gave the same figures on d7c0607.
+Both patch the drawn plan (`network.drawn`). The sizer reads only the Cdec side from it, so the sizer's own pick and its confirmation run are those of the clean design. larger_anodes replaced ten_anodes, which drew ten anodes on any design and so missed the row on a network of small anodes (design review, row B10). ten_anodes gave 1.86 dB to 2.83 dB on this pick on d7c0607.
 
 ## Single-tone bench
 
@@ -108,6 +108,6 @@ From `signoff run signoff/predistorter_sky130.toml` after `make build` on commit
 
 The gain expansion row (at least 0.5 dB) passes at all three corners, with 0.24 dB of margin at ss_hot. The sizer's confirmation run in the same `make build` gave 0.732 dB and +0.829 deg at ss_hot, on ideal Rb and Cb at their corner values. The phase deviation stretch row (at most -2 deg) stays unmet, and its sign changes with the corner.
 
-The fault `tests/faults/added_rb_segments.patch` draws Rb with more segments than the sizer picked, the fewest at which the model puts the worst expansion 0.2 dB short of the row. On this pick it draws six 2 kOhm segments (12 kOhm), and the default run of `make variants` on ee873ec catches it on the gain expansion row at 0.302 dB to 0.357 dB, worst at ss_hot. It replaced rb_16k, which drew eight segments on any design (0.244 dB to 0.282 dB on d7c0607) and missed the row on a 25 um anode (design review, row B10).
+The fault `tests/faults/added_rb_segments.patch` draws Rb with more segments than the sizer picked, the fewest at which the model puts the worst expansion 0.2 dB short of the row. On this pick it draws six 2 kOhm segments (12 kOhm), and the default run of `make variants` on 942acfa catches it on the gain expansion row at 0.302 dB to 0.357 dB, worst at ss_hot. It replaced rb_16k, which drew eight segments on any design (0.244 dB to 0.282 dB on d7c0607) and did not fail the row on a 25 um anode (design review, row B10).
 
 On commit 94e96a6 each tran run took 0.8 s to 0.9 s on one core (extracted netlist at ss_hot, with the current-law check), and a run with an unsettled tone about 1 s. In the signoff run on d7c0607 the four faults took 14 s, drc 6 s and spec 2 s, and each fault rebuilds sizes.json and the cell. The bench does not yet print bias_sag_mv, which waits for pd_buffer to drive BIAS.
