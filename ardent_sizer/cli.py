@@ -160,6 +160,19 @@ def predict(arguments):
         print(f"{name} = {value:.4f}")
 
 
+def lef(arguments):
+    from ardent_sizer.kits import get_kit
+    from ardent_sizer.layout.lef import write_lef
+
+    kit = get_kit(arguments.kit)
+    macro = write_lef(arguments.gds, arguments.cell, arguments.ports.split(), arguments.out, kit)
+    box = macro.box
+    pins = ", ".join(f"{port} on {'/'.join(sorted({metal.lef for metal, _ in shapes}))}"
+                     for port, shapes in macro.pins.items())
+    print(f"wrote {arguments.out}: MACRO {macro.name}, {box.width() * macro.dbu:g} by "
+          f"{box.height() * macro.dbu:g} um, pins {pins}, {len(macro.obstructions)} pieces of metal under OBS")
+
+
 def _number(kind):
     def read(text):
         try:
@@ -222,6 +235,15 @@ def main(argv=None):
     command.add_argument("--load", action="append", default=[], metavar="NETLIST",
                          help="append a netlist of other cells, such as build/sky130/pd_network.spice")
     command.set_defaults(run=bench)
+
+    command = commands.add_parser(
+        "lef", help="LEF abstract of a drawn block: a PIN under each port's label, the rest of its metal as OBS")
+    command.add_argument("kit")
+    command.add_argument("gds")
+    command.add_argument("--cell", required=True, help="the block's top cell")
+    command.add_argument("--ports", required=True, help='ports in one argument, such as "RFIN RFOUT BIAS VSS"')
+    command.add_argument("--out", required=True, help="LEF file to write")
+    command.set_defaults(run=lef)
 
     arguments = parser.parse_args(argv)
     try:

@@ -22,6 +22,11 @@ HEADER_PARAMS = {"MC_MM_SWITCH": 0, "MC_PR_SWITCH": 0, "corner_factor": 1, "proc
 # spice.without_series_term), so the card's rs, which is rs_int, is 0 in our runs.
 DIODE_PLACEMENT = {"rs_int": 0.0}
 
+# LEF VIEW
+# Routing layer of the technology LEF for each metal of the DRC deck, from the bottom up
+LEF_METALS = {"li": "li1", "m1": "met1", "m2": "met2", "m3": "met3", "m4": "met4", "m5": "met5"}
+TECH_LEF = Path("sky130_fd_sc_hd") / "techlef" / "sky130_fd_sc_hd__nom.tlef"    # under libs.ref
+
 # MOS DEVICES
 # The W bins of both FET cards meet at 5 um, where ngspice's tie-break takes the lower bin and
 # a drawn finger a hair wider takes the upper one. Fingers are 4 um, inside the 3 um to 5 um
@@ -435,6 +440,7 @@ class Sky130:
     name = "sky130"
     mos = MOS
     series_term_rewrite = True      # the project runner places every pd2nw_05v5 with rs_int = 0
+    lef_metals = LEF_METALS
 
     def __init__(self, root):
         self.root = Path(root) / "sky130A"
@@ -451,6 +457,10 @@ class Sky130:
             raise SizerError(f"missing kit xschem device symbols: {self.xschem_devices}")
         self.diode_models = self.model_dir / "models_diodes.spice"
         self.diode_subckt = DIODE
+
+    @property
+    def tech_lef(self):
+        return _need(self.root / "libs.ref" / TECH_LEF, "kit technology LEF")
 
     def model_file(self, name):
         return _need(self.model_dir / name, "kit model file")
