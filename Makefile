@@ -6,7 +6,7 @@ export PYTHON
 
 SOURCES := $(wildcard ardent_sizer/*.py ardent_sizer/*/*.py)
 
-.PHONY: all tables size build signoff test pytest pending variants clean
+.PHONY: all tables size build signoff guard_ring test pytest pending variants clean
 
 all: signoff
 
@@ -46,6 +46,14 @@ $(PYTHON):
 # SIGNOFF
 signoff: build
 	signoff run signoff/predistorter_$(KIT).toml
+
+# GUARD RING
+# Outside make test until pd_buffer and predistorter are drawn, because their GDS files are missing.
+guard_ring: | $(PYTHON)
+	$(PYTHON) -m ardent_sizer guard-ring $(KIT) $(BUILD)/pd_buffer.gds --cell pd_buffer \
+		--report $(BUILD)/guard_ring_pd_buffer.txt
+	$(PYTHON) -m ardent_sizer guard-ring $(KIT) $(BUILD)/predistorter.gds --cell predistorter \
+		--report $(BUILD)/guard_ring_predistorter.txt
 
 # VARIANTS
 # Outside CI: the default specification and each one in tests/cases/variants, built and signed

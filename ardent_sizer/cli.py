@@ -160,6 +160,17 @@ def predict(arguments):
         print(f"{name} = {value:.4f}")
 
 
+def guard_ring(arguments):
+    from ardent_sizer.checks import guard_ring as ring
+    from ardent_sizer.kits import get_kit
+
+    # An earlier report goes first, so a run that stops before the check leaves none behind.
+    if arguments.report:
+        Path(arguments.report).unlink(missing_ok=True)
+    result = ring.check(arguments.gds, arguments.cell, get_kit(arguments.kit), arguments.report)
+    print(result.summary())
+
+
 def _number(kind):
     def read(text):
         try:
@@ -222,6 +233,14 @@ def main(argv=None):
     command.add_argument("--load", action="append", default=[], metavar="NETLIST",
                          help="append a netlist of other cells, such as build/sky130/pd_network.spice")
     command.set_defaults(run=bench)
+
+    command = commands.add_parser(
+        "guard-ring", help="fail unless a closed p+ ring with closed metal 1 encloses every MOS gate of a cell")
+    command.add_argument("kit")
+    command.add_argument("gds")
+    command.add_argument("--cell", required=True, help="cell to read, flattened")
+    command.add_argument("--report", help="text report, written on a pass and on a fail")
+    command.set_defaults(run=guard_ring)
 
     arguments = parser.parse_args(argv)
     try:

@@ -1,0 +1,192 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from ardent_sizer.errors import SizerError
+
+GDS_HEADER = b"\x00\x06\x00\x02"     # HEADER record that opens every GDSII stream
+
+
+@dataclass(frozen=True)
+class GuardRing:
+    cell: str
+    rings: int          # closed rings that count
+    devices: int        # MOS gates, poly over diff
+    enclosed: int
+    least_um: float     # least distance from a gate to the inner edge of its ring
+
+    def summary(self):
+        rings = "ring" if self.rings == 1 else "rings"
+        return (f"guard ring: {self.cell}: {self.enclosed} gates inside {self.rings} closed {rings}, "
+                f"least distance {self.least_um:.3f} um")
+
+
+@dataclass(frozen=True)
+class _Ring:
+    band: db.Polygon    # merged tap under psdm
+    hole: db.Polygon    # the area it closes around
+    fault: str          # why it does not count, empty when it does
+
+
+# GDS INPUT
+
+def _read(path, cell_name):
+    path = Path(path)
+    if not path.is_file():
+        raise SizerError(f"guard ring: {cell_name}: no GDS at {path}")
+    try:
+        with path.open("rb") as stream:
+            head = stream.read(len(GDS_HEADER))
+    except OSError as error:
+        raise SizerError(f"guard ring: {cell_name}: cannot read {path} ({error.strerror})") from None
+    if head != GDS_HEADER:
+        raise SizerError(f"guard ring: {cell_name}: {path} is not a GDS stream (it does not open with a HEADER record)")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        reason = str(error).splitlines()[0] if str(error) else "no reason given"
+        raise SizerError(f"guard ring: {cell_name}: cannot read {path} ({reason})") from None
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise SizerError(f"guard ring: {cell_name}: {path} holds no cell {cell_name}")
+    return layout, cell
+
+
+def _region(layout, cell, tech, name):
+    layer, datatype = tech.layer(name)
+    return db.Region(cell.begin_shapes_rec(layout.layer(layer, datatype)))
+
+
+# GEOMETRY
+
+def _point_to_edge(point, edge):
+    dx, dy = edge.p2.x - edge.p1.x, edge.p2.y - edge.p1.y
+    span = dx * dx + dy * dy
+    t = 0.0 if span == 0 else max(0.0, min(1.0, ((point.x - edge.p1.x) * dx + (point.y - edge.p1.y) * dy) / span))
+    return math.hypot(point.x - edge.p1.x - t * dx, point.y - edge.p1.y - t * dy)
+
+
+def _boundary_distance(inner, outer):
+    """Least distance between the edges of two polygons that do not cross, in database units."""
+    inner_edges, outer_edges = list(inner.each_edge()), list(outer.each_edge())
+    return min(min(_point_to_edge(edge.p1, other) for edge in inner_edges for other in outer_edges),
+               min(_point_to_edge(edge.p1, other) for edge in outer_edges for other in inner_edges))
+
+
+def _within(polygon, area):
+    return (db.Region(polygon) - db.Region(area)).is_empty()
+
+
+def _closes_around(metal, hole):
+    for polygon in metal.each():
+        for k in range(polygon.holes()):
+            if _within(hole, db.Polygon(list(polygon.each_point_hole(k)))):
+                return True
+    return False
+
+
+def _where(box, dbu):
+    return f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f})-({box.right * dbu:.3f}, {box.top * dbu:.3f}) um"
+
+
+def _at(polygon, dbu):
+    center = polygon.bbox().to_dtype(dbu).center()
+    return f"({round(center.x, 4):g}, {round(center.y, 4):g}) um"
+
+
+# RINGS
+
+def _rings(tap, licon, metal, dbu):
+    rings = []
+    for band in tap.each():
+        band_region = db.Region(band)
+        for k in range(band.holes()):
+            hole = db.Polygon(list(band.each_point_hole(k)))
+            fault = ""
+            if (licon & band_region).is_empty():
+                fault = f"the p+ ring around {_where(hole.bbox(), dbu)} carries no licon"
+            elif not _closes_around(metal & band_region, hole):
+                fault = f"the m1 over the p+ ring around {_where(hole.bbox(), dbu)} does not close"
+            rings.append(_Ring(band, hole, fault))
+    return rings
+
+
+# CHECK
+
+def _check(gds_path, cell_name, kit):
+    tech = getattr(kit, "tech", None)
+    if tech is None:
+        raise SizerError(f"guard ring: {cell_name}: kit {getattr(kit, 'name', kit)} has no layer table")
+    layout, cell = _read(gds_path, cell_name)
+    dbu = layout.dbu
+    regions = {name: _region(layout, cell, tech, name) for name in ("tap", "psdm", "poly", "diff", "licon", "m1")}
+
+    # GATES
+    gates = sorted((regions["poly"] & regions["diff"]).merged().each(),
+                   key=lambda gate: (gate.bbox().center().x, gate.bbox().center().y))
+    if not gates:
+        raise SizerError(f"guard ring: {cell_name}: no MOS gate (poly over diff), so there is nothing to enclose")
+
+    # RINGS
+    tap = (regions["tap"] & regions["psdm"]).merged()
+    rings = _rings(tap, regions["licon"], regions["m1"].merged(), dbu)
+    counted = [ring for ring in rings if not ring.fault]
+    if not rings:
+        raise SizerError(f"guard ring: {cell_name}: no closed p+ ring (tap under psdm around a hole)")
+    if not counted:
+        raise SizerError(f"guard ring: {cell_name}: no closed ring, because {rings[0].fault}")
+    bands = db.Region([ring.band for ring in counted]).merged()
+
+    # ENCLOSURE
+    least = None
+    for gate in gates:
+        gate_region = db.Region(gate)
+        if not gate_region.overlapping(bands).is_empty():
+            raise SizerError(f"guard ring: {cell_name}: the gate at {_at(gate, dbu)} crosses the ring")
+        if not gate_region.interacting(bands).is_empty():
+            raise SizerError(f"guard ring: {cell_name}: the gate at {_at(gate, dbu)} touches the ring")
+        distances = [_boundary_distance(gate, ring.hole) for ring in counted if _within(gate, ring.hole)]
+        if not distances:
+            raise SizerError(f"guard ring: {cell_name}: the gate at {_at(gate, dbu)} lies outside every closed ring")
+        distance = min(distances)
+        if least is None or distance < least:
+            least = distance
+
+    return GuardRing(cell_name, len(counted), len(gates), len(gates), round(least * dbu, 6))
+
+
+def _report(path, gds_path, cell_name, kit, result=None, error=None):
+    lines = [f"guard ring check of {cell_name} in {gds_path} ({getattr(kit, 'name', kit)})"]
+    if result is not None:
+        lines += [f"closed rings      {result.rings}",
+                  f"MOS gates         {result.devices}",
+                  f"gates enclosed    {result.enclosed}",
+                  f"least distance    {result.least_um:.3f} um",
+                  "result            pass"]
+    else:
+        lines += ["result            fail", f"reason            {error}"]
+    path = Path(path)
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("\n".join(lines) + "\n")
+    except OSError as failure:
+        raise SizerError(f"guard ring: {cell_name}: cannot write the report {path} ({failure.strerror})") from None
+
+
+def check(gds_path, cell, kit, report=None):
+    """Every MOS gate of a cell must lie inside a closed p+ ring that is contacted up to a closed metal 1 loop.
+
+    The report, when asked for, is written on a fail as well, so a pass from an earlier run never stays.
+    """
+    try:
+        result = _check(gds_path, cell, kit)
+    except SizerError as error:
+        if report is not None:
+            _report(report, gds_path, cell, kit, error=error)
+        raise
+    if report is not None:
+        _report(report, gds_path, cell, kit, result=result)
+    return result

@@ -11,6 +11,8 @@ make            # builds the SKY130 block from spec/sky130.toml and runs signoff
 make test       # builds, runs the tests and signoff, and prints signoff/pending
 ```
 
+`make guard_ring`, not yet part of `make test`, fails unless a closed p+ ring encloses every MOS gate of pd_buffer and predistorter ("Guard ring check").
+
 `make variants`, outside CI, signs off the default specification and each variant in `tests/cases/variants/` in a copy of its own and prints which faults each run caught ("Network faults on variant specifications").
 
 `make` runs `ardent-sizer gmid sky130`, `ardent-sizer size sky130` and `ardent-sizer build sky130` before signoff, and `make test` also sweeps the SG13G2 tables. Both make a virtual environment in `.venv` with the Python packages the project imports (klayout, numpy, pytest) on first use. `.ci/run` also installs the Debian packages it needs and prints the time of every stage.
