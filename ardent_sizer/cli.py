@@ -172,6 +172,16 @@ def lef(arguments):
     print(f"wrote {arguments.out}: MACRO {macro.name}, {box.width() * macro.dbu:g} by "
           f"{box.height() * macro.dbu:g} um, pins {pins}, {len(macro.obstructions)} pieces of metal under OBS")
 
+def guard_ring(arguments):
+    from ardent_sizer.checks import guard_ring as ring
+    from ardent_sizer.kits import get_kit
+
+    # An earlier report goes first, so a run that stops before the check leaves none behind.
+    if arguments.report:
+        Path(arguments.report).unlink(missing_ok=True)
+    result = ring.check(arguments.gds, arguments.cell, get_kit(arguments.kit), arguments.report)
+    print(result.summary())
+
 
 def _number(kind):
     def read(text):
@@ -244,6 +254,13 @@ def main(argv=None):
     command.add_argument("--ports", required=True, help='ports in one argument, such as "RFIN RFOUT BIAS VSS"')
     command.add_argument("--out", required=True, help="LEF file to write")
     command.set_defaults(run=lef)
+
+        "guard-ring", help="fail unless a closed p+ ring with closed metal 1 encloses every MOS gate of a cell")
+    command.add_argument("kit")
+    command.add_argument("gds")
+    command.add_argument("--cell", required=True, help="cell to read, flattened")
+    command.add_argument("--report", help="text report, written on a pass and on a fail")
+    command.set_defaults(run=guard_ring)
 
     arguments = parser.parse_args(argv)
     try:
