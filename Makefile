@@ -34,9 +34,10 @@ $(BUILD)/sizes.json: spec/$(KIT).toml benches/tran.sp benches/single_tone.inc $(
 
 # BUILD
 # The build fails after pd_network while sizes.json holds no buffer table.
-build: $(BUILD)/pd_network.gds $(BUILD)/predistorter.spice
+CELLS := pd_network pd_buffer predistorter
+build: $(BUILD)/predistorter.gds
 
-$(BUILD)/pd_network.gds $(BUILD)/pd_network.spice $(BUILD)/pd_buffer.spice $(BUILD)/predistorter.spice &: $(BUILD)/sizes.json spec/$(KIT).toml $(SOURCES) | $(PYTHON)
+$(foreach cell,$(CELLS),$(BUILD)/$(cell).gds $(BUILD)/$(cell).spice) $(BUILD)/predistorter.lef &: $(BUILD)/sizes.json spec/$(KIT).toml $(SOURCES) | $(PYTHON)
 	mkdir -p $(HOME)/.xschem
 	$(PYTHON) -m ardent_sizer build $(KIT)
 
@@ -48,7 +49,6 @@ signoff: build
 	signoff run signoff/predistorter_$(KIT).toml
 
 # GUARD RING
-# Outside make test until pd_buffer and predistorter are drawn, because their GDS files are missing.
 guard_ring: | $(PYTHON)
 	$(PYTHON) -m ardent_sizer guard-ring $(KIT) $(BUILD)/pd_buffer.gds --cell pd_buffer \
 		--report $(BUILD)/guard_ring_pd_buffer.txt
@@ -80,6 +80,7 @@ test:
 	@$(call timed,tables)
 	@$(call timed,tables KIT=sg13g2)
 	@$(call timed,build)
+	@$(call timed,guard_ring)
 	@$(call timed,pytest)
 	@$(call timed,signoff)
 	@$(MAKE) --no-print-directory pending

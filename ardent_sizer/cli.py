@@ -81,12 +81,27 @@ def build(arguments):
     record = json.loads(sizes_path.read_text()).get("buffer")
     if record is None:
         raise SizerError(f"{sizes_path} has no 'buffer' table, so pd_buffer and predistorter are not built")
-    cells = buffer.schematic(buffer.plan_from(record), kit)
+    buffer_plan = buffer.plan_from(record)
+    cells = buffer.schematic(buffer_plan, kit)
     netlisted(cells, kit_symbols(cells))
     top = buffer.top_schematic()
     netlisted(top, {instance.symbol: drawings / instance.symbol for instance in top.instances},
               subcircuits=("pd_network", "pd_buffer"))
     print(f"built the schematics of pd_buffer and predistorter for {kit.name} in {folder}")
+
+    # BUFFER AND TOP CELL LAYOUTS
+    from ardent_sizer.layout import lef, pd_buffer, predistorter
+    drawn = pd_buffer.build(buffer_plan, kit, folder / "pd_buffer.gds")
+    print(f"built pd_buffer for {kit.name} in {folder}: {drawn['units']} units in {drawn['n_rows']} n rows and "
+          f"{drawn['p_rows']} p rows, {drawn['tracks']} tracks, {drawn['risers']} risers, "
+          f"{drawn['width_um']:g} x {drawn['height_um']:g} um")
+    drawn = predistorter.build(plan, buffer_plan, kit, folder / "predistorter.gds")
+    directions = {"in": "INPUT", "out": "OUTPUT", "inout": "INOUT"}
+    ports = [name for name, _ in buffer.TOP_PORTS]
+    lef.write_lef(drawn["gds"], "predistorter", ports, folder / "predistorter.lef", kit,
+                  directions={name: directions[kind] for name, kind in buffer.TOP_PORTS})
+    print(f"built predistorter for {kit.name} in {folder}: {drawn['width_um']:g} x {drawn['height_um']:g} um, "
+          f"LEF with pins {' '.join(ports)}")
 
 
 def gmid(arguments):
@@ -172,6 +187,7 @@ def lef(arguments):
     print(f"wrote {arguments.out}: MACRO {macro.name}, {box.width() * macro.dbu:g} by "
           f"{box.height() * macro.dbu:g} um, pins {pins}, {len(macro.obstructions)} pieces of metal under OBS")
 
+
 def guard_ring(arguments):
     from ardent_sizer.checks import guard_ring as ring
     from ardent_sizer.kits import get_kit
@@ -210,7 +226,7 @@ def main(argv=None):
     command.set_defaults(run=size)
 
     command = commands.add_parser(
-        "build", help="schematics and netlists of every cell, and the layout of the network, from sizes.json")
+        "build", help="schematics, netlists and layouts of every cell, and the LEF of the top cell, from sizes.json")
     command.add_argument("kit")
     command.add_argument("--spec", help="design specification (default spec/KIT.toml)")
     command.add_argument("--out", help="build folder (default build/KIT)")
@@ -255,6 +271,7 @@ def main(argv=None):
     command.add_argument("--out", required=True, help="LEF file to write")
     command.set_defaults(run=lef)
 
+    command = commands.add_parser(
         "guard-ring", help="fail unless a closed p+ ring with closed metal 1 encloses every MOS gate of a cell")
     command.add_argument("kit")
     command.add_argument("gds")

@@ -117,6 +117,7 @@ class Condition:
     farad_per_um2: float
     mim_grow_um: float
     load: Load
+    grid_um: float              # the kit's drawing grid, which a segment length keeps to
 
     def ohms(self, resistor):
         return resistor.segments * self.resistor.ohms(resistor.width_um, resistor.segment_length_um, self.temp_c)
@@ -407,7 +408,8 @@ def _segments(condition, ohms):
         short, long = figures.ohms(width, 1.0, temp), figures.ohms(width, 2.0, temp)
         length = 1.0 + (ohms / count - short) / (long - short)
         if length >= SHORTEST_SEGMENT_UM:
-            return buffer.Resistor(width, count, round(length, 3))
+            steps = round(length / condition.grid_um)
+            return buffer.Resistor(width, count, round(steps * condition.grid_um, 6))
     raise SizerError(f"a res_high_po segment of {ohms / count:.4g} ohm is too short to draw at any width")
 
 

@@ -447,7 +447,7 @@ def buffer_conditions(spec, kit, evaluator, choice, limits, folder):
                 name=name, vdd=corner["vdd"], vref=vref, nfet=tables["nfet"], pfet=tables["pfet"],
                 resistor=kit.res_high_po_at(corner.get("res"), corner["process"]), temp_c=corner["temp"],
                 resistor_widths_um=kit.res_high_po_widths_um,
-                farad_per_um2=mim.farad_per_um2, mim_grow_um=mim.grow_um, load=load)
+                farad_per_um2=mim.farad_per_um2, mim_grow_um=mim.grow_um, load=load, grid_um=kit.tech.grid_um)
     return conditions
 
 

@@ -78,3 +78,48 @@ def test_card_as_it_stands_breaks_the_law_or_is_void(tmp_path, kit, request, whi
         assert "void run" in str(error)
     else:
         assert not anode_balance.holds(values["rb_current"], values["diode_current"]), values
+
+
+# FLAT TOP CELL
+FLAT = """.subckt predistorter RFIN RFOUT VREF VDDA VSS
+X1 bias mid VSS sky130_fd_pr__res_high_po_0p69 l=3.125
+X2 xnetwork_a mid VSS sky130_fd_pr__res_high_po_0p69 l=3.125
+X3 xnetwork_a VSS sky130_fd_pr__diode_pd2nw_05v5 perim=40
++ area=100 rs_int=0
+X4 xnetwork_a VSS sky130_fd_pr__diode_pd2nw_05v5 perim=40 area=100 rs_int=0
+.ends predistorter
+.subckt other A B
+R1 A B 1k
+.ends other
+"""
+
+
+def test_each_diode_of_a_flat_top_cell_gets_its_own_probe_before_its_ends():
+    text, anode, probes = anode_balance.probed(FLAT)
+    assert anode == "xnetwork_a"
+    assert probes == ["Vprobe1", "Vprobe2"]
+    lines = text.splitlines()
+    assert "X3 anode_probe1 VSS sky130_fd_pr__diode_pd2nw_05v5 perim=40 area=100 rs_int=0" in lines
+    assert "X4 anode_probe2 VSS sky130_fd_pr__diode_pd2nw_05v5 perim=40 area=100 rs_int=0" in lines
+    ends = lines.index(".ends predistorter")
+    assert lines[ends - 2:ends] == ["Vprobe1 xnetwork_a anode_probe1 0", "Vprobe2 xnetwork_a anode_probe2 0"]
+    assert text.count("Vprobe1 ") == 1
+    assert "X2 xnetwork_a mid VSS" in text
+
+
+def test_diodes_on_two_anode_nets_fail():
+    with pytest.raises(SizerError, match="2 anode nets"):
+        anode_balance.probed(FLAT.replace("X4 xnetwork_a", "X4 other_a"))
+
+
+def test_a_flat_netlist_with_no_diode_fails():
+    with pytest.raises(SizerError, match="holds no"):
+        anode_balance.probed(".subckt predistorter A B\nR1 A B 1k\n.ends\n")
+
+
+def test_a_netlist_of_another_cell_fails(tmp_path, kit):
+    header = corner_header(kit, "tt", 1.5, tmp_path / "header.spice")
+    other = tmp_path / "other.spice"
+    other.write_text(FLAT.replace("predistorter", "pd_top"))
+    with pytest.raises(SizerError, match="neither pd_network nor predistorter"):
+        anode_balance.measure(header, other, tmp_path / "run")

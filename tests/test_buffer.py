@@ -220,9 +220,17 @@ def test_build_writes_every_cell(tmp_path):
         assert (tmp_path / "xschem" / f"{name}.sch").is_file()
         assert (tmp_path / "xschem" / f"{name}.sym").is_file()
         assert (tmp_path / f"{name}.spice").is_file()
-    assert (tmp_path / "pd_network.gds").is_file()
+    for name in ("pd_network.gds", "pd_buffer.gds", "predistorter.gds", "predistorter.lef"):
+        assert (tmp_path / name).is_file(), name
     text = (tmp_path / "predistorter.spice").read_text()
     assert sorted(spice.SUBCKT.findall(text)) == ["pd_buffer", "pd_network", "predistorter"]
+    assert "PIN VREF" in (tmp_path / "predistorter.lef").read_text()
+
+
+def test_a_segment_length_off_the_grid_fails_the_build(tmp_path):
+    result = build(tmp_path, broken(lambda r: r["resistors"]["RLS1"].update(segment_length_um=24.122)))
+    assert result.returncode == 2
+    assert result.stderr.strip() == "ardent-sizer: error: resistor segment length of 24.122 um is off the 0.005 um grid"
 
 
 def test_build_without_a_buffer_table_fails_after_the_network(tmp_path):

@@ -132,7 +132,8 @@ def read_label_purposes(text):
 
 # MAGIC TECHNOLOGY FILE
 
-_MAGIC_NAME = re.compile(r"\(([A-Za-z0-9_./+]+(?: [A-Za-z0-9_./]+)?)\)\s*\"?\s*$")     # one name, as in (poly.9) or (P+ poly.1a)
+# One name, as in (poly.9) or (P+ poly.1a), or a sum of two, as in (licon.9 + psdm.5a)
+_MAGIC_NAME = re.compile(r"\(([A-Za-z0-9_./+]+(?: [A-Za-z0-9_./]+)?(?: \+ [A-Za-z0-9_./]+)?)\)\s*\"?\s*$")
 _MAGIC_STATED = re.compile(r"<\s*([0-9]*\.?[0-9]+)\s*um\b")
 _VALUE_FIELD = {      # field that holds the distance, after the keyword
     "width": 1, "spacing": 2, "surround": 2, "overhang": 2, "extend": 2,

@@ -1,3 +1,4 @@
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -20,11 +21,18 @@ def _square(left, bottom, side):
     return db.Box(left, bottom, left + side, bottom + side)
 
 
-def build(plan, kit, out_gds):
-    """Draw pd_network from the drawn plan and write it as one flat GDS cell."""
-    layout = new_layout()
+@dataclass
+class Drawn:
+    cell: object
+    ports: dict                 # port -> (metal, box) for its label
+    plates: dict                # Cdec's plates, where the top cell meets BIAS and VSS
+    figures: dict
+
+
+def draw(layout, plan, kit, name=TOP):
+    """pd_network in one cell of a layout, unlabelled."""
     rules = Rules(kit, layout)
-    top = layout.create_cell(TOP)
+    top = layout.create_cell(name)
     gap = rules.up(rules.dbu(BLOCK_GAP_UM))
     stack = rules.up(rules.dbu(STACK_UM))
 
@@ -115,21 +123,12 @@ def build(plan, kit, out_gds):
     via_stack(top, rules, vss_stack, "m1", "m3")
     rect(top, rules, "m1", db.Box(low, landing.bottom, high, tie_metal.top))
 
-    # PORT LABELS
     rfin = rect(top, rules, "m3", cb1_at.port("bottom"))
     rfout = rect(top, rules, "m3", cb2_at.port("bottom"))
-    label(top, rules, "m3", rfin, "RFIN")
-    label(top, rules, "m3", rfout, "RFOUT")
-    label(top, rules, "m1", bias_pad, "BIAS")
-    label(top, rules, "m1", vss_stack, "VSS")
-
-    top.flatten(True)
-    out_gds = Path(out_gds)
-    out_gds.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out_gds))
-    box = top.dbbox()
-    return {
-        "gds": out_gds, "width_um": round(box.width(), 3), "height_um": round(box.height(), 3),
+    ports = {"RFIN": ("m3", rfin), "RFOUT": ("m3", rfout), "BIAS": ("m1", bias_pad), "VSS": ("m1", vss_stack)}
+    _, plate = cdec.ports["bottom"][1]
+    plates = {"BIAS": ("m4", cdec_at.port("top")), "VSS": ("m3", plate.transformed(cdec_at.trans))}
+    figures = {
         "cb_side_um": plan.cb_side_um, "cdec_side_um": plan.cdec_side_um,
         "cb_farads": cb1.figures["farads"], "cdec_farads": cdec.figures["farads"],
         "diode_area_um2": diode.figures["area_um2"], "diode_perim_um": diode.figures["perim_um"],
@@ -139,3 +138,20 @@ def build(plan, kit, out_gds):
         "ring_gap_um": ring.figures["gap_um"], "ring_width_um": ring.figures["width_um"],
         "ring_inner_perim_um": ring.figures["inner_perim_um"], "ring_squares": ring.figures["squares"],
     }
+    return Drawn(top, ports, plates, figures)
+
+
+def build(plan, kit, out_gds):
+    """Draw pd_network from the drawn plan, label its ports and write it as one flat GDS cell."""
+    layout = new_layout()
+    rules = Rules(kit, layout)
+    drawn = draw(layout, plan, kit)
+    for port, (metal, box) in drawn.ports.items():
+        label(drawn.cell, rules, metal, box, port)
+    drawn.cell.flatten(True)
+    out_gds = Path(out_gds)
+    out_gds.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out_gds))
+    box = drawn.cell.dbbox()
+    return {"gds": out_gds, "width_um": round(box.width(), 3), "height_um": round(box.height(), 3),
+            **drawn.figures}

@@ -59,9 +59,9 @@ class Placed:
         return self.block.port(net, layer).transformed(self.trans)
 
 
-def place(top, block, dx, dy, mirror=False):
-    """Place a block moved by (dx, dy), mirrored about the x axis first when mirror is set."""
-    trans = db.Trans(0, bool(mirror), int(dx), int(dy))
+def place(top, block, dx, dy, mirror=False, quarter_turns=0):
+    """Place a block moved by (dx, dy), mirrored about the x axis and then turned counter-clockwise first."""
+    trans = db.Trans(int(quarter_turns) % 4, bool(mirror), int(dx), int(dy))
     top.insert(db.CellInstArray(block.cell.cell_index(), trans))
     return Placed(block, trans)
 
@@ -294,22 +294,28 @@ def segment_length_um(kit, ohms, width_um):
     return round(round(length / grid) * grid, 6)
 
 
-def resistor_string(layout, kit, total_ohm, segments, width_um, name="pd_rb"):
-    """res_high_po segments standing side by side, joined head to head in metal 1 as a meander."""
+def resistor_string(layout, kit, total_ohm, segments, width_um, name="pd_rb", length_um=None):
+    """res_high_po segments standing side by side, joined head to head in metal 1 as a meander.
+
+    The segment length follows from total_ohm, or is given as length_um where the sizer chose it.
+    """
     rules = Rules(kit, layout)
     device = res_high_po_device(kit, width_um)
     if segments < 1:
         raise SizerError(f"resistor_string needs at least one segment, not {segments}")
     width = rules.on_grid(width_um, "resistor width")
-    length_um = segment_length_um(kit, total_ohm / segments, width_um)
+    if length_um is None:
+        length_um = segment_length_um(kit, total_ohm / segments, width_um)
+    else:
+        rules.on_grid(length_um, "resistor segment length")
     border, slot_width, slot_space, end_border, slot_length, _ = (rules.dbu(v) for v in rules.tech.contact_slots("xpc"))
     slot_length = max(slot_length, rules("licon.1c"))
     length = rules.dbu(length_um)
     # Magic takes the body between the heads, each grown by the slot border, and holds it to P+ poly.1a.
     least = 2 * end_border + rules("P+ poly.1a")
     if length < least:
-        raise SizerError(f"{total_ohm / segments:.1f} ohm per segment needs {length_um} um of res_high_po, "
-                         f"under the {rules.um(least):.3f} um that P+ poly.1a leaves between the heads")
+        raise SizerError(f"a res_high_po segment of {length_um} um is under the {rules.um(least):.3f} um "
+                         f"that P+ poly.1a leaves between the heads")
     cell = layout.create_cell(name)
     block = Block(cell)
 
@@ -442,17 +448,47 @@ def substrate_ring(layout, kit, well, openings=(), name="pd_ring"):
     for value in (well.left, well.bottom, well.right, well.top):
         if value % rules.grid:
             raise SizerError(f"substrate ring around {well}: the box is off the {rules.tech.grid_um} um grid")
+    # An n+ tap in the well sits difftap.10 inside its edge, so difftap.3 to it may also bind.
+    gap = max(rules("difftap.11"), rules.up(rules("difftap.3") - rules("difftap.10")))
+    block = _tap_ring(layout, rules, well.enlarged(gap, gap), openings, name)
+    block.figures.update({"well_width_um": round(rules.um(well.width()), 3),
+                          "well_height_um": round(rules.um(well.height()), 3), "gap_um": round(rules.um(gap), 3)})
+    block.figures["squares"] = gap / rules.dbu(block.figures["inner_perim_um"])
+    return block
+
+
+GUARD_GAP_UM = 1.0      # from whatever the ring encloses to its inner edge
+
+
+def guard_ring(layout, kit, content, gap_um=GUARD_GAP_UM, name="pd_guard"):
+    """A closed p+ substrate ring with contacts and a closed metal 1 band around a content box.
+
+    The band is tied to VSS where a track lands on it; nothing crosses it below metal 2.
+    """
+    rules = Rules(kit, layout)
+    if content.empty():
+        raise SizerError("guard ring around an empty box")
+    gap = rules.up(rules.dbu(gap_um))
+    least = max(rules("difftap.3"), rules("difftap.11"), 2 * rules("psd.5a"))
+    if gap < least:
+        raise SizerError(f"guard ring gap of {gap_um} um is under {rules.um(least):.3f} um, the least that "
+                         f"difftap.3, difftap.11 and the implant overlaps allow")
+    inner = db.Box(rules.down(content.left) - gap, rules.down(content.bottom) - gap,
+                   rules.up(content.right) + gap, rules.up(content.top) + gap)
+    block = _tap_ring(layout, rules, inner, (), name)
+    block.figures["gap_um"] = round(rules.um(gap), 3)
+    return block
+
+
+def _tap_ring(layout, rules, inner, openings, name):
     licon, licon_space, _, li_over = rules.cut("licon")
     mcon, mcon_space, _, m1_over = rules.cut("mcon")
     lane = rules("licon.7")
-    # An n+ tap in the well sits difftap.10 inside its edge, so difftap.3 to it may also bind.
-    gap = max(rules("difftap.11"), rules.up(rules("difftap.3") - rules("difftap.10")))
     width = licon + 2 * lane
     cell = layout.create_cell(name)
     block = Block(cell)
 
     # TAP AND IMPLANT
-    inner = well.enlarged(gap, gap)
     outer = inner.enlarged(width, width)
     cell.shapes(rules.layer("tap")).insert(db.Region(outer) - db.Region(inner))
     over = rules("psd.5a", "psd.5b")
@@ -499,8 +535,154 @@ def substrate_ring(layout, kit, well, openings=(), name="pd_ring"):
             block.add_port("tie", "m1", polygon.bbox())
 
     perimeter = 2 * (inner.width() + inner.height())
-    block.figures = {"well_width_um": round(rules.um(well.width()), 3),
-                     "well_height_um": round(rules.um(well.height()), 3),
-                     "gap_um": round(rules.um(gap), 3), "width_um": round(rules.um(width), 3),
-                     "inner_perim_um": round(rules.um(perimeter), 3), "squares": gap / perimeter}
+    block.figures = {"width_um": round(rules.um(width), 3), "inner_perim_um": round(rules.um(perimeter), 3),
+                     "inner": inner, "outer": outer, "metal_inner": li_inner, "metal_outer": li_outer}
+    return block
+
+
+# MOS FINGERS
+
+MOS_DEVICES = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
+BAR_UM = 0.5            # height of the metal bars that join the fingers
+
+
+def landing_least(rules):
+    """Least side of metal 2 around one via2, which a bar must offer where a riser lands on it."""
+    size, _, below, _ = rules.cut("via2")
+    return size + 2 * below
+
+
+def source_drain_width(rules):
+    """Diffusion between two gates: one contact with licon.11 to each gate, even in grid steps."""
+    licon = rules.cut("licon")[0]
+    sd = max(rules.up(licon + 2 * rules("licon.11")), rules("poly.7"))
+    return sd + rules.grid if sd % (2 * rules.grid) else sd
+
+
+def mos_fingers(layout, kit, kind, finger_um, length_um, fingers, tied=False, name="pd_mos"):
+    """Gate fingers on one diffusion, sources and drains shared between neighbours.
+
+    From the bottom up: the body tap bar, the source bar, the diffusion and the gate strap.
+    Every source stripe runs down to the source bar in metal 1, the drain stripes are joined
+    across the diffusion by a metal 2 bar, and the gate fingers meet in a contacted poly strap
+    under a metal 1 bar. With tied set, the source and body bars are one piece of metal 1.
+    """
+    rules = Rules(kit, layout)
+    if kind not in MOS_DEVICES:
+        raise SizerError(f"mos_fingers draws nfet or pfet, not {kind!r}")
+    device = MOS_DEVICES[kind]
+    if device not in rules.tech.devices:
+        raise SizerError(f"the kit extracts no {device}")
+    if fingers < 1:
+        raise SizerError(f"mos_fingers needs at least one finger, not {fingers}")
+    width = rules.on_grid(finger_um, "finger width")
+    length = rules.on_grid(length_um, "gate length")
+    if width < rules("difftap.2"):
+        raise SizerError(f"finger width {finger_um} um is under difftap.2 ({rules.tech.rule('difftap.2')} um)")
+    if length < rules("poly.1a"):
+        raise SizerError(f"gate length {length_um} um is under poly.1a ({rules.tech.rule('poly.1a')} um)")
+    licon, licon_space, _, li_over = rules.cut("licon")
+    mcon, mcon_space, _, _ = rules.cut("mcon")
+    via, via_space, via_below, via_above = rules.cut("via")
+    bar = rules.up(rules.dbu(BAR_UM))
+    landing = landing_least(rules)
+    m1_space, m1_end = rules("m1.2"), rules("m1.5")
+    cell = layout.create_cell(name)
+    block = Block(cell)
+
+    # DIFFUSION
+    sd = source_drain_width(rules)
+    pitch = sd + length
+    right = fingers * pitch + sd
+    diffusion = rect(cell, rules, "diff", db.Box(0, 0, right, width))
+
+    # SOURCE AND DRAIN STRIPES
+    end_in = rules("licon.5c", "licon.5a")
+    half = rules.up(max(mcon + 2 * rules("m1.4"), via + 2 * via_below) // 2)
+    stripes = []
+    for k in range(fingers + 1):
+        middle = k * pitch + sd // 2
+        column = cuts(cell, rules, "licon", db.Box(middle - licon // 2, end_in, middle + licon // 2, width - end_in),
+                      licon, licon_space)
+        li = rect(cell, rules, "li", column.enlarged(0, li_over))
+        contacts = cuts(cell, rules, "mcon", db.Box(middle - mcon // 2, li.bottom, middle + mcon // 2, li.top),
+                        mcon, mcon_space)
+        stripes.append(db.Box(middle - half, contacts.bottom - m1_end, middle + half, contacts.top + m1_end))
+    li_top = column.top + li_over
+    sources, drains = stripes[0::2], stripes[1::2]
+
+    # Source bar under the diffusion, every source stripe run down to it
+    source_top = rules.down(min(s.bottom for s in drains) - m1_space)
+    source = db.Box(0, source_top - bar, right, source_top)
+    for stripe in sources:
+        rect(cell, rules, "m1", db.Box(stripe.left, source.bottom, stripe.right, stripe.top))
+    rect(cell, rules, "m1", source)
+    for stripe in drains:
+        rect(cell, rules, "m1", stripe)
+
+    # Drain bar in metal 2 across the middle of the diffusion
+    drain_height = max(bar, via + 2 * rules("m2.5"))
+    low = rules.down(width // 2 - drain_height // 2)
+    reach = max(half, rules.up(landing // 2))
+    drain = rect(cell, rules, "m2", db.Box(drains[0].center().x - reach, low,
+                                             drains[-1].center().x + reach, low + drain_height))
+    for stripe in drains:
+        region = db.Box(stripe.left + via_below, drain.bottom + rules("m2.5"),
+                        stripe.right - via_below, drain.top - rules("m2.5"))
+        cuts(cell, rules, "via", region, via, via_space)
+
+    # GATES AND STRAP
+    to_diffusion = rules("licon.14") if kind == "nfet" else rules("licon.14", "licon.9 + psdm.5a")
+    strap_licon = rules.up(max(width + to_diffusion, li_top + rules("li.3"),
+                               max(s.top for s in stripes) + m1_space + (bar - licon) // 2))
+    poly_over = rules("licon.8a")
+    first, last = sd, fingers * pitch
+    need = licon + 2 * poly_over
+    if last - first < need:
+        grow = rules.up((need - (last - first)) // 2)
+        first, last = first - grow, last + grow
+    strap = rect(cell, rules, "poly", db.Box(first, strap_licon - poly_over, last, strap_licon + licon + poly_over))
+    for k in range(fingers):
+        left = k * pitch + sd
+        rect(cell, rules, "poly", db.Box(left, -rules("poly.8"), left + length, strap.top))
+    row = cuts(cell, rules, "licon", strap.enlarged(-poly_over, -poly_over), licon, licon_space)
+    npc = rules.up(rules.dbu(rules.tech.mask_grow("NPC", "pc")))
+    rect(cell, rules, "npc", row.enlarged(npc, npc))
+    strap_li = rect(cell, rules, "li", row.enlarged(li_over, 0))
+    contacts = cuts(cell, rules, "mcon", strap_li, mcon, mcon_space)
+    middle_y = row.center().y
+    gate = db.Box(contacts.left - m1_end, middle_y - bar // 2, contacts.right + m1_end, middle_y + bar // 2)
+    if gate.width() < landing:
+        grow = rules.up((landing - gate.width()) // 2)
+        gate = gate.enlarged(grow, 0)
+    rect(cell, rules, "m1", gate)
+
+    # BODY TAP
+    tap_m1_top = source.bottom - m1_space
+    tap_row_middle = tap_m1_top - bar // 2
+    lane = rules("licon.7")
+    tap = rect(cell, rules, "tap", db.Box(0, tap_row_middle - licon // 2 - lane, right,
+                                           tap_row_middle + licon - licon // 2 + lane))
+    tap_row = cuts(cell, rules, "licon", tap.enlarged(-lane, -lane), licon, licon_space)
+    tap_li = rect(cell, rules, "li", tap_row.enlarged(li_over, 0))
+    cuts(cell, rules, "mcon", tap_li, mcon, mcon_space)
+    body = db.Box(0, tap_m1_top - bar, right, tap_m1_top)
+    rect(cell, rules, "m1", body)
+    if tied:
+        body = source = rect(cell, rules, "m1", db.Box(0, body.bottom, right, source.top))
+
+    # IMPLANTS AND WELL
+    channel_implant, tap_implant = ("nsdm", "psdm") if kind == "nfet" else ("psdm", "nsdm")
+    rect(cell, rules, channel_implant, diffusion.enlarged(rules("nsd.5a", "psd.5a"), rules("nsd.5a", "psd.5a")))
+    rect(cell, rules, tap_implant, tap.enlarged(rules("nsd.5a", "psd.5a"), rules("nsd.5a", "psd.5a")))
+    if kind == "pfet":
+        rect(cell, rules, "nwell", db.Box(0, tap.bottom, right, width).enlarged(
+            rules("difftap.8", "difftap.10"), rules("difftap.8", "difftap.10")))
+
+    block.add_port("gate", "m1", gate)
+    block.add_port("drain", "m2", drain)
+    block.add_port("source", "m1", source)
+    block.add_port("body", "m1", body)
+    block.figures = {"device": device, "width_um": rules.um(width * fingers), "length_um": rules.um(length),
+                     "fingers": fingers}
     return block
