@@ -46,12 +46,12 @@ First review
      - Rb shorted on SG13G2 moves the current from 0.995 mA to 1.040 mA only, so a fault on bias_current is not caught.
      - major
      - lvs first on both kits, then spec:bias_current on SKY130 and spec:bias_error on SG13G2.
-     - Not built. Open under ``faults:rb_short``.
+     - SKY130: the faults rb_short_lvs and rb_short_current (``tests/faults/rb_short.patch``) in ``signoff run`` on 3249093, caught by lvs of pd_network and by spec:bias_current at 17.8 mA ("predistorter on SKY130"). SG13G2: not built, open under ``faults:rb_short_sg13g2``.
    * - 7
      - A starved output lets BIAS sag at high drive, which looks like expansion.
      - major
      - M6 is sized so that its saturation voltage is 50 mV under the 0.21 V across it at ss_hot with VREF = 1.5 V while it sources the +10 dBm diode current of the paper's model (0.38 mA) and the 80 uA of M7. ``benches/tran_top.sp`` prints bias_sag_mv on predistorter, a project row bias_sag (stretch, ss_hot, VREF 1.5 V) makes it a figure, and a goal holds it to 20 mV.
-     - ``tests/test_opamp.py::test_output_device_sources_the_largest_drive_at_ss_hot``, and the goal in ``signoff run`` on cf83533: -0.62 mV on the schematic (BIAS rises slightly). ``python3 studies/buffer/run.py sky130`` gives -0.97 mV, -0.62 mV and -0.29 mV at tt, ss_hot and ff_cold. After extraction it is the next step's.
+     - ``tests/test_opamp.py::test_output_device_sources_the_largest_drive_at_ss_hot``, and the goal in ``signoff run`` on cf83533: -0.62 mV on the schematic (BIAS rises slightly). ``python3 studies/buffer/run.py sky130`` gives -0.97 mV, -0.62 mV and -0.29 mV at tt, ss_hot and ff_cold. After extraction the goal holds at -0.79 mV (``signoff run`` on 3249093, "predistorter on SKY130").
    * - 8
      - Phase deviation positive at 25 um, about 0.02 degrees at 10 um and 4 kOhm.
      - minor
@@ -187,6 +187,26 @@ Found while building
      - major
      - The faults follow the drawn design. larger_anodes draws the anodes at the least whole micrometre of side at which the model puts the worst loss 0.5 dB past the row (at most 50 um), and added_rb_segments the fewest Rb segments at which it puts the worst expansion 0.2 dB short of the row (at most ten times the sizer's count). On one anode of 25 um or more no Rb string reaches the 0.2 dB, because the anode's junction capacitance alone still expands the network. At 25 um signoff still catches the fault by value, and at 28 um it does not, where the clean block also fails insertion_loss after extraction ("Network faults on variant specifications").
      - ``tests/test_fault_strength.py`` (seven variants and both faults, by the model alone, with ``misses:added_rb_segments_anode_25`` and ``misses:added_rb_segments_anode_28``), and ``make variants`` on 942acfa: every variant but anode_28 SIGNOFF OPEN with every fault caught by value, and anode_28 FAIL under ``misses:variant_anode_28_loss``.
+   * - B11
+     - The kit table read Magic's rule names one at a time, so a rule named as a sum, such as "poly contact spacing to P-diffusion < 0.235 um (licon.9 + psdm.5a)", was never read. The first pfet drawn by ``mos_fingers`` kept its gate contacts licon.14 (0.19 um) from the p+ diffusion, and Magic's full rules failed it ten times.
+     - major
+     - The table reads a sum of two rule names as one rule, and ``mos_fingers`` keeps a pfet's gate contacts the larger of licon.14 and licon.9 + psdm.5a from its diffusion.
+     - drc of pd_buffer and predistorter in ``signoff run`` on 3249093 (Magic and KLayout, no violation).
+   * - B12
+     - The op-amp sizer wrote resistor segment lengths to 1 nm (20.839 um), which the 5 nm grid can't draw, so the layout of pd_buffer refused RREF.
+     - major
+     - The sizer rounds each segment to the kit's grid, which moves RREF by under 0.01 %, and the build refuses a length off the grid.
+     - ``tests/test_buffer.py::test_a_segment_length_off_the_grid_fails_the_build``.
+   * - B13
+     - With the layout of predistorter, signoff hands the benches a flat extraction with no pd_network inside, and the check of the current law at the anode, which opened pd_network on its own, stopped every psrr, op and tran_top run with "unknown subckt".
+     - major
+     - On a flat predistorter the check places a 0 V source between the anode net and each diode's terminal and compares what they carry with the diodes' junction current. Nothing else carries DC at the anode, so that is Rb's current, and under the Rb short it is still defined.
+     - ``tests/test_anode_balance.py`` (the probes of a flat netlist, diodes on two anode nets, a netlist of neither cell), every run of predistorter in ``signoff run`` on 3249093, and one hand calculation: 174.08 uA through 3999.9 ohm against 174.32 uA in the probes at tt with VREF = 1.5 V.
+   * - B14
+     - The extracted predistorter holds 274 transistors where the schematic holds ten with nf, and tran_top ran past its 90 s guard at ss_hot under two jobs.
+     - major
+     - The tran bench's guard is 400 s and its budget 8 minutes. One run took 104 s on one core.
+     - ``signoff run`` on 3249093: spec in 118 s, faults in 296 s.
 
 Review of the model and the network sizer
 -----------------------------------------

@@ -2,7 +2,7 @@
 
 ardent-sizer sizes, draws and signs off the diode predistorter of "A Study on a Predistorter Using CMOS Process Technology" (section 2) for a 2.4 GHz transmit path. A p+/n-well diode is fed from the bias node through Rb, and two DC-block capacitors Cb place it as a shunt element between 50 ohm ports. As the drive rises the diode rectifies, its anode falls and the network loses less, so the gain expands ahead of the power amplifier.
 
-From a design specification (`spec/KIT.toml`: the target expansion and the drawable steps of the network) the network sizer picks the anode count, the Rb segment count and the Cb unit count by the paper's model over the three locked corners, confirms its pick in one ngspice .tran and writes `build/KIT/sizes.json`. The op-amp sizer then sizes the bias buffer pd_buffer for that network from gm/ID tables that the tool sweeps in ngspice (`ardent-sizer gmid KIT`, run by `make tables`) and adds it to `sizes.json`. The tool writes the xschem schematics and symbols of pd_network, pd_buffer and the top cell predistorter, netlists them with xschem, and draws the layout of pd_network with its own klayout.db primitives into `build/KIT/`. The buffer and its sizer are described in "pd_buffer on SKY130". The model and the sizer are described in "The paper's model and the network sizer". The benches in `benches/` are plain ngspice decks. They and the Cb and Cdec sizes hold at 2.4 GHz alone, so a specification with another `frequency_ghz` is refused.
+From a design specification (`spec/KIT.toml`: the target expansion and the drawable steps of the network) the network sizer picks the anode count, the Rb segment count and the Cb unit count by the paper's model over the three locked corners, confirms its pick in one ngspice .tran and writes `build/KIT/sizes.json`. The op-amp sizer then sizes the bias buffer pd_buffer for that network from gm/ID tables that the tool sweeps in ngspice (`ardent-sizer gmid KIT`, run by `make tables`) and adds it to `sizes.json`. The tool writes the xschem schematics and symbols of pd_network, pd_buffer and the top cell predistorter, netlists them with xschem, and draws the layout of all three cells and the LEF of predistorter with its own klayout.db primitives into `build/KIT/`. The buffer and its sizer are described in "pd_buffer on SKY130", and the drawn block and its sign-off in "predistorter on SKY130". The model and the sizer are described in "The paper's model and the network sizer". The benches in `benches/` are plain ngspice decks. They and the Cb and Cdec sizes hold at 2.4 GHz alone, so a specification with another `frequency_ghz` is refused.
 
 ## Set-up on a fresh machine
 
@@ -11,7 +11,7 @@ make            # builds the SKY130 block from spec/sky130.toml and runs signoff
 make test       # builds, runs the tests and signoff, and prints signoff/pending
 ```
 
-`make guard_ring`, not yet part of `make test`, fails unless a closed p+ ring encloses every MOS gate of pd_buffer and predistorter ("Guard ring check").
+`make guard_ring`, which `make test` runs after the build, fails unless a closed p+ ring encloses every MOS gate of pd_buffer and predistorter ("Guard ring check").
 
 `make variants`, outside CI, signs off the default specification and each variant in `tests/cases/variants/` in a copy of its own and prints which faults each run caught ("Network faults on variant specifications").
 

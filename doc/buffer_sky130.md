@@ -1,6 +1,6 @@
 # pd_buffer on SKY130
 
-pd_buffer is the bias buffer of the predistorter, a two-stage Miller op-amp in unity-gain feedback that drives BIAS of pd_network from VREF. The op-amp sizer writes its devices into `build/sky130/sizes.json` from the ss_hot gm/ID tables, and `make build` writes the xschem schematics of pd_buffer and of the top cell predistorter and netlists them. The layout of both cells is the next step, so every buffer row below is judged on the schematic.
+pd_buffer is the bias buffer of the predistorter, a two-stage Miller op-amp in unity-gain feedback that drives BIAS of pd_network from VREF. The op-amp sizer writes its devices into `build/sky130/sizes.json` from the ss_hot gm/ID tables, and `make build` writes the xschem schematics of pd_buffer and of the top cell predistorter and netlists them. The figures below are on the schematic. The drawn cells and their figures after extraction are in "predistorter on SKY130".
 
 ## Ports
 
@@ -94,7 +94,7 @@ The gain agrees within 0.1 dB and the margin within 1.1 deg at every point, insi
 
 ## Results on the schematic
 
-`signoff run signoff/predistorter_sky130.toml` on cf83533 judged each buffer row on the schematic (its ROW/schematic item) at tt, ss_hot and ff_cold. Every row holds, and each stays in `signoff/pending` until the layout exists.
+`signoff run signoff/predistorter_sky130.toml` on cf83533, before the layout existed, judged each buffer row on the schematic (its ROW/schematic item) at tt, ss_hot and ff_cold. Every row holds.
 
 | row | worst on the schematic | limit |
 |---|---|---|

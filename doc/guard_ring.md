@@ -1,12 +1,12 @@
 # Guard ring check
 
-The MOS devices of pd_buffer will be placed inside a closed p+ substrate ring on VSS, which is a band of tap under psdm, contacted through licon, li and mcon up to a closed metal 1 band. DRC cannot prove that the ring is there. A gap one grid step wider than difftap.3 in the tap, or than m1.2 in the metal, passes the kit's deck, and no rule asks for a ring at all. `ardent_sizer/checks/guard_ring.py` therefore reads the GDS and fails unless a closed ring encloses every gate of the cell.
+The MOS devices of pd_buffer are placed inside a closed p+ substrate ring on VSS, which is a band of tap under psdm, contacted through licon, li and mcon up to a closed metal 1 band. DRC cannot prove that the ring is there. A gap one grid step wider than difftap.3 in the tap, or than m1.2 in the metal, passes the kit's deck, and no rule asks for a ring at all. `ardent_sizer/checks/guard_ring.py` therefore reads the GDS and fails unless a closed ring encloses every gate of the cell.
 
 ```
 python -m ardent_sizer guard-ring sky130 build/sky130/pd_buffer.gds --cell pd_buffer --report build/sky130/guard_ring_pd_buffer.txt
 ```
 
-`make guard_ring` runs it on pd_buffer and on predistorter and writes `build/KIT/guard_ring_CELL.txt`. It is not part of `make test` yet, because neither cell is drawn and both GDS files are missing, so the target fails today.
+`make guard_ring` runs it on pd_buffer and on predistorter and writes `build/KIT/guard_ring_CELL.txt`. `make test` runs it after the build, and the fault guard_ring_removed, which draws pd_buffer without its ring, must fail it.
 
 ## What the check reads
 

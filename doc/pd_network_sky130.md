@@ -1,6 +1,6 @@
 # pd_network on SKY130
 
-pd_network is the diode network of the predistorter: Cb1 from RFIN to the anode A, Cb2 from A to RFOUT, one p+/n-well diode from A to VSS, Rb from A to BIAS and Cdec from BIAS to VSS. BIAS is driven by the bench until the buffer exists. `spec/sky130.toml` gives the drawable steps (the anode, the Rb segment and the Cb unit) and the target expansion. The network sizer picks the counts and writes them into `build/sky130/sizes.json` ("The paper's model and the network sizer"), and `make build` then writes the xschem schematic and symbol, the netlist and the GDS into `build/sky130/`.
+pd_network is the diode network of the predistorter: Cb1 from RFIN to the anode A, Cb2 from A to RFOUT, one p+/n-well diode from A to VSS, Rb from A to BIAS and Cdec from BIAS to VSS. BIAS is driven by an ideal source in the benches of this note, and since the top cell was drawn signoff judges the network's rows on the whole predistorter, with the buffer driving BIAS ("predistorter on SKY130"). `spec/sky130.toml` gives the drawable steps (the anode, the Rb segment and the Cb unit) and the target expansion. The network sizer picks the counts and writes them into `build/sky130/sizes.json` ("The paper's model and the network sizer"), and `make build` then writes the xschem schematic and symbol, the netlist and the GDS into `build/sky130/`.
 
 ## Ports
 
