@@ -283,7 +283,7 @@ def write_fails(tmp_path, kit, gds, message, cell=CELL, ports=PORTS, **options):
 
 
 def test_a_missing_gds_fails(tmp_path, kit):
-    write_fails(tmp_path, kit, tmp_path / "absent.gds", "missing GDS: .*absent.gds")
+    write_fails(tmp_path, kit, tmp_path / "absent.gds", "no GDS at .*absent.gds")
 
 
 def test_a_text_file_in_place_of_a_gds_fails(tmp_path, kit):
@@ -294,7 +294,7 @@ def test_a_cut_off_gds_fails(tmp_path, kit):
     whole = draw(tmp_path / "whole.gds", kit, block_shapes(), block_labels())
     cut = tmp_path / "cut.gds"
     cut.write_bytes(whole.read_bytes()[:200])
-    write_fails(tmp_path, kit, cut, "cannot read the GDS")
+    write_fails(tmp_path, kit, cut, "cannot read .*cut.gds")
 
 
 def test_a_missing_cell_fails(tmp_path, kit):
@@ -341,7 +341,7 @@ def test_bad_ports_fail(tmp_path, kit, ports, options, message):
 def test_the_command_fails_with_a_reason(tmp_path, kit, capsys):
     out = tmp_path / "out.lef"
     assert main(["lef", "sky130", str(tmp_path / "absent.gds"), "--cell", CELL, "--ports", "VSS", "--out", str(out)]) == 2
-    assert "missing GDS" in capsys.readouterr().err
+    assert "no GDS at" in capsys.readouterr().err
     assert main(["lef", "nokit", str(tmp_path / "absent.gds"), "--cell", CELL, "--ports", "VSS", "--out", str(out)]) == 2
     assert "unknown kit 'nokit'" in capsys.readouterr().err
     assert not out.exists()

@@ -5,8 +5,8 @@ from pathlib import Path
 import klayout.db as db
 
 from ardent_sizer.errors import SizerError
+from ardent_sizer.layout.gds import read_cell
 
-GDS_HEADER = b"\x00\x06\x00\x02"     # HEADER record that opens every GDSII stream
 
 
 @dataclass(frozen=True)
@@ -33,26 +33,10 @@ class _Ring:
 # GDS INPUT
 
 def _read(path, cell_name):
-    path = Path(path)
-    if not path.is_file():
-        raise SizerError(f"guard ring: {cell_name}: no GDS at {path}")
     try:
-        with path.open("rb") as stream:
-            head = stream.read(len(GDS_HEADER))
-    except OSError as error:
-        raise SizerError(f"guard ring: {cell_name}: cannot read {path} ({error.strerror})") from None
-    if head != GDS_HEADER:
-        raise SizerError(f"guard ring: {cell_name}: {path} is not a GDS stream (it does not open with a HEADER record)")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        reason = str(error).splitlines()[0] if str(error) else "no reason given"
-        raise SizerError(f"guard ring: {cell_name}: cannot read {path} ({reason})") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise SizerError(f"guard ring: {cell_name}: {path} holds no cell {cell_name}")
-    return layout, cell
+        return read_cell(path, cell_name)
+    except SizerError as error:
+        raise SizerError(f"guard ring: {cell_name}: {error}") from None
 
 
 def _region(layout, cell, tech, name):

@@ -6,12 +6,12 @@ from pathlib import Path
 import klayout.db as db
 
 from ardent_sizer.errors import SizerError
+from ardent_sizer.layout.gds import read_cell
 
 USES = {"VDDA": "POWER", "VSS": "GROUND"}      # every other port is a SIGNAL
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT", "FEEDTHRU")
 USE_KINDS = ("SIGNAL", "ANALOG", "POWER", "GROUND", "CLOCK")
 SYMMETRY = "X Y"
-GDS_HEADER = b"\x00\x06\x00\x02"                # length and type of the HEADER record
 PORT_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_\[\]<>.]*")
 
 
@@ -70,28 +70,10 @@ def kit_metals(kit):
 
 # LAYOUT
 
-def read_cell(gds_path, cell):
-    path = Path(gds_path)
-    if not path.is_file():
-        raise SizerError(f"missing GDS: {path}")
-    try:
-        with path.open("rb") as stream:
-            head = stream.read(len(GDS_HEADER))
-    except OSError as error:
-        raise SizerError(f"{path}: cannot read ({error.strerror})") from None
-    if head != GDS_HEADER:
-        raise SizerError(f"{path}: is not a GDS stream (it does not begin with a HEADER record)")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise SizerError(f"{path}: cannot read the GDS ({error})") from None
-    top = layout.cell(cell)
-    if top is None:
-        held = sorted(one.name for one in layout.each_cell())
-        raise SizerError(f"{path} holds no cell {cell}" + (f" (it holds {', '.join(held[:8])})" if held else ""))
+def read_block(gds_path, cell):
+    layout, top = read_cell(gds_path, cell)
     if top.bbox().empty():
-        raise SizerError(f"{path}: cell {cell} draws nothing")
+        raise SizerError(f"{gds_path}: cell {cell} draws nothing")
     return layout, top
 
 
@@ -252,7 +234,7 @@ def write_lef(gds_path, cell, ports, out_path, kit, directions=None, uses=None):
     _check_ports(ports, uses, directions)
     uses = {**USES, **uses}
     units, metals = kit_metals(kit)
-    layout, top = read_cell(gds_path, cell)
+    layout, top = read_block(gds_path, cell)
     macro = abstract(layout, top, ports, metals, uses, directions)
     text = lef_text(macro, units)
 

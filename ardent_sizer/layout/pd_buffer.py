@@ -1,15 +1,14 @@
 import bisect
 import math
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 
 from ardent_sizer import buffer
 from ardent_sizer.errors import SizerError
 from ardent_sizer.layout.primitives import (
-    Rules, cuts, guard_ring, label, landing_least, mim_cap, mos_fingers, new_layout, place, rect, resistor_string,
-    source_drain_width)
+    Rules, cuts, guard_ring, landing_least, mim_cap, mos_fingers, new_layout, place, rect, resistor_string,
+    source_drain_width, write_flat)
 
 TOP = "pd_buffer"
 UNIT_UM = 60.0          # widest row of fingers drawn as one unit; a wider device is split
@@ -348,19 +347,5 @@ def draw(layout, plan, kit, name=TOP):
 def build(plan, kit, out_gds):
     """Draw pd_buffer, label its ports at the north edge and write it as one flat GDS cell."""
     layout = new_layout()
-    rules = Rules(kit, layout)
     drawn = draw(layout, plan, kit)
-    for port, (metal, box) in drawn.ports.items():
-        label(drawn.cell, rules, metal, box, port)
-    drawn.cell.flatten(True)
-    out_gds = Path(out_gds)
-    out_gds.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out_gds), _only(layout, drawn.cell))
-    box = drawn.cell.dbbox()
-    return {"gds": out_gds, "width_um": round(box.width(), 3), "height_um": round(box.height(), 3), **drawn.figures}
-
-
-def _only(layout, cell):
-    options = db.SaveLayoutOptions()
-    options.add_cell(cell.cell_index())
-    return options
+    return {**write_flat(layout, Rules(kit, layout), drawn.cell, drawn.ports, out_gds), **drawn.figures}

@@ -1,12 +1,11 @@
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
 from ardent_sizer.errors import SizerError
 from ardent_sizer.layout.primitives import (
-    Rules, diode_array, label, mim_cap, new_layout, place, rect, resistor_string,
-    substrate_ring, via_stack, via_stack_least)
+    Rules, diode_array, mim_cap, new_layout, place, rect, resistor_string, substrate_ring, via_stack,
+    via_stack_least, write_flat)
 
 TOP = "pd_network"
 BLOCK_GAP_UM = 1.0      # clearance between primitives that share no rule
@@ -144,14 +143,5 @@ def draw(layout, plan, kit, name=TOP):
 def build(plan, kit, out_gds):
     """Draw pd_network from the drawn plan, label its ports and write it as one flat GDS cell."""
     layout = new_layout()
-    rules = Rules(kit, layout)
     drawn = draw(layout, plan, kit)
-    for port, (metal, box) in drawn.ports.items():
-        label(drawn.cell, rules, metal, box, port)
-    drawn.cell.flatten(True)
-    out_gds = Path(out_gds)
-    out_gds.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out_gds))
-    box = drawn.cell.dbbox()
-    return {"gds": out_gds, "width_um": round(box.width(), 3), "height_um": round(box.height(), 3),
-            **drawn.figures}
+    return {**write_flat(layout, Rules(kit, layout), drawn.cell, drawn.ports, out_gds), **drawn.figures}

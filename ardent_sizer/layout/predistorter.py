@@ -1,10 +1,8 @@
-from pathlib import Path
-
 import klayout.db as db
 
 from ardent_sizer.errors import SizerError
 from ardent_sizer.layout import pd_buffer, pd_network
-from ardent_sizer.layout.primitives import Rules, label, new_layout, rect
+from ardent_sizer.layout.primitives import Rules, new_layout, rect, write_flat
 
 TOP = "predistorter"
 GAP_UM = 6.0            # between the buffer's port risers and the network
@@ -68,14 +66,4 @@ def build(network_plan, buffer_plan, kit, out_gds):
     labels["VDDA"] = buffer.ports["VDDA"]
     labels["VSS"] = ("m3", vss)
     labels["BIAS"] = ("m4", bias)
-    for port, (metal, box) in labels.items():
-        label(top, rules, metal, box, port)
-
-    top.flatten(True)
-    out_gds = Path(out_gds)
-    out_gds.parent.mkdir(parents=True, exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.add_cell(top.cell_index())
-    layout.write(str(out_gds), options)
-    box = top.dbbox()
-    return {"gds": out_gds, "width_um": round(box.width(), 3), "height_um": round(box.height(), 3)}
+    return write_flat(layout, rules, top, labels, out_gds)

@@ -1,6 +1,7 @@
 import math
 import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import klayout.db as db
 
@@ -181,6 +182,20 @@ def via_stack(cell, rules, box, bottom, top):
 def label(cell, rules, metal, box, text):
     center = box.center()
     cell.shapes(rules.label_layer(metal)).insert(db.Text(text, db.Trans(center.x, center.y)))
+
+
+def write_flat(layout, rules, cell, ports, out_gds):
+    """Label each port on its metal, flatten the cell and write it alone; its size in um."""
+    for port, (metal, box) in ports.items():
+        label(cell, rules, metal, box, port)
+    cell.flatten(True)
+    out_gds = Path(out_gds)
+    out_gds.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.add_cell(cell.cell_index())
+    layout.write(str(out_gds), options)
+    box = cell.dbbox()
+    return {"gds": out_gds, "width_um": round(box.width(), 3), "height_um": round(box.height(), 3)}
 
 
 # DIODE ARRAY
