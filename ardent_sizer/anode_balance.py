@@ -26,54 +26,101 @@ def deck(header_path, netlist_path, diodes):
             ".endc\n.end\n")
 
 
-def probed(netlist_text):
-    """A flat predistorter with a 0 V source between the anode net and each diode's anode terminal.
+def _dc_terminals(fields):
+    """Indices of the terminals of one element that can carry DC, or None for an element unknown here."""
+    letter = fields[0][0].lower()
+    if letter == "r":
+        return [1, 2]
+    if letter == "c":
+        return []
+    if letter != "x":
+        return None
+    model = next((k for k, field in enumerate(fields) if "=" in field), len(fields)) - 1
+    name = fields[model].lower()
+    if "cap_mim" in name:
+        return []
+    if "__res_" in name:
+        return [1, 2]                      # the body is the substrate, which carries no DC
+    if "fet_" in name:
+        return [1, 3]                      # drain and source; the gate and body carry no DC
+    return None
 
-    What the probes carry reached the diodes from the anode net, which holds no other DC branch
-    than Rb, so it is Rb's current wherever ngspice kept the current law at that net.
+
+def probed(netlist_text):
+    """A flat predistorter with a 0 V source between the anode net and every other branch on it.
+
+    Each branch that can carry DC (Rb's segment, or under an Rb short the buffer's output
+    devices) meets the anode through a source of its own, so their sum is what reaches the
+    diodes from the rest of the block.
     """
-    lines = netlist_text.splitlines()
-    kept, anodes, probes, placed = [], set(), [], False
-    for start, end, statement in spice.statements(netlist_text):
-        fields = statement.split()
-        if spice.DIODE_STATEMENT.match(statement):
-            probe = f"{PROBE}{len(probes) + 1}"
-            probes.append((f"Vprobe{len(probes) + 1}", fields[1], probe))
-            anodes.add(fields[1].lower())
-            kept.append(" ".join([fields[0], probe] + fields[2:]))
-        elif re.match(r"^\s*\.ends\b", statement, re.I) and probes and not placed:
-            kept += [f"{name} {anode} {probe} 0" for name, anode, probe in probes] + lines[start:end]
-            placed = True
-        else:
-            kept += lines[start:end]
-    if not probes:
+    diodes = spice.diode_statements(netlist_text)
+    if not diodes:
         raise SizerError(f"the netlist holds no {spice.DIODE}")
+    anodes = {statement.split()[1].lower() for statement in diodes}
     if len(anodes) != 1:
         raise SizerError(f"the diodes of the netlist sit on {len(anodes)} anode nets, not one")
-    return "\n".join(kept) + "\n", anodes.pop(), [name for name, _, _ in probes]
+    anode = anodes.pop()
+    lines = netlist_text.splitlines()
+    kept, probes, placed = [], [], False
+    for start, end, statement in spice.statements(netlist_text):
+        fields = statement.split()
+        on_anode = [k for k, field in enumerate(fields[1:], start=1) if field.lower() == anode and "=" not in field]
+        if re.match(r"^\s*\.ends\b", statement, re.I) and probes and not placed:
+            kept += [f"{name} {anode} {probe} 0" for name, probe, _ in probes] + lines[start:end]
+            placed = True
+        elif not fields or fields[0].startswith((".", "*")) or not on_anode or spice.DIODE_STATEMENT.match(statement):
+            kept += lines[start:end]
+        else:
+            terminals = _dc_terminals(fields)
+            if terminals is None:
+                raise SizerError(f"cannot tell whether {fields[0]} carries DC at the anode net {anode}")
+            kind = "rb" if "__res_high_po" in statement.lower() else "mos" if "fet_" in statement.lower() else "other"
+            for k in (k for k in terminals if k in on_anode):
+                probes.append((f"Vprobe{len(probes) + 1}", f"{PROBE}{len(probes) + 1}", kind))
+                fields[k] = probes[-1][1]
+            kept.append(" ".join(fields))
+    if not placed:
+        raise SizerError(f"no branch but the diodes carries DC at the anode net {anode}")
+    return "\n".join(kept) + "\n", anode, [(name, kind) for name, _, kind in probes]
 
 
 def top_deck(header_path, netlist_path, diodes, anode, probes):
-    """One .op of the whole predistorter at {vdd} and {vref}, its buffer driving BIAS."""
-    reached = " + ".join(f"v.xdut.{name.lower()}#branch" for name in probes)
+    """One .op of the whole predistorter at {vdd} and {vref}, its buffer driving BIAS.
+
+    A probe's current flows from the anode into its branch, so the branches feed the anode
+    with the negative of their sum. fed_current takes every branch and rb_current Rb's segments
+    alone. Where a MOS terminal sits on the anode net, the anode is BIAS and Rb is shorted, so
+    rb_current is left out.
+    """
+    def negative_sum(names):
+        return "-(" + " + ".join(f"v.xdut.{name.lower()}#branch" for name in names) + ")"
+
+    rb = [name for name, kind in probes if kind == "rb"]
+    buffered = any(kind == "mos" for _, kind in probes)
+    lets = [f"let fed_current = {negative_sum(name for name, _ in probes)}"]
+    if rb and not buffered:
+        lets.append(f"let rb_current = {negative_sum(rb)}")
+    printed = " ".join(line.split()[1] for line in lets)
     return (f"* anode current law of predistorter\n.include {Path(header_path).resolve()}\n"
             f".include {Path(netlist_path).resolve()}\n"
             ".options itl1=500 itl2=500 gminsteps=1 srcsteps=200\n"
             "Vdda vdda 0 {vdd}\nVref vref 0 {vref}\nRsource rfin 0 50\nRload rfout 0 50\n"
             "Xdut rfin rfout vref vdda 0 predistorter\n"
-            ".control\nop\n"
-            f"let rb_current = {reached}\n"
+            ".control\nop\n" + "\n".join(lets) + "\n"
             f"let diode_current = {_currents(diodes)}\n"
             f"let anode_v = v(xdut.{anode})\n"
-            "print rb_current diode_current anode_v\n"
-            ".endc\n.end\n")
+            f"print {printed} diode_current anode_v\n"
+            ".endc\n.end\n"), printed.split()
 
 
 def measure(header_path, netlist_path, folder, timeout_s=60):
-    """Rb current, diode current and anode voltage of the netlist exactly as given.
+    """Currents at the anode and its voltage, for the netlist exactly as given.
 
-    A netlist that holds pd_network is run on that cell alone with BIAS from {vref}. A flat
-    extraction of predistorter is run whole, with its buffer driving BIAS.
+    fed_current reaches the anode through every branch but the diodes, rb_current through Rb,
+    and diode_current is the diodes' junction current. A netlist that holds pd_network is run on
+    that cell alone with BIAS from {vref}, where Rb is the only such branch. A flat extraction of
+    predistorter is run whole, with its buffer driving BIAS, and rb_current is missing where Rb
+    is shorted.
     """
     text = spice.read_inputs(header_path, netlist_path)
     diodes = spice.diode_instances(text)
@@ -88,10 +135,12 @@ def measure(header_path, netlist_path, folder, timeout_s=60):
         text, anode, probes = probed(text)
         netlist_path = folder / "probed.spice"
         netlist_path.write_text(text)
-        deck_text = top_deck(header_path, netlist_path, diodes, anode, probes)
+        deck_text, names = top_deck(header_path, netlist_path, diodes, anode, probes)
+        return spice.run(deck_text, folder, names + ["diode_current", "anode_v"], timeout_s)
     else:
         raise SizerError(f"{netlist_path} defines neither pd_network nor predistorter")
-    return spice.run(deck_text, folder, ["rb_current", "diode_current", "anode_v"], timeout_s)
+    figures = spice.run(deck_text, folder, ["rb_current", "diode_current", "anode_v"], timeout_s)
+    return {**figures, "fed_current": figures["rb_current"]}
 
 
 def imbalance(rb_current, diode_current):

@@ -128,6 +128,34 @@ def plan_record(plan):
             "capacitors": {name: asdict(capacitor) for name, capacitor in plan.capacitors.items()}}
 
 
+# CURRENTS
+
+def largest_currents(record):
+    """The largest DC current of each device and supply port over the predicted points, in A.
+
+    At +10 dBm M6 sources the network's whole drive current with M7 still conducting, so the
+    rise of the network's current over its quiescent value is added to M6, VDDA and VSS.
+    """
+    predicted = record.get("predicted") if isinstance(record, dict) else None
+    if not isinstance(predicted, dict) or not predicted:
+        raise SizerError("the buffer record has no predictions, from which the risers are sized")
+    largest = {}
+    for point, figures in predicted.items():
+        try:
+            rise = (figures["drive_ma"] - figures["load_ma"]) * 1e-3
+            currents = {name: figures["currents_ua"][name] * 1e-6 for name in MOS}
+            supply = figures["supply_ma"] * 1e-3 + rise
+            drive = figures["drive_ma"] * 1e-3
+        except (KeyError, TypeError):
+            raise SizerError(f"the buffer prediction at {point} lacks a current") from None
+        currents["M6"] += rise
+        currents.update({"VDDA": supply, "VSS": supply, "BIAS": drive, "RREF": currents["MB"],
+                         "RLS1": currents["MS1"], "RLS2": currents["MS2"]})
+        for name, value in currents.items():
+            largest[name] = max(largest.get(name, 0.0), value)
+    return largest
+
+
 # SCHEMATICS
 
 TOP_PORTS = [("RFIN", "in"), ("RFOUT", "out"), ("VREF", "in"), ("VDDA", "inout"), ("VSS", "inout")]

@@ -91,11 +91,12 @@ def build(arguments):
 
     # BUFFER AND TOP CELL LAYOUTS
     from ardent_sizer.layout import lef, pd_buffer, predistorter
-    drawn = pd_buffer.build(buffer_plan, kit, folder / "pd_buffer.gds")
+    currents = buffer.largest_currents(record)
+    drawn = pd_buffer.build(buffer_plan, kit, currents, folder / "pd_buffer.gds")
     print(f"built pd_buffer for {kit.name} in {folder}: {drawn['units']} units in {drawn['n_rows']} n rows and "
           f"{drawn['p_rows']} p rows, {drawn['tracks']} tracks, {drawn['risers']} risers, "
           f"{drawn['width_um']:g} x {drawn['height_um']:g} um")
-    drawn = predistorter.build(plan, buffer_plan, kit, folder / "predistorter.gds")
+    drawn = predistorter.build(plan, buffer_plan, kit, currents, folder / "predistorter.gds")
     directions = {"in": "INPUT", "out": "OUTPUT", "inout": "INOUT"}
     ports = [name for name, _ in buffer.TOP_PORTS]
     lef.write_lef(drawn["gds"], "predistorter", ports, folder / "predistorter.lef", kit,
@@ -136,10 +137,12 @@ def bench(arguments):
     if arguments.anode_balance:
         check = Path(folder) / "anode_balance"
         currents = anode_balance.measure(header, Path(folder) / "netlist.spice", check)
-        rb, diode = currents["rb_current"], currents["diode_current"]
-        if not anode_balance.holds(rb, diode):
-            raise SizerError(f"the current law at the anode fails: {rb:.6g} A in Rb, {diode:.6g} A in the "
-                             f"diodes ({100 * anode_balance.imbalance(rb, diode):.2f} %); see {check}")
+        diode = currents["diode_current"]
+        for key, where in (("fed_current", "reaching the anode"), ("rb_current", "in Rb")):
+            if key in currents and not anode_balance.holds(currents[key], diode):
+                raise SizerError(f"the current law at the anode fails: {currents[key]:.6g} A {where}, {diode:.6g} A "
+                                 f"in the diodes ({100 * anode_balance.imbalance(currents[key], diode):.2f} %); "
+                                 f"see {check}")
 
     for name, value in values.items():
         print(f"{name} = {value!r}")

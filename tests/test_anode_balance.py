@@ -82,29 +82,55 @@ def test_card_as_it_stands_breaks_the_law_or_is_void(tmp_path, kit, request, whi
 
 # FLAT TOP CELL
 FLAT = """.subckt predistorter RFIN RFOUT VREF VDDA VSS
-X1 bias mid VSS sky130_fd_pr__res_high_po_0p69 l=3.125
+X1 VREF mid VSS sky130_fd_pr__res_high_po_0p69 l=3.125
 X2 xnetwork_a mid VSS sky130_fd_pr__res_high_po_0p69 l=3.125
 X3 xnetwork_a VSS sky130_fd_pr__diode_pd2nw_05v5 perim=40
-+ area=100 rs_int=0
-X4 xnetwork_a VSS sky130_fd_pr__diode_pd2nw_05v5 perim=40 area=100 rs_int=0
++ area=100
+X4 xnetwork_a VSS sky130_fd_pr__diode_pd2nw_05v5 perim=40 area=100
+X5 xnetwork_a RFIN sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X6 xnetwork_a RFOUT sky130_fd_pr__cap_mim_m3_1 l=30 w=30
 .ends predistorter
 .subckt other A B
 R1 A B 1k
 .ends other
 """
+LEAK = FLAT.replace(".ends predistorter", "Rleak xnetwork_a VSS 10k\n.ends predistorter")
+BUFFERED = FLAT.replace("X1 VREF mid", "X1 VREF xnetwork_a").replace(
+    ".ends predistorter", "X7 VDDA VREF xnetwork_a VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5\n.ends predistorter")
 
 
-def test_each_diode_of_a_flat_top_cell_gets_its_own_probe_before_its_ends():
-    text, anode, probes = anode_balance.probed(FLAT)
+def test_every_dc_branch_on_the_anode_meets_it_through_a_probe_before_its_ends():
+    text, anode, probes = anode_balance.probed(LEAK)
     assert anode == "xnetwork_a"
-    assert probes == ["Vprobe1", "Vprobe2"]
+    assert probes == [("Vprobe1", "rb"), ("Vprobe2", "other")]
     lines = text.splitlines()
-    assert "X3 anode_probe1 VSS sky130_fd_pr__diode_pd2nw_05v5 perim=40 area=100 rs_int=0" in lines
-    assert "X4 anode_probe2 VSS sky130_fd_pr__diode_pd2nw_05v5 perim=40 area=100 rs_int=0" in lines
+    assert "X2 anode_probe1 mid VSS sky130_fd_pr__res_high_po_0p69 l=3.125" in lines
+    assert "Rleak anode_probe2 VSS 10k" in lines
+    assert "X5 xnetwork_a RFIN sky130_fd_pr__cap_mim_m3_1 l=30 w=30" in lines
+    assert "X4 xnetwork_a VSS sky130_fd_pr__diode_pd2nw_05v5 perim=40 area=100" in lines
     ends = lines.index(".ends predistorter")
     assert lines[ends - 2:ends] == ["Vprobe1 xnetwork_a anode_probe1 0", "Vprobe2 xnetwork_a anode_probe2 0"]
     assert text.count("Vprobe1 ") == 1
-    assert "X2 xnetwork_a mid VSS" in text
+
+
+def test_a_mos_terminal_on_the_anode_leaves_rb_out_of_the_deck(tmp_path):
+    text, anode, probes = anode_balance.probed(BUFFERED)
+    assert [kind for _, kind in probes] == ["rb", "rb", "mos"]
+    deck, names = anode_balance.top_deck(tmp_path / "header.spice", tmp_path / "probed.spice", ["X3"], anode, probes)
+    assert names == ["fed_current"]
+    assert "let fed_current = -(v.xdut.vprobe1#branch + v.xdut.vprobe2#branch + v.xdut.vprobe3#branch)" in deck
+    assert "rb_current" not in deck
+
+
+def test_an_element_of_unknown_kind_on_the_anode_fails():
+    with pytest.raises(SizerError, match="cannot tell whether Q1 carries DC"):
+        anode_balance.probed(FLAT.replace(".ends predistorter", "Q1 xnetwork_a VSS VSS npn\n.ends predistorter"))
+
+
+def test_an_anode_with_no_other_dc_branch_fails():
+    text = FLAT.replace("X2 xnetwork_a mid", "X2 other_net mid")
+    with pytest.raises(SizerError, match="no branch but the diodes"):
+        anode_balance.probed(text)
 
 
 def test_diodes_on_two_anode_nets_fail():
@@ -115,6 +141,16 @@ def test_diodes_on_two_anode_nets_fail():
 def test_a_flat_netlist_with_no_diode_fails():
     with pytest.raises(SizerError, match="holds no"):
         anode_balance.probed(".subckt predistorter A B\nR1 A B 1k\n.ends\n")
+
+
+@pytest.mark.parametrize("text, rb_holds", [(FLAT, True), (LEAK, False)])
+def test_a_leak_at_the_anode_of_a_flat_top_cell_breaks_rb_against_the_diodes(tmp_path, kit, text, rb_holds):
+    header = corner_header(kit, "tt", 1.5, tmp_path / "header.spice")
+    netlist = tmp_path / "flat.spice"
+    netlist.write_text(spice.without_series_term(text))
+    currents = anode_balance.measure(header, netlist, tmp_path / "run")
+    assert anode_balance.holds(currents["fed_current"], currents["diode_current"])
+    assert anode_balance.holds(currents["rb_current"], currents["diode_current"]) == rb_holds
 
 
 def test_a_netlist_of_another_cell_fails(tmp_path, kit):

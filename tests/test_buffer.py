@@ -227,6 +227,12 @@ def test_build_writes_every_cell(tmp_path):
     assert "PIN VREF" in (tmp_path / "predistorter.lef").read_text()
 
 
+def test_a_buffer_table_without_predictions_fails_the_build(tmp_path):
+    result = build(tmp_path, broken(lambda r: r.pop("predicted")))
+    assert result.returncode == 2
+    assert result.stderr.strip() == "ardent-sizer: error: the buffer record has no predictions, from which the risers are sized"
+
+
 def test_a_segment_length_off_the_grid_fails_the_build(tmp_path):
     result = build(tmp_path, broken(lambda r: r["resistors"]["RLS1"].update(segment_length_um=24.122)))
     assert result.returncode == 2

@@ -118,6 +118,14 @@ def test_ring_without_licon_fails(kit, tmp_path):
     fails(cases.no_licon(kit, tmp_path / "no_licon.gds"), kit, "no closed ring", "carries no licon")
 
 
+def test_ring_with_no_label_on_its_metal_fails(kit, tmp_path):
+    fails(cases.untied(kit, tmp_path / "untied.gds"), kit, "no closed ring", "is on net with no label, not VSS")
+
+
+def test_ring_on_another_net_fails(kit, tmp_path):
+    fails(cases.untied(kit, tmp_path / "vdda.gds", tie="VDDA"), kit, "no closed ring", "is on net VDDA, not VSS")
+
+
 # GATES OUTSIDE THE HOLE
 
 def test_gate_one_grid_step_past_the_ring_fails(kit, tmp_path):

@@ -13,7 +13,9 @@ from ardent_sizer.sizing import Sizes
 from ardent_sizer.spec import load_spec
 from conftest import CASES, ROOT
 
-PLAN = buffer.plan_from(json.loads((CASES / "buffer_sizes.json").read_text()))
+RECORD = json.loads((CASES / "buffer_sizes.json").read_text())
+PLAN = buffer.plan_from(RECORD)
+CURRENTS = buffer.largest_currents(RECORD)
 
 
 @pytest.fixture(scope="module")
@@ -116,8 +118,8 @@ def drawn(kit, tmp_path_factory):
     folder = tmp_path_factory.mktemp("buffer")
     spec = load_spec(ROOT / "spec" / "sky130.toml")
     plan = network.drawn(spec, Sizes(1, 2, 5), kit)
-    buffer_gds = pd_buffer.build(PLAN, kit, folder / "pd_buffer.gds")["gds"]
-    top_gds = predistorter.build(plan, PLAN, kit, folder / "predistorter.gds")["gds"]
+    buffer_gds = pd_buffer.build(PLAN, kit, CURRENTS, folder / "pd_buffer.gds")["gds"]
+    top_gds = predistorter.build(plan, PLAN, kit, CURRENTS, folder / "predistorter.gds")["gds"]
     return buffer_gds, top_gds
 
 
@@ -150,3 +152,64 @@ def test_every_buffer_gate_is_inside_its_guard_ring(kit, drawn):
     for path, name in zip(drawn, ("pd_buffer", "predistorter")):
         result = ring_check.check(path, name, kit)
         assert result.enclosed == fingers
+
+
+# RISERS FOR THE CURRENT
+
+def test_every_terminal_has_risers_enough_for_its_current(kit):
+    drawn = pd_buffer.draw(new_layout(), PLAN, kit, CURRENTS)
+    for terminal, (current, risers, limit) in drawn.em.items():
+        assert current <= risers * limit, terminal
+        assert risers == 1 or current > (risers - 1) * limit, terminal
+    assert [len(drawn.risers[port]) for port in ("VREF", "FB", "BIAS", "VDDA", "VSS")] == [1, 1, 2, 3, 3]
+
+
+def test_output_risers_against_a_hand_calculation(kit):
+    # M6 at ff_cold with VREF = 1.5 V: 287.0 uA at rest and 0.418 mA less 0.163 mA more at +10 dBm,
+    # split over two units of 52 and 51 fingers. Half of via's 0.29 mA is 0.145 mA a riser.
+    point = RECORD["predicted"]["ff_cold at VREF 1.5 V"]
+    m6 = point["currents_ua"]["M6"] * 1e-6 + (point["drive_ma"] - point["load_ma"]) * 1e-3
+    assert m6 == pytest.approx(0.5423e-3, abs=1e-7)
+    assert CURRENTS["M6"] == pytest.approx(m6)
+    drawn = pd_buffer.draw(new_layout(), PLAN, kit, CURRENTS)
+    current, risers, limit = drawn.em["M6.0 source"]
+    assert current == pytest.approx(m6 * 52 / 103)
+    assert (risers, limit) == (2, pytest.approx(0.145e-3))
+
+
+def test_a_missing_current_fails(kit):
+    currents = {name: value for name, value in CURRENTS.items() if name != "M7"}
+    with pytest.raises(SizerError, match="no current is given for M7"):
+        pd_buffer.draw(new_layout(), PLAN, kit, currents)
+
+
+# OTHER SIZES
+# M6 of 120, 180 and 250 fingers and M7 of 50 and 80 once left no riser position for a
+# single-finger drain.
+
+@pytest.mark.parametrize("device, fingers", [("M6", 120), ("M6", 180), ("M6", 250), ("M7", 50), ("M7", 80)])
+def test_other_finger_counts_draw_every_finger(kit, device, fingers):
+    record = json.loads(json.dumps(RECORD))
+    record["devices"][device]["fingers"] = fingers
+    plan = buffer.plan_from(record)
+    layout = new_layout()
+    drawn = pd_buffer.draw(layout, plan, kit, CURRENTS)
+    assert gates(layout, drawn.cell, kit).count() == sum(unit.fingers for unit in plan.devices.values())
+
+
+# GUARD RING TIE
+
+def test_a_guard_ring_cut_off_from_vss_fails_the_check(kit, drawn, tmp_path):
+    layout, cell = read(drawn[0], "pd_buffer")
+    ring = region(layout, cell, kit, "tap") & region(layout, cell, kit, "psdm")
+    band = db.Region([polygon for polygon in ring.each() if polygon.holes()])
+    via = layout.layer(*kit.tech.layer("via"))
+    over = db.Region(cell.shapes(via)) & region(layout, cell, kit, "m1").interacting(band)
+    assert over.count() >= 10
+    for shape in list(cell.shapes(via).each()):
+        if not db.Region(shape.polygon).interacting(band.sized(2000)).is_empty():
+            cell.shapes(via).erase(shape)
+    path = tmp_path / "untied.gds"
+    layout.write(str(path))
+    with pytest.raises(SizerError, match="is on net with no label, not VSS"):
+        ring_check.check(path, "pd_buffer", kit)

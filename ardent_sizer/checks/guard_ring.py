@@ -30,6 +30,9 @@ class _Ring:
     fault: str          # why it does not count, empty when it does
 
 
+TIE = "VSS"             # the net that a guard ring's metal 1 must carry
+
+
 # GDS INPUT
 
 def _read(path, cell_name):
@@ -81,19 +84,62 @@ def _at(polygon, dbu):
     return f"({round(center.x, 4):g}, {round(center.y, 4):g}) um"
 
 
+# CONNECTIVITY
+# Metal 1 to metal 4 with their vias and labels, so that the net of a ring's metal 1 is known.
+METALS = ("m1", "m2", "m3", "m4")
+VIAS = (("via", "m1", "m2"), ("via2", "m2", "m3"), ("via3", "m3", "m4"))
+
+
+def _nets(layout, cell, tech):
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {}
+    for metal in METALS:
+        layers[metal] = l2n.make_layer(layout.layer(*tech.layer(metal)), metal)
+        labels = l2n.make_text_layer(layout.layer(*tech.label(metal)), f"{metal}_label")
+        l2n.connect(layers[metal])
+        l2n.connect(layers[metal], labels)
+    # A via3 on a MIM's capm lands on the top plate, not on the metal 3 bottom plate under it.
+    capm = l2n.make_layer(layout.layer(*tech.layer("capm")), "capm")
+    for via, low, high in VIAS:
+        cut = l2n.make_layer(layout.layer(*tech.layer(via)), via)
+        if via == "via3":
+            cut = cut - capm
+            l2n.register(cut, "via3_off_capm")
+        l2n.connect(cut)
+        l2n.connect(layers[low], cut)
+        l2n.connect(cut, layers[high])
+    l2n.extract_netlist()
+    return l2n, layers["m1"]
+
+
+def _net_name(nets, metal, dbu):
+    """Name of the net of one piece of metal 1, from a point inside a convex part of it."""
+    l2n, layer = nets
+    part = metal[0].decompose_convex()[0] if metal.count() else None
+    if part is None:
+        return None
+    center = part.bbox().center()
+    net = l2n.probe_net(layer, db.DPoint(center.x * dbu, center.y * dbu))
+    return net.name if net is not None else None
+
+
 # RINGS
 
-def _rings(tap, licon, metal, dbu):
+def _rings(tap, licon, metal, nets, tie, dbu):
     rings = []
     for band in tap.each():
         band_region = db.Region(band)
         for k in range(band.holes()):
             hole = db.Polygon(list(band.each_point_hole(k)))
             fault = ""
+            over = (metal & band_region).merged()
             if (licon & band_region).is_empty():
                 fault = f"the p+ ring around {_where(hole.bbox(), dbu)} carries no licon"
-            elif not _closes_around(metal & band_region, hole):
+            elif not _closes_around(over, hole):
                 fault = f"the m1 over the p+ ring around {_where(hole.bbox(), dbu)} does not close"
+            elif _net_name(nets, over, dbu) != tie:
+                fault = (f"the m1 over the p+ ring around {_where(hole.bbox(), dbu)} is on net "
+                         f"{_net_name(nets, over, dbu) or 'with no label'}, not {tie}")
             rings.append(_Ring(band, hole, fault))
     return rings
 
@@ -116,7 +162,7 @@ def _check(gds_path, cell_name, kit):
 
     # RINGS
     tap = (regions["tap"] & regions["psdm"]).merged()
-    rings = _rings(tap, regions["licon"], regions["m1"].merged(), dbu)
+    rings = _rings(tap, regions["licon"], regions["m1"].merged(), _nets(layout, cell, tech), TIE, dbu)
     counted = [ring for ring in rings if not ring.fault]
     if not rings:
         raise SizerError(f"guard ring: {cell_name}: no closed p+ ring (tap under psdm around a hole)")

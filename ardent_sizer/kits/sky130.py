@@ -463,6 +463,24 @@ class Sky130:
     def tech_lef(self):
         return _need(self.root / "libs.ref" / TECH_LEF, "kit technology LEF")
 
+    @cached_property
+    def em_limits(self):
+        """Average current of each layer from the technology LEF: A per um of width, or A per cut."""
+        limits = {}
+        text = _read(self.tech_lef)
+        for name, body in re.findall(r"^LAYER\s+(\S+)\s*$(.*?)^END\s+\1\b", text, re.M | re.S):
+            found = re.search(r"DCCURRENTDENSITY\s+AVERAGE\s+([0-9]*\.?[0-9]+)\s*;", body)
+            if found:
+                limits[name] = float(found.group(1)) * 1e-3
+        return limits
+
+    def em_limit(self, layer):
+        """The technology LEF's average current of one of our layers (m1, via2, ...), stated at Tj = 90 C."""
+        name = LEF_METALS.get(layer, layer)
+        if name not in self.em_limits:
+            raise SizerError(f"{self.tech_lef}: no DCCURRENTDENSITY AVERAGE for {name}")
+        return self.em_limits[name]
+
     def model_file(self, name):
         return _need(self.model_dir / name, "kit model file")
 

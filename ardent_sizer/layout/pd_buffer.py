@@ -18,6 +18,12 @@ CHANNEL_GAP_UM = 1.5    # between a row of units and the nearest track
 TRACK_UM = 0.5
 CAP_GAP_UM = 4.0        # between the capacitor banks and the guard ring
 PORT_UM = 3.0           # port risers reach this far past the guard ring
+TIE_UM = 2.0            # length of each via array that ties the guard ring to VSS
+
+# The kit states its current limits at Tj = 90 C and the block is specified to 125 C, so every
+# cut of a riser is held to half of the kit's limit, and a port or device terminal that needs
+# more gets more risers.
+EM_SHARE = 0.5
 PORTS = [name for name, _ in buffer.PORTS]
 
 
@@ -25,11 +31,12 @@ PORTS = [name for name, _ in buffer.PORTS]
 
 @dataclass
 class Unit:
-    """One drawn piece of a device, with the net on each of its ports."""
+    """One drawn piece of a device, with the net on each of its ports and the DC current of each."""
     name: str
     block: object
     nets: dict                  # port -> net
     side: str                   # "n" or "p" row, "r" for resistors in the n rows
+    currents: dict              # port -> largest DC current in A
     quarter_turns: int = 0
     placed: object = None
 
@@ -39,7 +46,7 @@ def _split(fingers, most):
     return [fingers // count + (1 if k < fingers % count else 0) for k in range(count)]
 
 
-def _units(layout, kit, plan, rules):
+def _units(layout, kit, plan, rules, currents):
     units = []
     sd = source_drain_width(rules)
     for name, (kind, drain, gate, source, body) in buffer.MOS.items():
@@ -53,13 +60,23 @@ def _units(layout, kit, plan, rules):
             nets = {"gate": gate, "drain": drain, "source": source}
             if not tied:
                 nets["body"] = body
-            units.append(Unit(f"{name}.{k}", block, nets, "n" if kind == "nfet" else "p"))
+            share = _current(currents, name) * fingers / device.fingers
+            units.append(Unit(f"{name}.{k}", block, nets, "n" if kind == "nfet" else "p",
+                              {"drain": share, "source": share}))
     for name, (start, end) in buffer.RESISTORS.items():
         resistor = plan.resistors[name]
         block = resistor_string(layout, kit, None, resistor.segments, resistor.width_um,
                                 length_um=resistor.segment_length_um, name=f"bf_{name.lower()}")
-        units.append(Unit(name, block, {"start": start, "end": end}, "r", quarter_turns=1))
+        share = currents.get(name, 0.0)
+        units.append(Unit(name, block, {"start": start, "end": end}, "r", {"start": share, "end": share},
+                          quarter_turns=1))
     return units
+
+
+def _current(currents, name):
+    if name not in currents:
+        raise SizerError(f"pd_buffer: no current is given for {name}, so its risers can't be sized")
+    return currents[name]
 
 
 def _port_metal(block, port):
@@ -204,10 +221,26 @@ def _row_height(row):
 class Drawn:
     cell: object
     ports: dict                 # port -> (metal, box) at the north edge
+    risers: dict                # port -> x of each of its risers
+    em: dict                    # terminal -> (largest DC current, risers, most current per riser)
     figures: dict
 
 
-def draw(layout, plan, kit, name=TOP):
+def riser_limit(kit, metal):
+    """Most DC current for one riser from a bar on this metal, from the cuts in its stack."""
+    cuts_of = {"m1": ("via", "via2"), "m2": ("via2",), "port": ("via2",)}
+    if metal not in cuts_of:
+        raise SizerError(f"pd_buffer: no riser carries DC from {metal}")
+    return EM_SHARE * min(kit.em_limit(cut) for cut in cuts_of[metal])
+
+
+def risers_for(kit, metal, current):
+    if current <= 0.0:
+        return 1
+    return max(1, math.ceil(current / riser_limit(kit, metal) - 1e-9))
+
+
+def draw(layout, plan, kit, currents, name=TOP):
     """pd_buffer in one cell: n rows under a channel of metal 2 tracks, p rows above it, the guard
     ring around all of them and the capacitor banks south of the ring. Every device port rises
     to its net's track on a metal 3 (capacitor top plates on metal 4) riser of its own."""
@@ -228,7 +261,7 @@ def draw(layout, plan, kit, name=TOP):
     cap_width = sum(block.bbox.width() for _, block, _, _ in banks) + bank_gap * (len(banks) - 1)
 
     # ROWS
-    units = _units(layout, kit, plan, rules)
+    units = _units(layout, kit, plan, rules, currents)
     widest = max(unit.block.bbox.transformed(db.Trans(unit.quarter_turns, False, 0, 0)).width() for unit in units)
     limit = max(widest, cap_width)
     n_rows = _rows([u for u in units if u.side == "r"] + [u for u in units if u.side == "n"], limit, unit_gap)
@@ -275,14 +308,18 @@ def draw(layout, plan, kit, name=TOP):
         x += block.bbox.width() + bank_gap
 
     # RISERS
-    risers = []
+    risers, em = [], {}
     for unit in units:
         for port, net in unit.nets.items():
             metal = _port_metal(unit.block, port)
             box = unit.placed.port(port)
             margin = geometry.margin[metal]
-            risers.append(Riser(net, box.left + margin, box.right - margin, (metal, box.center().y, box),
-                                f"{unit.name} {port}"))
+            current = unit.currents.get(port, 0.0)
+            count = risers_for(kit, metal, current)
+            if current > 0.0:
+                em[f"{unit.name} {port}"] = (current, count, riser_limit(kit, metal))
+            risers += [Riser(net, box.left + margin, box.right - margin, (metal, box.center().y, box),
+                             f"{unit.name} {port}") for _ in range(count)]
     for cap_name, block, top_net, bottom_net in banks:
         at = bank_at[cap_name]
         plate = at.port("top", "m4")
@@ -294,20 +331,35 @@ def draw(layout, plan, kit, name=TOP):
         risers.append(Riser(bottom_net, strip.left + half, strip.right - half, ("m3", strip.top, strip),
                             f"{cap_name} bottom plate"))
 
-    # Ports rise to the north edge side by side in the middle, in the order of the port list
+    # Ports rise to the north edge in the middle, each in a window of its own in the order of
+    # the port list, so that the top cell finds them side by side.
     port_top = outer.top + rules.up(rules.dbu(PORT_UM))
-    east = rules.down(content.center().x + len(PORTS) * geometry.pitch // 2)
+    counts = {port: risers_for(kit, "port", currents.get(port, 0.0)) for port in PORTS}
+    for port in PORTS:
+        if currents.get(port, 0.0) > 0.0:
+            em[f"port {port}"] = (currents[port], counts[port], riser_limit(kit, "port"))
+    windows = {port: (counts[port] + 2) * geometry.pitch for port in PORTS}
+    x = rules.down(content.center().x - sum(windows.values()) // 2)
+    port_risers = []
+    for port in PORTS:
+        port_risers += [Riser(port, x, x + windows[port] - geometry.pitch, None, f"port {port}")
+                        for _ in range(counts[port])]
+        x += windows[port]
+
+    # The narrowest windows are claimed first, then the rest by their east ends.
     slots = Slots(geometry.pitch)
-    ports = {}
-    for k, port in enumerate(reversed(PORTS)):
-        x = rules.down(east - k * geometry.pitch)
-        slots.claim(x, x, f"port {port}")
-        _vertical(top, geometry, "m3", x, tracks[port] + geometry.track // 2, port_top)
-        _cut(top, rules, "via2", x, tracks[port] + geometry.track // 2, geometry.via2[0])
-        width = geometry.m3_width
-        ports[port] = ("m3", db.Box(x - width // 2, port_top - width, x - width // 2 + width, port_top))
-    for riser in sorted(risers, key=lambda r: (r.high, r.low)):
+    for riser in sorted(risers + port_risers, key=lambda r: (r.high - r.low > 4 * geometry.pitch, r.high, r.low)):
         riser.x = slots.claim(rules.up(riser.low), rules.down(riser.high), riser.what)
+    # Where a port has more than one riser, a metal 3 bar joins their tops and carries the label.
+    ports, port_xs = {}, {}
+    width = geometry.m3_width
+    for riser in port_risers:
+        _vertical(top, geometry, "m3", riser.x, tracks[riser.net] + geometry.track // 2, port_top)
+        _cut(top, rules, "via2", riser.x, tracks[riser.net] + geometry.track // 2, geometry.via2[0])
+        port_xs.setdefault(riser.net, []).append(riser.x)
+    for port, xs in port_xs.items():
+        bar = db.Box(min(xs) - width // 2, port_top - width, max(xs) - width // 2 + width, port_top)
+        ports[port] = ("m3", rect(top, rules, "m3", bar))
 
     spans = {}
     for riser in risers:
@@ -325,27 +377,33 @@ def draw(layout, plan, kit, name=TOP):
         spans.setdefault(port, []).append(box.center().x)
 
     # TRACKS
-    # VSS runs on to the west side of the guard ring, where vias tie the ring to it.
+    # VSS runs on to both sides of the guard ring, where a patch of metal 2 with a via array on
+    # each side ties the ring to it.
     reach = geometry.m2_patch // 2 + rules.grid
     metal_outer, metal_inner = ring.figures["metal_outer"], ring.figures["metal_inner"]
-    west_band = db.Box(metal_outer.left, metal_outer.bottom, metal_inner.left, metal_outer.top)
+    bands = [db.Box(metal_outer.left, metal_outer.bottom, metal_inner.left, metal_outer.top),
+             db.Box(metal_inner.right, metal_outer.bottom, metal_outer.right, metal_outer.top)]
     for net, xs in spans.items():
         low, high = min(xs) - reach, max(xs) + reach
         if net == "VSS":
-            low = west_band.left
-        track = rect(top, rules, "m2", db.Box(low, tracks[net], high, tracks[net] + geometry.track))
-        if net == "VSS":
-            size, space, below, above = geometry.via1
-            region = (track & west_band).enlarged(-max(below, above, rules("m2.5")), -max(below, above, rules("m2.5")))
-            cuts(top, rules, "via", region, size, space)
+            low, high = bands[0].left, bands[1].right
+        rect(top, rules, "m2", db.Box(low, tracks[net], high, tracks[net] + geometry.track))
+    size, space, below, above = geometry.via1
+    inset = max(below, above, rules("m2.5"))
+    middle = tracks["VSS"] + geometry.track // 2
+    tie = rules.up(rules.dbu(TIE_UM))
+    for band in bands:
+        patch = rect(top, rules, "m2", db.Box(band.left, middle - tie // 2, band.right, middle + tie // 2))
+        cuts(top, rules, "via", patch.enlarged(-inset, -inset), size, space)
 
     figures = {"units": len(units), "n_rows": len(n_rows), "p_rows": len(p_rows), "tracks": len(nets),
-               "risers": len(risers) + len(ports)}
-    return Drawn(top, ports, figures)
+               "risers": len(risers) + len(port_risers)}
+    return Drawn(top, ports, port_xs, em, figures)
 
 
-def build(plan, kit, out_gds):
+def build(plan, kit, currents, out_gds):
     """Draw pd_buffer, label its ports at the north edge and write it as one flat GDS cell."""
     layout = new_layout()
-    drawn = draw(layout, plan, kit)
-    return {**write_flat(layout, Rules(kit, layout), drawn.cell, drawn.ports, out_gds), **drawn.figures}
+    drawn = draw(layout, plan, kit, currents)
+    return {**write_flat(layout, Rules(kit, layout), drawn.cell, drawn.ports, out_gds), **drawn.figures,
+            "em": drawn.em}

@@ -15,7 +15,7 @@ def _via3(cell, rules, x, y):
     rect(cell, rules, "via3", db.Box(x - half, y - half, x - half + size, y - half + size))
 
 
-def build(network_plan, buffer_plan, kit, out_gds):
+def build(network_plan, buffer_plan, kit, currents, out_gds):
     """The network above the buffer, joined through Cdec's plates, as one flat GDS cell.
 
     Cdec's top plate comes down in metal 4 onto the buffer's BIAS and FB risers, and its bottom
@@ -26,7 +26,7 @@ def build(network_plan, buffer_plan, kit, out_gds):
     rules = Rules(kit, layout)
     top = layout.create_cell(TOP)
     network = pd_network.draw(layout, network_plan, kit, name="pd_network")
-    buffer = pd_buffer.draw(layout, buffer_plan, kit, name="pd_buffer")
+    buffer = pd_buffer.draw(layout, buffer_plan, kit, currents, name="pd_buffer")
     top.insert(db.CellInstArray(buffer.cell.cell_index(), db.Trans()))
 
     # NETWORK ABOVE THE PORT RISERS
@@ -48,8 +48,9 @@ def build(network_plan, buffer_plan, kit, out_gds):
     land = port_top - rules.up(rules.cut("via3")[0] // 2 + rules("via3.5"))
     half = width // 2
     bias = rect(top, rules, "m4", db.Box(bias_x - half, land - half, bias_x - half + width, plate_top.bottom + width))
-    rect(top, rules, "m4", db.Box(fb_x - half, land - half, bias_x - half + width, land - half + width))
-    for x in (bias_x, fb_x):
+    joined = buffer.risers["FB"] + buffer.risers["BIAS"]
+    rect(top, rules, "m4", db.Box(min(joined) - half, land - half, max(joined) - half + width, land - half + width))
+    for x in joined:
         _via3(top, rules, x, land)
 
     # VSS

@@ -635,12 +635,12 @@ def mos_fingers(layout, kit, kind, finger_um, length_um, fingers, tied=False, na
     for stripe in drains:
         rect(cell, rules, "m1", stripe)
 
-    # Drain bar in metal 2 across the middle of the diffusion
+    # Drain bar in metal 2 across the whole diffusion, so that a riser can land anywhere along it
     drain_height = max(bar, via + 2 * rules("m2.5"))
     low = rules.down(width // 2 - drain_height // 2)
     reach = max(half, rules.up(landing // 2))
-    drain = rect(cell, rules, "m2", db.Box(drains[0].center().x - reach, low,
-                                             drains[-1].center().x + reach, low + drain_height))
+    drain = rect(cell, rules, "m2", db.Box(min(0, drains[0].center().x - reach), low,
+                                             max(right, drains[-1].center().x + reach), low + drain_height))
     for stripe in drains:
         region = db.Box(stripe.left + via_below, drain.bottom + rules("m2.5"),
                         stripe.right - via_below, drain.top - rules("m2.5"))

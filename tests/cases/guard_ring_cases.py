@@ -3,7 +3,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ardent_sizer.layout.primitives import DBU_UM, Rules, cuts, new_layout, rect, ring_lanes
+from ardent_sizer.layout.primitives import DBU_UM, Rules, cuts, label, new_layout, rect, ring_lanes
 
 CELL = "pd_buffer"
 TOP = "predistorter"
@@ -66,10 +66,11 @@ def _fill(cell, rules, layer, lanes, size, space, gap, clearance):
                 cuts(cell, rules, layer, part, size, space)
 
 
-def ring(cell, rules, inner, tap_gap=0, m1_gap=0, licon=True):
+def ring(cell, rules, inner, tap_gap=0, m1_gap=0, licon=True, tie="VSS"):
     """A p+ tap ring outside inner, contacted through licon, li and mcon up to an m1 band.
 
     A tap gap opens the tap alone and an m1 gap the m1 alone, both in the middle of the north side.
+    The m1 band carries the label tie on its south side, none where tie is empty.
     """
     licon_size, licon_space, _, li_over = rules.cut("licon")
     mcon_size, mcon_space, _, m1_over = rules.cut("mcon")
@@ -109,6 +110,8 @@ def ring(cell, rules, inner, tap_gap=0, m1_gap=0, licon=True):
     cell.shapes(rules.layer("m1")).insert(metal)
     lanes = ring_lanes(li_outer, li_inner, m1_over, mcon_space)
     _fill(cell, rules, "mcon", lanes.values(), mcon_size, mcon_space, m1_open, m1_over)
+    if tie:
+        label(cell, rules, "m1", db.Box(middle - 100, li_outer.bottom, middle + 100, li_inner.bottom), tie)
     return outer
 
 
@@ -164,6 +167,12 @@ def m1_gap(kit, path, steps=1):
 def no_licon(kit, path):
     corners, inner = _pair(Rules(kit, new_layout()))
     return draw(kit, path, corners, inner, licon=False)
+
+
+def untied(kit, path, tie=""):
+    """The closed ring with no label on its m1, or with a label of another net."""
+    corners, inner = _pair(Rules(kit, new_layout()))
+    return draw(kit, path, corners, inner, tie=tie)
 
 
 def gate_past_ring(kit, path):
