@@ -302,3 +302,48 @@ One fresh reviewer read the gm/ID tables, pd_buffer, the op-amp sizer, the bench
      - minor
      - Rows 3, 4 and 7 name their tests and runs, row B8 gives the reason for the changed gain split, and "pd_buffer on SKY130" holds the study's figures with the run that made them.
      - This table and "pd_buffer on SKY130".
+
+Review of the layout and the top cell
+-------------------------------------
+
+One fresh reviewer read the layouts of pd_buffer and predistorter, the LEF writer, the guard ring check, the benches moved onto the top cell, the current law at the anode on the flat top cell and the new faults on 3249093, with runs of its own in a clone. It found the floorplan as the plan asks (network at the top with the RF ports on the Cb plates, Cdec between network and buffer, every buffer gate inside one closed ring, the MIM banks outside it, every port labelled on metal in the top cell), DRC and LVS clean on two other plans, and each fault caught for its own reason. The rows below are its findings and their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - L1
+     - On the flat top cell the check of the current law at the anode placed its 0 V probes in series with the diodes, so it compared each diode with itself. With 10 kOhm planted from the anode to VSS in the extracted predistorter, sparam_top gave 0.964 dB (1.547 dB clean) and the check passed at 0.00 %, where the same leak on pd_network alone fails at 54.78 %.
+     - major
+     - The probes sit on every branch that can carry DC at the anode net (Rb's segment, a plain resistor, a MOS drain or source), and the check holds both the current of all of them and Rb's current alone against the junctions. An element of unknown kind on the anode fails the check. Under the Rb short a MOS drain is on the anode, the anode is BIAS, and only the sum is held.
+     - ``tests/test_anode_balance.py::test_a_leak_at_the_anode_of_a_flat_top_cell_breaks_rb_against_the_diodes`` (the leak fails Rb against the diodes, the clean cell passes both), ``::test_a_mos_terminal_on_the_anode_leaves_rb_out_of_the_deck``, ``::test_an_element_of_unknown_kind_on_the_anode_fails``, and the fault rb_short_current in ``signoff run``.
+   * - L2
+     - Every riser landed through one cut at each end. At ff_cold, VREF = 1.5 V and +10 dBm the supply is 0.575 mA in the reviewer's .tran, 120 % of one via2's 0.48 mA (the kit's technology LEF at Tj = 90 C), BIAS is 0.403 mA through one via2 and one via3 (84 %), and each M6 source landing carries about 0.26 mA through one via (91 % of 0.29 mA).
+     - major
+     - The kit table reads each layer's average current from the technology LEF. The sizer's largest currents (M6 with the drive current added, the supply and BIAS at +10 dBm) set how many risers each device terminal and port gets, with every cut held to half of the kit's limit, because the kit states it at 90 C and the block is specified to 125 C. A bar joins the tops of a port's risers and carries its label. M6's terminals now have two risers per unit, BIAS two, and VDDA and VSS three.
+     - ``tests/test_layout_buffer.py::test_every_terminal_has_risers_enough_for_its_current`` and ``::test_output_risers_against_a_hand_calculation`` (0.5423 mA in M6 at ff_cold, 0.274 mA in the larger unit, two risers of 0.145 mA).
+   * - L3
+     - signoff extracts capacitance only. In a reviewer's "rc" extraction Magic puts 35.8 ohm between the diode's cathode terminal and VSS (two branches of 71.0 ohm). With that resistor in series with the cathode of the "c" netlist, the tran bench at ss_hot with VREF = 1.5 V gives 0.631 dB of expansion against 0.737 dB, and sparam at ff_cold 1.332 dB against 1.547 dB. An "rc" run of the tran bench ran past its 400 s guard.
+     - major
+     - Left as it is in sign-off, because the row still holds by 0.131 dB with the resistor and the well's share of the anode current is the uncertainty of row B2, where most of it leaves through the substrate as the vertical PNP's collector current. The figure is carried beside that row's card comparison as a model uncertainty of the expansion.
+     - The reviewer's runs on 3249093 ("predistorter on SKY130", section "Not checked").
+   * - L4
+     - The layout failed on nearby sizes (M6 of 120, 180 or 250 fingers, M7 of 50 or 80), with "no riser position left for MS2.0 drain", because a single-finger drain left one riser position and the port risers at the middle were claimed first.
+     - major
+     - Every drain bar spans its whole diffusion, the port risers stand in windows of their own in the port order, and the narrowest windows are claimed first.
+     - ``tests/test_layout_buffer.py::test_other_finger_counts_draw_every_finger`` on those five sizes, and DRC and LVS in a scratch ``signoff run --only drc,lvs`` with M6 of 120 and M7 of 50 fingers on 7115cce.
+   * - L5
+     - One via1 was the guard ring's only tie to VSS. With it removed, the guard ring check and ``signoff run --only drc,lvs`` both passed.
+     - minor
+     - The VSS track runs across both sides of the ring, where a metal 2 patch with a via array ties it on each side. The check now traces the net of the ring's metal 1 through metal 4 and requires the label VSS on it.
+     - ``tests/test_guard_ring.py::test_ring_with_no_label_on_its_metal_fails`` and ``::test_ring_on_another_net_fails``, and ``tests/test_layout_buffer.py::test_a_guard_ring_cut_off_from_vss_fails_the_check``, which cuts the ties of the drawn pd_buffer.
+   * - L6
+     - M1 and M2 stand side by side as whole units, their centroids 45.3 um apart, and M3 and M4 in different rows, with no dummies. The mismatch rows use random samples only, so they can't show a gradient.
+     - minor
+     - Not built. An interdigitated pair with dummies needs a primitive of its own, and the note says what the mismatch rows do not cover.
+     - "predistorter on SKY130", section "Sign-off after extraction".

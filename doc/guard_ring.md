@@ -14,7 +14,7 @@ The named cell is read flat, with every instance below it. Layers are taken from
 
 - A device is a MOS gate, one merged polygon of poly over diff. Tap is a layer of its own and is never read as diff.
 - A ring is a merged polygon of tap under psdm that has a hole. Each hole is a candidate of its own.
-- A ring counts only if it carries licon and if the m1 over it (m1 under the ring's own polygon) also closes in a loop around the same hole.
+- A ring counts only if it carries licon, if the m1 over it (m1 under the ring's own polygon) also closes in a loop around the same hole, and if that m1 is on the net labelled VSS. The net is traced through metal 1 to metal 4 and their vias, with a via3 on capm taken as the MIM's top plate, not as a contact to the metal 3 under it.
 - A gate is enclosed when it lies wholly inside the hole of a counted ring and touches no counted ring. Its distance is the least Euclidean distance from its edges to the hole's edges.
 
 li and mcon are not read. The ring's connection through them is left to DRC and LVS.
@@ -42,6 +42,7 @@ Every fault raises a one-line error that names the cell, and the command exits 2
 | no tap under psdm closes around a hole | no closed p+ ring |
 | a ring carries no licon | carries no licon |
 | the m1 over a ring is open | does not close |
+| the m1 over a ring is on no labelled net, or on another net than VSS | is on net |
 | a gate overlaps a counted ring | crosses the ring |
 | a gate shares an edge or a corner with a counted ring | touches the ring |
 | a gate lies outside every counted ring | lies outside every closed ring |
@@ -57,5 +58,6 @@ Every fault raises a one-line error that names the cell, and the command exits 2
 - A tap gap of difftap.3 and one grid step fails, and so do an m1 gap of m1.2 and one grid step over a closed tap, and a ring without licon.
 - A gate one grid step past the outer edge, one on the inner edge and one a grid step over it each fail and are named.
 - A missing GDS, a text file, a truncated GDS, a cell that is not in the GDS and a ring without a gate each fail.
+- A ring with no label on its m1, and one labelled VDDA, each fail. `tests/test_layout_buffer.py` also cuts the vias that tie the drawn pd_buffer's ring to its VSS track, which must fail.
 - The command prints its line and exits 0 or 2, a run with the kit `nokit` leaves no report, and `make guard_ring` fails without the GDS files and passes on drawn ones.
 - The kit's KLayout deck (front and back end) finds nothing in the closed ring and in both gap cases, and with each gap one grid step under its rule it reports exactly that rule. Both gaps are therefore legal to DRC.
