@@ -6,7 +6,7 @@ export PYTHON
 
 SOURCES := $(wildcard ardent_sizer/*.py ardent_sizer/*/*.py)
 
-.PHONY: all tables size build signoff guard_ring test pytest pending variants clean
+.PHONY: all tables size build signoff guard_ring antenna equation_one test pytest pending variants clean
 
 all: signoff
 
@@ -55,6 +55,20 @@ guard_ring: | $(PYTHON)
 	$(PYTHON) -m ardent_sizer guard-ring $(KIT) $(BUILD)/predistorter.gds --cell predistorter \
 		--report $(BUILD)/guard_ring_predistorter.txt
 
+# EQUATION (1) AGAINST .AC
+# The cj_cb_swap fault runs this, so that it takes the Python that the build used.
+equation_one: | $(PYTHON)
+	$(PYTHON) -m pytest -q tests/test_model.py -k equation_one_against_ac
+
+# ANTENNA RULES
+# pd_network holds no gate, which the first line proves rather than skips.
+antenna: | $(PYTHON)
+	$(PYTHON) -m ardent_sizer antenna $(KIT) $(BUILD)/pd_network.gds --cell pd_network --no-gate
+	$(PYTHON) -m ardent_sizer antenna $(KIT) $(BUILD)/pd_buffer.gds --cell pd_buffer \
+		--report $(BUILD)/antenna_pd_buffer.txt
+	$(PYTHON) -m ardent_sizer antenna $(KIT) $(BUILD)/predistorter.gds --cell predistorter \
+		--report $(BUILD)/antenna_predistorter.txt
+
 # VARIANTS
 # Outside CI: the default specification and each one in tests/cases/variants, built and signed
 # off in a copy of its own under build/variants, two at once.
@@ -81,6 +95,7 @@ test:
 	@$(call timed,tables KIT=sg13g2)
 	@$(call timed,build)
 	@$(call timed,guard_ring)
+	@$(call timed,antenna)
 	@$(call timed,pytest)
 	@$(call timed,signoff)
 	@$(MAKE) --no-print-directory pending

@@ -202,6 +202,22 @@ def guard_ring(arguments):
     print(result.summary())
 
 
+def antenna(arguments):
+    from ardent_sizer.checks import antenna as rules
+    from ardent_sizer.kits import get_kit
+
+    kit = get_kit(arguments.kit)
+    if arguments.report:
+        Path(arguments.report).unlink(missing_ok=True)
+    if arguments.no_gate:
+        if not rules.no_gate(arguments.gds, arguments.cell, kit):
+            raise SizerError(f"antenna: {arguments.cell}: holds a MOS gate, so its antenna ratios must be checked")
+        print(f"antenna: {arguments.cell}: no MOS gate, so no antenna rule applies")
+        return
+    folder = Path(arguments.work or Path(arguments.gds).parent / "antenna" / arguments.cell)
+    print(rules.check(arguments.gds, arguments.cell, kit, folder, arguments.report).summary())
+
+
 def _number(kind):
     def read(text):
         try:
@@ -281,6 +297,17 @@ def main(argv=None):
     command.add_argument("--cell", required=True, help="cell to read, flattened")
     command.add_argument("--report", help="text report, written on a pass and on a fail")
     command.set_defaults(run=guard_ring)
+
+    command = commands.add_parser(
+        "antenna", help="Magic's antenna check with the kit's rules on one cell; any violation fails")
+    command.add_argument("kit")
+    command.add_argument("gds")
+    command.add_argument("--cell", required=True, help="cell to read, flattened")
+    command.add_argument("--report", help="text report, written on a pass and on a fail")
+    command.add_argument("--work", help="folder for Magic's runs (default: antenna/CELL beside the GDS)")
+    command.add_argument("--no-gate", action="store_true",
+                         help="pass only if the cell holds no MOS gate, which leaves no ratio to check")
+    command.set_defaults(run=antenna)
 
     arguments = parser.parse_args(argv)
     try:

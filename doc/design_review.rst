@@ -207,6 +207,21 @@ Found while building
      - major
      - The tran bench's guard is 400 s and its budget 8 minutes. One run took 104 s on one core.
      - ``signoff run`` on 3249093: spec in 118 s, faults in 296 s.
+   * - B15
+     - signoff runs no antenna rules ("Not checked: antennas"), and the specification asks for the kit's full rules. Magic's own antenna check with the kit's file does not close the gap: on the li and contact planes it applies the metal line's 400, where the kit's li line is 75, and it passed a least gate with 10 um of li on it (li ratio near 174).
+     - major
+     - The own check of "Antenna check": Magic's run with the kit's file must report nothing, a second run with the limits divided by 10^6 reports every gate net's ratio on every plane, and every net that reaches no diffusion must hold the kit's line for that plane. ``make test`` runs it on pd_buffer and predistorter, and proves from the GDS that pd_network holds no gate.
+     - ``tests/test_antenna.py`` (a metal 1 wire at 0.97 and 1.03 of the limit against the hand ratio within 1 %, the same wire tied to diffusion, the li case, garbled Magic output, a technology file without its rules, a missing or garbled GDS), and ``make antenna`` in ``.ci/run``: worst margin 1.05 on VREF's li contacts in both cells.
+   * - B16
+     - The runner's time-out path had no test, so a runner that ignored its guard would have survived.
+     - minor
+     - A test runs the runner against a stand-in ngspice that never ends.
+     - ``tests/test_spice.py::test_a_run_that_never_ends_fails_at_its_guard`` (a 2 s guard, failing with "ngspice ran past 2 s").
+   * - B17
+     - The cj_cb_swap fault ran ``.venv/bin/python``, so it failed without its fault wherever ``VENV`` pointed elsewhere, as the Makefile allows.
+     - minor
+     - The fault runs ``make equation_one``, which takes the Python of the build.
+     - The fault cj_cb_swap in ``signoff run``.
 
 Review of the model and the network sizer
 -----------------------------------------

@@ -1,6 +1,7 @@
 import os
 import subprocess
 import sys
+import time
 
 import pytest
 
@@ -233,3 +234,17 @@ def test_mismatch_draws_repeat_with_the_seed(kit, tmp_path):
              for index, seed in enumerate((3, 3, 4))]
     assert drawn[0] == drawn[1]
     assert abs(drawn[2] - drawn[0]) > 1e-3 * drawn[0]
+
+
+# TIME-OUT
+
+def test_a_run_that_never_ends_fails_at_its_guard(tmp_path, monkeypatch):
+    stand_in = tmp_path / "bin" / "ngspice"
+    stand_in.parent.mkdir()
+    stand_in.write_text("#!/bin/sh\nexec sleep 600\n")
+    stand_in.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{stand_in.parent}{os.pathsep}{os.environ['PATH']}")
+    started = time.monotonic()
+    with pytest.raises(SizerError, match=r"^ngspice ran past 2 s; see "):
+        spice.run("* never ends\n.end\n", tmp_path / "run", ["il_db"], timeout_s=2)
+    assert time.monotonic() - started < 60

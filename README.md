@@ -11,7 +11,7 @@ make            # builds the SKY130 block from spec/sky130.toml and runs signoff
 make test       # builds, runs the tests and signoff, and prints signoff/pending
 ```
 
-`make guard_ring`, which `make test` runs after the build, fails unless a closed p+ ring encloses every MOS gate of pd_buffer and predistorter ("Guard ring check").
+`make guard_ring`, which `make test` runs after the build, fails unless a closed p+ ring encloses every MOS gate of pd_buffer and predistorter ("Guard ring check"). `make antenna`, run by `make test` as well, holds both cells to the kit's antenna rules with Magic ("Antenna check").
 
 `make variants`, outside CI, signs off the default specification and each variant in `tests/cases/variants/` in a copy of its own and prints which faults each run caught ("Network faults on variant specifications").
 

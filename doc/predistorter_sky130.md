@@ -35,6 +35,10 @@ From `make build` on the commit of the sign-off run below:
 | pd_buffer | 219.9 x 131.9 | 25 units in 4 n rows and 3 p rows, 13 tracks, 93 risers, 274 gate fingers |
 | predistorter | 232.9 x 247.2 | both |
 
+## Antenna rules
+
+`make antenna`, also run by `make test`, holds every gate net of pd_buffer and predistorter to the kit's antenna rules ("Antenna check"). Only VREF (and FB in pd_buffer alone) reaches no diffusion, and its worst margin is 1.05, on its li contacts.
+
 ## Guard ring check
 
 `make guard_ring`, run by `make test` after the build, fails unless a closed p+ ring with closed metal 1 encloses every MOS gate ("Guard ring check"). It found all 274 gates of pd_buffer and of predistorter inside one closed ring on VSS, the nearest 1.445 um from its inner edge.
@@ -143,7 +147,6 @@ The extracted top cell holds every finger as a transistor of its own, 274 in all
 
 ## Not checked
 
-- The kit's antenna rules, which signoff does not run (`layout:check:antenna` in `signoff/pending`).
 - Wire resistance. signoff extracts capacitance only ("c"). In one "rc" extraction of the review, Magic put 35.8 ohm between the diode's cathode terminal and VSS, and with that resistor in the "c" netlist the expansion at ss_hot with VREF = 1.5 V fell to 0.631 dB and the loss at ff_cold to 1.332 dB (design review, row L3). The row still holds there, and how much of the anode current crosses the well rather than leaving through the substrate is the card uncertainty of row B2, so we carry it as a model uncertainty of the expansion. An "rc" run of the tran bench ran past its 400 s guard.
 - Matching by placement. M1 and M2 stand side by side, and M3 and M4 in different rows, with no common centroid and no dummies, so gradients across the die are not covered by the mismatch rows (design review, row L6).
 - IR drop, which needs the wire resistance above.
