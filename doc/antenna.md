@@ -21,7 +21,7 @@ Step 4 is needed because Magic does not apply the kit's own line on every plane.
 
 ## Results
 
-From `make antenna` on the commit that added the check:
+From `make antenna` on d76ac67:
 
 | cell | gate nets checked | tied down | worst margin |
 |---|---|---|---|
