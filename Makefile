@@ -63,7 +63,8 @@ equation_one: | $(PYTHON)
 # ANTENNA RULES
 # pd_network holds no gate, which the first line proves rather than skips.
 antenna: | $(PYTHON)
-	$(PYTHON) -m ardent_sizer antenna $(KIT) $(BUILD)/pd_network.gds --cell pd_network --no-gate
+	$(PYTHON) -m ardent_sizer antenna $(KIT) $(BUILD)/pd_network.gds --cell pd_network --no-gate \
+		--report $(BUILD)/antenna_pd_network.txt
 	$(PYTHON) -m ardent_sizer antenna $(KIT) $(BUILD)/pd_buffer.gds --cell pd_buffer \
 		--report $(BUILD)/antenna_pd_buffer.txt
 	$(PYTHON) -m ardent_sizer antenna $(KIT) $(BUILD)/predistorter.gds --cell predistorter \

@@ -210,7 +210,7 @@ def antenna(arguments):
     if arguments.report:
         Path(arguments.report).unlink(missing_ok=True)
     if arguments.no_gate:
-        if not rules.no_gate(arguments.gds, arguments.cell, kit):
+        if not rules.no_gate(arguments.gds, arguments.cell, kit, arguments.report):
             raise SizerError(f"antenna: {arguments.cell}: holds a MOS gate, so its antenna ratios must be checked")
         print(f"antenna: {arguments.cell}: no MOS gate, so no antenna rule applies")
         return

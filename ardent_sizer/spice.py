@@ -1,6 +1,7 @@
 import os
 import re
 import shutil
+import signal
 import subprocess
 import threading
 from pathlib import Path
@@ -9,6 +10,8 @@ from ardent_sizer.errors import SizerError
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|could not find|timestep too small|no such|no matching instances or models", re.I)
+
+STOP_S = 10             # how long a stopped run may keep its output open
 
 # DC SOLUTION BOUNDS
 DC_COUNTS = {"itl1": 100, "itl2": 50, "gminsteps": 10, "srcsteps": 10}
@@ -114,25 +117,36 @@ def run(deck_text, folder, names, timeout_s=120, seed=1):
     env = dict(os.environ, OMP_NUM_THREADS="1")
 
     # Both streams share one pipe. ngspice writes its stepping notes to stderr, unbuffered,
-    # so a void run is seen as it starts.
+    # so a void run is seen as it starts. ngspice runs in a session of its own, so that a stop
+    # takes every process it started, which would otherwise hold the pipe open.
     process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT, text=True, errors="replace", env=env)
+                               stderr=subprocess.STDOUT, text=True, errors="replace", env=env,
+                               start_new_session=True)
     lines, void = [], []
+
+    def stop():
+        try:
+            os.killpg(process.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
 
     def read():
         for line in process.stdout:
             lines.append(line)
             if not void and VOID.search(line):
                 void.append(line.strip())
-                process.kill()
+                stop()
 
     reader = threading.Thread(target=read, daemon=True)
     reader.start()
     reader.join(timeout_s)
     timed_out = reader.is_alive()
     if timed_out:
-        process.kill()
-        reader.join()
+        stop()
+        reader.join(STOP_S)
+        if reader.is_alive():
+            raise SizerError(f"ngspice ran past {timeout_s} s and its output stayed open {STOP_S} s after the stop; "
+                             f"see {folder}")
     process.wait()
     output = "".join(lines)
     log.write_text(output)

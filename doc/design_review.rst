@@ -208,15 +208,15 @@ Found while building
      - The tran bench's guard is 400 s and its budget 8 minutes. One run took 104 s on one core.
      - ``signoff run`` on 3249093: spec in 118 s, faults in 296 s.
    * - B15
-     - signoff runs no antenna rules ("Not checked: antennas"), and the specification asks for the kit's full rules. Magic's own antenna check with the kit's file does not close the gap: on the li and contact planes it applies the metal line's 400, where the kit's li line is 75, and it passed a least gate with 10 um of li on it (li ratio near 174).
+     - signoff runs no antenna rules ("Not checked: antennas"), and the specification asks for the kit's full rules. Magic's own antenna check with the kit's file does not cover them all: it never applies the poly and licon lines, and it counts a contact array as one cut.
      - major
-     - The own check of "Antenna check": Magic's run with the kit's file must report nothing, a second run with the limits divided by 10^6 reports every gate net's ratio on every plane, and every net that reaches no diffusion must hold the kit's line for that plane. ``make test`` runs it on pd_buffer and predistorter, and proves from the GDS that pd_network holds no gate.
-     - ``tests/test_antenna.py`` (a metal 1 wire at 0.97 and 1.03 of the limit against the hand ratio within 1 %, the same wire tied to diffusion, the li case, garbled Magic output, a technology file without its rules, a missing or garbled GDS), and ``make antenna`` in ``.ci/run``: worst margin 1.05 on VREF's li contacts in both cells.
+     - The own check of "Antenna check": Magic's run with the kit's file must report nothing, and a trace in KLayout holds every gate net that reaches no diffusion to each line of the kit's file, stage by stage. ``make test`` runs it on pd_buffer and predistorter, and proves from the GDS that pd_network holds no gate.
+     - ``tests/test_antenna.py`` (metal 1, li, poly and contact cases on either side of their lines, each against its hand ratio within 1 %, a tied net, garbled Magic output, a technology file without its rules, a missing or garbled GDS), and ``make antenna`` in ``.ci/run``: worst margin 54.4 in both cells.
    * - B16
      - The runner's time-out path had no test, so a runner that ignored its guard would have survived.
      - minor
-     - A test runs the runner against a stand-in ngspice that never ends.
-     - ``tests/test_spice.py::test_a_run_that_never_ends_fails_at_its_guard`` (a 2 s guard, failing with "ngspice ran past 2 s").
+     - A test runs the runner against a stand-in ngspice that never ends. ngspice now runs in a session of its own, and a stop kills the whole group, because a stand-in that left a child holding the pipe kept the first version of the runner waiting for the child.
+     - ``tests/test_spice.py::test_a_run_that_never_ends_fails_at_its_guard`` (three stand-ins, one of them with a child that holds the pipe, each failing with "ngspice ran past 2 s" within 12 s).
    * - B17
      - The cj_cb_swap fault ran ``.venv/bin/python``, so it failed without its fault wherever ``VENV`` pointed elsewhere, as the Makefile allows.
      - minor
@@ -362,3 +362,58 @@ One fresh reviewer read the layouts of pd_buffer and predistorter, the LEF write
      - minor
      - Not built. An interdigitated pair with dummies needs a primitive of its own, and the note says what the mismatch rows do not cover.
      - "predistorter on SKY130", section "Sign-off after extraction".
+
+Review of the antenna check
+---------------------------
+
+One fresh reviewer read the antenna check, its cases and the two runner repairs on ad17150, with Magic runs of its own on drawn cases and Magic's source. It found the plane-to-line mapping of the kit's file, the reading of Magic's gate rectangles through turns and mirrors, and the make target sound. The rows below are its findings and their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - A1
+     - The check read Magic's printed ratio as the plane's own ratio. Magic prints it normalised to its largest limit (400), so the check failed 22 um of li on the least gate (70.4 against 75 by hand) as "ratio 377.4 over 75" and held the contacts to 0.0225 instead of 3. Magic itself does apply the li line: 26 um (83.1) fails its own run.
+     - blocker
+     - The check no longer reads ratios from Magic. Magic's run gives its verdict, and the ratios come from the check's own trace.
+     - ``tests/test_antenna.py::test_li_on_either_side_of_its_line`` (22 um passes at the hand ratio within 1 %, 26 um fails by Magic).
+   * - A2
+     - Magic takes a contact array as one region: 50 mcons on the least gate's net (22.9 against 3 by hand) passed its own run.
+     - blocker
+     - The trace measures every cut layer's area on each gate net.
+     - ``tests/test_antenna.py::test_contacts_on_either_side_of_their_line`` (3 mcons pass at 1.8, 10 fail at 5.0).
+   * - A3
+     - Magic never applies the poly line (50) or the licon line (3): 20 um of poly on the least gate (120.6 by hand) passed.
+     - major
+     - The trace starts at poly and licon, where every gate net counts.
+     - ``tests/test_antenna.py::test_poly_past_its_line_fails_where_magic_checks_no_poly`` (120.2 by hand and by the trace).
+   * - A4
+     - The trace passed through resistor bodies (29.18 um^2 of poly under poly_rs on NB), and it tied a net down on every plane once it reached diffusion on any.
+     - minor
+     - Poly under poly_rs and the MIM dielectric carry nothing, and each stage traces only the layers patterned so far.
+     - The staged trace in ``ardent_sizer/checks/antenna.py``, and the tied case of ``tests/test_antenna.py``, which counts at poly and licon and is tied from li on.
+   * - A5
+     - The report counted gate rectangles as nets (6 tied and 2 checked in pd_buffer, which has 5 gate nets).
+     - minor
+     - The trace counts its own nets.
+     - The report of ``make antenna``.
+   * - A6
+     - A cell with 100 gates or more failed on Magic's progress line "100 gates analyzed.".
+     - minor
+     - The line is a known form.
+     - ``tests/test_antenna.py::test_a_violation_is_read_whole``, whose output holds that line.
+   * - A7
+     - A stand-in ngspice that left a child holding the pipe (``sleep 20`` without exec) kept the runner 20 s past its 2 s guard.
+     - minor
+     - ngspice runs in a session of its own, a stop kills the group, and the reader's wait after the stop is bounded.
+     - ``tests/test_spice.py::test_a_run_that_never_ends_fails_at_its_guard``.
+   * - A8
+     - No test covered a Magic that can't run, lines after the end mark were not read, and pd_network's line wrote no report.
+     - minor
+     - A technology file that Magic can't read fails, any line after the end mark fails, and ``--no-gate`` writes its report.
+     - ``tests/test_antenna.py::test_a_magic_that_cannot_read_its_technology_fails``, ``::test_garbled_magic_output_fails`` and ``::test_a_cell_with_no_gate_passes_only_as_such``.

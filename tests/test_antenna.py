@@ -20,10 +20,10 @@ GOOD = """Magic 8.3 revision 629 - Compiled on Thu Jan  1 00:00:01 UTC 1970.
 Reading "antenna_case".
 Extracting antenna_case into antenna_case.ext:
 ANTENNA CHECK BEGIN
-Scale 0.005
 Reading extract file.
 Building flattened netlist.
 Running antenna checks.
+   100 gates analyzed.
 Cell: antenna_case
 Antenna violation detected at plane metal1
 Effective antenna ratio 412.459 > limit 400
@@ -46,9 +46,7 @@ def run(kit, path, folder):
 # MAGIC OUTPUT
 
 def test_a_violation_is_read_whole():
-    scale, found = antenna.parse(GOOD)
-    assert scale == pytest.approx(0.005)
-    assert found == [antenna.Violation("metal1", 412.459, 400.0, (64, 0, 94, 84))]
+    assert antenna.parse(GOOD) == [antenna.Violation("metal1", 412.459, 400.0, (64, 0, 94, 84))]
 
 
 @pytest.mark.parametrize("change, message", [
@@ -58,20 +56,26 @@ def test_a_violation_is_read_whole():
     (lambda text: text.replace("Gate rect (64 0) to (94 84)\n", ""), "cut short or garbled"),
     (lambda text: text.replace("ratio 412.459 >", "ratio 412,459 >"), "cut short or garbled"),
     (lambda text: text.replace("antennacheck finished.\n", ""), "did not finish"),
-    (lambda text: text.replace("Scale 0.005\n", ""), "no scale"),
+    (lambda text: text + "Segmentation fault\n", "printed after the antenna check"),
 ])
 def test_garbled_magic_output_fails(change, message):
     with pytest.raises(SizerError, match=message):
         antenna.parse(change(GOOD))
 
 
+def test_a_magic_that_cannot_read_its_technology_fails(kit, tmp_path):
+    with pytest.raises(SizerError, match="Magic|unknown line"):
+        antenna.parse(antenna.run_magic(tmp_path / "absent.tech", cases.gate_wire(kit, tmp_path / "g.gds", 100).path,
+                                        cases.CELL, tmp_path / "run"))
+
+
 # KIT RULES
 
-def test_the_kit_lines_by_plane(kit):
-    text = Path(kit.magic_tech).read_text()
-    rules = antenna.rules_by_plane(antenna.rules_of(text, "kit"), *antenna.planes_of(text, "kit"))
-    assert {plane: rule.ratio for plane, rule in rules.items() if plane in ("locali", "metal1", "metal2 contact")} == {
-        "locali": 75, "metal1": LIMIT, "metal2 contact": 6}
+def test_the_kit_lines_of_each_stage(kit):
+    rules = {rule.layer: rule for rule in antenna.rules_of(Path(kit.magic_tech).read_text(), kit.antenna_stages, "kit")}
+    assert [rules[name].ratio for name in ("poly", "licon", "li", "mcon", "m1", "via", "via2")] == [50, 3, 75, 3, LIMIT, 3, 6]
+    assert (rules["m1"].style, rules["m1"].thickness_um) == ("sidewall", 0.36)
+    assert rules["via2"].style == "surface"
 
 
 @pytest.mark.parametrize("change, message", [
@@ -81,47 +85,69 @@ def test_the_kit_lines_by_plane(kit):
      "names no tiedown"),
     (lambda text: text.replace(" antenna poly sidewall 50 none", " antenna poly sidewall fifty none"),
      "cannot read the antenna rule"),
+    (lambda text: text.replace(" height allm1", " height somem1"), "no height of allm1"),
+    (lambda text: text.replace(" antenna m1,m2,m3 sidewall", " antenna m2,m3 sidewall"), "no antenna rule names m1"),
 ])
 def test_a_kit_file_without_its_rules_fails(kit, change, message):
     with pytest.raises(SizerError, match=message):
-        antenna.rules_of(change(Path(kit.magic_tech).read_text()), "kit")
+        antenna.rules_of(change(Path(kit.magic_tech).read_text()), kit.antenna_stages, "kit")
 
 
 # DRAWN CASES
-# The ratio of a metal 1 wire on the least gate, by hand: its perimeter times the metal's
-# thickness over the gate area, 0.42 um by 0.15 um.
+# Each ratio by hand: a sidewall layer's perimeter on the gate net times its thickness in the
+# kit's file, or a cut layer's area, over the least gate's 0.42 um by 0.15 um.
 
 def test_a_wire_just_under_the_limit_passes(kit, tmp_path):
     drawn = cases.gate_wire(kit, tmp_path / "under.gds", 0.97 * LIMIT)
     result = run(kit, drawn.path, tmp_path)
-    ratio, limit = result.worst["metal1"]
-    assert limit == LIMIT
-    assert ratio == pytest.approx(drawn.ratio, rel=0.01)
     assert drawn.ratio == pytest.approx(0.97 * LIMIT, rel=0.002)
+    assert result.worst["m1"] == (pytest.approx(drawn.ratio, rel=0.01), LIMIT)
 
 
-def test_a_wire_just_past_the_limit_fails_and_its_ratio_is_the_hand_one(kit, tmp_path):
+def test_a_wire_just_past_the_limit_fails_in_magic_and_in_the_stages(kit, tmp_path):
     drawn = cases.gate_wire(kit, tmp_path / "past.gds", 1.03 * LIMIT)
-    with pytest.raises(SizerError, match=r"Magic: metal1, ratio ([0-9.]+) over 400") as caught:
+    with pytest.raises(SizerError, match="2 violations, the first Magic: metal1 at 0.97 of its limit"):
         run(kit, drawn.path, tmp_path)
-    magic = float(str(caught.value).split("ratio ")[1].split()[0])
-    assert magic == pytest.approx(drawn.ratio, rel=0.01)
-    assert "kit line: metal1" in (tmp_path / "report.txt").read_text()
+    report = (tmp_path / "report.txt").read_text()
+    found = float(report.split("violation         m1: ratio ")[1].split()[0])
+    assert found == pytest.approx(drawn.ratio, rel=0.01)
+    assert drawn.ratio == pytest.approx(412.0, rel=0.002)
 
 
 def test_the_same_wire_with_a_diffusion_tie_passes(kit, tmp_path):
     drawn = cases.gate_wire(kit, tmp_path / "tied.gds", 1.03 * LIMIT, tie_um=1.0)
     result = run(kit, drawn.path, tmp_path)
-    assert (result.nets, result.tied) == (0, 1)
+    assert result.nets == 0 and "m1" not in result.worst
 
 
-def test_an_li_wire_past_the_kit_line_fails_where_magic_alone_passes(kit, tmp_path):
-    # 10 um of li gives a ratio near 174, past the kit's li line of 75 and under the 400 that
-    # Magic applies on that plane.
-    path = cases.gate_li_wire(kit, tmp_path / "li.gds", 10.0)
-    with pytest.raises(SizerError, match="1 violations, the first kit line: locali, ratio") as caught:
-        run(kit, path, tmp_path)
-    assert "Magic:" not in str(caught.value)
+@pytest.mark.parametrize("length_um, fails", [(22.0, False), (26.0, True)])
+def test_li_on_either_side_of_its_line(kit, tmp_path, length_um, fails):
+    drawn = cases.gate_li_wire(kit, tmp_path / "li.gds", length_um)
+    assert (drawn.ratio > 75) == fails
+    if fails:
+        with pytest.raises(SizerError, match="violations, the first Magic: locali"):
+            run(kit, drawn.path, tmp_path)
+    else:
+        assert run(kit, drawn.path, tmp_path).worst["li"][0] == pytest.approx(drawn.ratio, rel=0.01)
+
+
+def test_poly_past_its_line_fails_where_magic_checks_no_poly(kit, tmp_path):
+    drawn = cases.gate_poly_wire(kit, tmp_path / "poly.gds", 20.0)
+    with pytest.raises(SizerError, match=r"1 violations, the first poly: ratio ([0-9.]+) over 50") as caught:
+        run(kit, drawn.path, tmp_path)
+    assert float(str(caught.value).split("ratio ")[1].split()[0]) == pytest.approx(drawn.ratio, rel=0.01)
+
+
+@pytest.mark.parametrize("count, fails", [(3, False), (10, True)])
+def test_contacts_on_either_side_of_their_line(kit, tmp_path, count, fails):
+    drawn = cases.gate_contacts(kit, tmp_path / "mcon.gds", count)
+    assert (drawn.ratio > 3) == fails
+    if fails:
+        with pytest.raises(SizerError, match="violations"):
+            run(kit, drawn.path, tmp_path)
+        assert "violation         mcon: ratio" in (tmp_path / "report.txt").read_text()
+    else:
+        assert run(kit, drawn.path, tmp_path).worst["mcon"][0] == pytest.approx(drawn.ratio, rel=0.01)
 
 
 def test_a_missing_gds_fails(kit, tmp_path):
@@ -135,17 +161,19 @@ def test_a_garbled_gds_fails(kit, tmp_path):
         run(kit, CASES / "gds_garbled.txt", tmp_path)
 
 
-def no_gate_command(path):
-    command = [sys.executable, "-m", "ardent_sizer", "antenna", "sky130", str(path), "--cell", cases.CELL, "--no-gate"]
+def no_gate_command(path, report):
+    command = [sys.executable, "-m", "ardent_sizer", "antenna", "sky130", str(path), "--cell", cases.CELL, "--no-gate",
+               "--report", str(report)]
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
 
 
 def test_a_cell_with_no_gate_passes_only_as_such(kit, tmp_path):
     drawn = cases.gate_wire(kit, tmp_path / "gate.gds", 0.5 * LIMIT)
-    done = no_gate_command(drawn.path)
+    done = no_gate_command(drawn.path, tmp_path / "gate.txt")
     assert done.returncode == 2 and "holds a MOS gate" in done.stderr
     bare = cases.wire_alone(kit, tmp_path / "bare.gds")
-    done = no_gate_command(bare)
+    done = no_gate_command(bare, tmp_path / "bare.txt")
     assert done.returncode == 0 and "no MOS gate, so no antenna rule applies" in done.stdout
+    assert "no MOS gate" in (tmp_path / "bare.txt").read_text()
     with pytest.raises(SizerError, match="no MOS gate"):
         run(kit, bare, tmp_path)

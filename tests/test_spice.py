@@ -238,13 +238,15 @@ def test_mismatch_draws_repeat_with_the_seed(kit, tmp_path):
 
 # TIME-OUT
 
-def test_a_run_that_never_ends_fails_at_its_guard(tmp_path, monkeypatch):
+@pytest.mark.parametrize("body", ["exec sleep 600", "sleep 600", "sleep 600 & wait"])
+def test_a_run_that_never_ends_fails_at_its_guard(tmp_path, monkeypatch, body):
+    # The second and third stand-ins keep a child that holds the output pipe open.
     stand_in = tmp_path / "bin" / "ngspice"
     stand_in.parent.mkdir()
-    stand_in.write_text("#!/bin/sh\nexec sleep 600\n")
+    stand_in.write_text(f"#!/bin/sh\n{body}\n")
     stand_in.chmod(0o755)
     monkeypatch.setenv("PATH", f"{stand_in.parent}{os.pathsep}{os.environ['PATH']}")
     started = time.monotonic()
     with pytest.raises(SizerError, match=r"^ngspice ran past 2 s; see "):
         spice.run("* never ends\n.end\n", tmp_path / "run", ["il_db"], timeout_s=2)
-    assert time.monotonic() - started < 60
+    assert time.monotonic() - started < 2 + spice.STOP_S

@@ -12,17 +12,12 @@ from ardent_sizer.layout.gds import read_cell
 TIMEOUT_S = 300
 BEGIN, END = "ANTENNA CHECK BEGIN", "ANTENNA CHECK END"
 
-# The figures run divides every limit by this, so that Magic reports the ratio of every gate
-# net that has antenna area on a plane. Its own verdict comes from the kit's file as it stands.
-SHOWN = 1e6
-
 SCRIPT = """gds read {gds}
 load {cell}
 select top cell
 extract do local
 extract all
 puts "{begin}"
-puts "Scale [cif scale out]"
 antennacheck debug
 antennacheck
 puts "{end}"
@@ -46,21 +41,21 @@ PLANE = re.compile(r"^Antenna violation detected at plane (.+)$")
 RATIO = re.compile(r"^Effective antenna ratio ([0-9.eE+-]+) > limit ([0-9.eE+-]+)$")
 RECT = re.compile(r"^(Gate|Antenna) rect \((-?\d+) (-?\d+)\) to \((-?\d+) (-?\d+)\)$")
 STEPS = [re.compile(pattern) for pattern in (
-    r"^Reading extract file\.$", r"^Building flattened netlist\.$", r"^Running antenna checks\.$")]
-SCALE = re.compile(r"^Scale ([0-9.eE+-]+)$")
+    r"^Reading extract file\.$", r"^Building flattened netlist\.$", r"^Running antenna checks\.$",
+    r"^\s*\d+ gates analyzed\.$")]
 FINISHED = "antennacheck finished."
 
 
 @dataclass(frozen=True)
 class Violation:
     plane: str
-    ratio: float
-    limit: float
+    ratio: float                # Magic's figure, its sum of area over limit times its largest limit
+    limit: float                # Magic's largest gate ratio, so limit / ratio is the net's margin
     gate: tuple                 # gate rectangle in Magic's internal units
 
 
 def parse(text):
-    """Magic's scale in um and every violation that it printed; a line that none of the known forms matches fails."""
+    """Every violation that Magic printed; a line that none of the known forms matches fails."""
     lines = text.splitlines()
     if BEGIN not in lines or END not in lines:
         raise SizerError("Magic stopped before the antenna check ran (no begin or end mark in its output)")
@@ -68,13 +63,12 @@ def parse(text):
     for number, line in enumerate(lines[:begin], start=1):
         if not any(pattern.match(line) for pattern in BEFORE):
             raise SizerError(f"Magic printed an unknown line {number} before the antenna check: {line!r}")
+    if any(line.strip() for line in lines[end + 1:]):
+        raise SizerError(f"Magic printed after the antenna check: {next(l for l in lines[end + 1:] if l.strip())!r}")
     body = lines[begin + 1:end]
     if FINISHED not in body:
         raise SizerError("Magic's antenna check did not finish")
-    scale = SCALE.match(body[0]) if body else None
-    if scale is None or not float(scale.group(1)) > 0:
-        raise SizerError("Magic printed no scale ahead of the antenna check")
-    violations, k = [], 1
+    violations, k = [], 0
     while k < len(body):
         line = body[k]
         if any(pattern.match(line) for pattern in STEPS) or line == FINISHED or CELL.match(line):
@@ -91,91 +85,8 @@ def parse(text):
         violations.append(Violation(plane.group(1), float(ratio.group(1)), float(ratio.group(2)),
                                     tuple(int(value) for value in gate.groups()[1:])))
         k += 4
-    return float(scale.group(1)), violations
+    return violations
 
-
-# KIT RULES
-
-@dataclass(frozen=True)
-class Rule:
-    types: tuple
-    style: str                  # surface or sidewall
-    ratio: float                # the gate ratio of a net that reaches no diffusion
-
-
-def _section(tech_text, name, where):
-    found = re.search(rf"^{name}\s*$(.*?)^end\s*$", tech_text, re.M | re.S)
-    if found is None:
-        raise SizerError(f"{where}: no {name} section")
-    return [line.split("#")[0].strip() for line in found.group(1).splitlines() if line.split("#")[0].strip()]
-
-
-def rules_of(tech_text, where):
-    """The antenna lines of the Magic technology file's extract section."""
-    rules = []
-    for line in _section(tech_text, "extract", where):
-        fields = line.split()
-        if fields[0] == "antenna" and len(fields) >= 4 and fields[2] in ("surface", "sidewall"):
-            try:
-                rules.append(Rule(tuple(fields[1].split(",")), fields[2], float(fields[3])))
-            except ValueError:
-                raise SizerError(f"{where}: cannot read the antenna rule '{line}'") from None
-    if not rules:
-        raise SizerError(f"{where}: the extract section holds no antenna rule")
-    if not any(line.split()[0] == "tiedown" for line in _section(tech_text, "extract", where)):
-        raise SizerError(f"{where}: the extract section names no tiedown types")
-    return rules
-
-
-def planes_of(tech_text, where):
-    """The plane on which Magic reports each type name, 'PLANE contact' for a contact type."""
-    contacts = {line.split()[0] for line in _section(tech_text, "contact", where) if len(line.split()) >= 3}
-    planes = {}
-    for line in _section(tech_text, "types", where):
-        fields = line.split()
-        if len(fields) != 2:
-            continue
-        plane, names = fields[0].lstrip("-"), fields[1].split(",")
-        key = f"{plane} contact" if contacts & set(names) else plane
-        for name in names:
-            planes.setdefault(name, key)
-    aliases = {}
-    for line in _section(tech_text, "aliases", where):
-        fields = line.split()
-        if len(fields) == 2:
-            aliases[fields[0]] = fields[1].split(",")
-    return planes, aliases
-
-
-def rules_by_plane(rules, planes, aliases):
-    """The kit's antenna line of each plane, the one with the strictest gate ratio where two name it."""
-    def expand(name, seen=()):
-        name = name.lstrip("*")
-        if name in planes:
-            return {planes[name]}
-        if name in aliases and name not in seen:
-            return set().union(*(expand(alias, seen + (name,)) for alias in aliases[name]))
-        return set()
-
-    chosen = {}
-    for rule in rules:
-        for name in rule.types:
-            for plane in expand(name):
-                if plane not in chosen or rule.ratio < chosen[plane].ratio:
-                    chosen[plane] = rule
-    return chosen
-
-
-def shown_tech(tech_text):
-    """The technology file with every antenna limit divided by SHOWN, for the figures run."""
-    def divide(found):
-        fields = found.group(0).split()
-        return " " + " ".join(fields[:3] + [value if value == "none" else f"{float(value) / SHOWN:.6g}"
-                                            for value in fields[3:]])
-    return re.sub(r"^\s*antenna\s+\S+\s+(surface|sidewall)\s+.*$", divide, tech_text, flags=re.M)
-
-
-# MAGIC
 
 def run_magic(tech, gds, cell, folder, timeout_s=TIMEOUT_S):
     if shutil.which("magic") is None:
@@ -185,57 +96,143 @@ def run_magic(tech, gds, cell, folder, timeout_s=TIMEOUT_S):
     script = folder / "antenna.tcl"
     script.write_text(SCRIPT.format(gds=Path(gds).resolve(), cell=cell, begin=BEGIN, end=END))
     try:
-        done = subprocess.run(["magic", "-dnull", "-noconsole", "-T", str(Path(tech).resolve()), script.name], cwd=folder,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=timeout_s)
+        done = subprocess.run(["magic", "-dnull", "-noconsole", "-T", str(Path(tech).resolve()), script.name],
+                              cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                              timeout=timeout_s)
     except subprocess.TimeoutExpired:
         raise SizerError(f"Magic ran past {timeout_s} s; see {folder}") from None
-    text = done.stdout
-    (folder / "magic.log").write_text(text)
+    (folder / "magic.log").write_text(done.stdout)
     if done.returncode != 0:
         raise SizerError(f"Magic exited with {done.returncode}; see {folder / 'magic.log'}")
-    return text
+    return done.stdout
 
 
-# GATE NETS
-# A gate net that reaches diffusion (a source or drain, a tap or a diode) is tied down.
-CONDUCTORS = ("li", "m1", "m2", "m3", "m4")
-CUTS = (("mcon", "li", "m1"), ("via", "m1", "m2"), ("via2", "m2", "m3"), ("via3", "m3", "m4"))
+# KIT RULES
+
+@dataclass(frozen=True)
+class Rule:
+    layer: str                  # our layer
+    style: str                  # surface or sidewall
+    ratio: float                # the gate ratio of a net that reaches no diffusion
+    thickness_um: float
 
 
-def diode_areas(layout, top, kit, rects_um):
-    """Area in um^2 of the diffusion on the net of each gate rectangle, which none may miss."""
+def _section(tech_text, name, where):
+    found = re.search(rf"^{name}\s*$(.*?)^end\s*$", tech_text, re.M | re.S)
+    if found is None:
+        raise SizerError(f"{where}: no {name} section")
+    return [line.split("#")[0].strip() for line in found.group(1).splitlines() if line.split("#")[0].strip()]
+
+
+def rules_of(tech_text, stages, where):
+    """The kit's antenna line and height of every stage, read from the Magic technology file."""
+    lines = [line.split() for line in _section(tech_text, "extract", where)]
+    if not any(fields[0] == "tiedown" for fields in lines):
+        raise SizerError(f"{where}: the extract section names no tiedown types")
+    antennas, heights = {}, {}
+    for fields in lines:
+        if fields[0] == "antenna":
+            if len(fields) < 4 or fields[2] not in ("surface", "sidewall"):
+                raise SizerError(f"{where}: cannot read the antenna rule '{' '.join(fields)}'")
+            try:
+                ratio = float(fields[3])
+            except ValueError:
+                raise SizerError(f"{where}: cannot read the antenna rule '{' '.join(fields)}'") from None
+            for name in fields[1].split(","):
+                antennas[name] = (fields[2], ratio)
+        elif fields[0] == "height" and len(fields) == 4:
+            heights[fields[1]] = float(fields[3])
+    if not antennas:
+        raise SizerError(f"{where}: the extract section holds no antenna rule")
+    rules = []
+    for layer, name, height in stages:
+        if name not in antennas:
+            raise SizerError(f"{where}: no antenna rule names {name}")
+        if height not in heights:
+            raise SizerError(f"{where}: no height of {height}")
+        rules.append(Rule(layer, *antennas[name], heights[height]))
+    return rules
+
+
+# STAGES
+# At each stage only the layers patterned so far conduct, and a gate net is tied down once it
+# reaches diffusion (a source or drain, a tap or a diode), as the kit's tiedown types declare.
+# Resistor bodies (poly under poly_rs) and MIM dielectric carry nothing.
+CUTS = {"licon": (("poly", "source_drain", "tap"), "li"), "mcon": (("li",), "m1"), "via": (("m1",), "m2"),
+        "via2": (("m2",), "m3"), "via3": (("m3",), "m4")}
+
+
+def _staged_nets(layout, top, kit, upto):
+    """Connectivity of the layers up to one stage, with the poly, diffusion and gate regions."""
     tech = kit.tech
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    poly = l2n.make_layer(layout.layer(*tech.layer("poly")), "poly")
-    diffusion = l2n.make_layer(layout.layer(*tech.layer("diff")), "diff") - poly
-    l2n.register(diffusion, "source_drain")
-    tap = l2n.make_layer(layout.layer(*tech.layer("tap")), "tap")
-    licon = l2n.make_layer(layout.layer(*tech.layer("licon")), "licon")
-    capm = l2n.make_layer(layout.layer(*tech.layer("capm")), "capm")
-    metals = {name: l2n.make_layer(layout.layer(*tech.layer(name)), name) for name in CONDUCTORS}
-    for layer in (poly, diffusion, tap, licon, *metals.values()):
+    drawn = {name: l2n.make_layer(layout.layer(*tech.layer(name)), name)
+             for name in ("poly", "diff", "tap", "poly_rs", "capm")}
+    layers = {"poly": drawn["poly"] - drawn["poly_rs"], "source_drain": drawn["diff"] - drawn["poly"],
+              "tap": drawn["tap"]}
+    for name in ("poly", "source_drain"):
+        l2n.register(layers[name], f"{name}_conducting")
+    for layer in upto:
+        if layer not in layers:
+            layers[layer] = l2n.make_layer(layout.layer(*tech.layer(layer)), layer)
+            if layer == "via3":
+                # A via3 on a MIM's capm lands on the top plate, not on the metal 3 under it.
+                layers[layer] = layers[layer] - drawn["capm"]
+                l2n.register(layers[layer], "via3_off_capm")
+    for layer in layers.values():
         l2n.connect(layer)
-    for layer in (poly, diffusion, tap):
-        l2n.connect(licon, layer)
-    l2n.connect(licon, metals["li"])
-    for cut, low, high in CUTS:
-        # A via3 on a MIM's capm lands on the top plate, not on the metal 3 under it.
-        layer = l2n.make_layer(layout.layer(*tech.layer(cut)), cut)
-        if cut == "via3":
-            layer = layer - capm
-            l2n.register(layer, "via3_off_capm")
-        l2n.connect(layer)
-        l2n.connect(metals[low], layer)
-        l2n.connect(layer, metals[high])
+    for cut, (below, above) in CUTS.items():
+        if cut in layers:
+            for name in below:
+                l2n.connect(layers[name], layers[cut])
+            if above in layers:
+                l2n.connect(layers[cut], layers[above])
     l2n.extract_netlist()
-    areas = []
-    for rect in rects_um:
-        net = l2n.probe_net(poly, rect.center())
+    return l2n, layers, drawn["poly"] & drawn["diff"]
+
+
+def _gate_nets(l2n, layers, gates):
+    """Each gate net once: its net and the gate area on it."""
+    nets = {}
+    for gate in gates.each():
+        point = gate.bbox().center()
+        net = l2n.probe_net(layers["poly"], db.Point(point.x, point.y))
         if net is None:
-            raise SizerError(f"Magic's gate at {rect} lies on no poly of the layout")
-        shapes = l2n.shapes_of_net(net, diffusion, True) + l2n.shapes_of_net(net, tap, True)
-        areas.append(shapes.merged().area() * layout.dbu ** 2)
-    return areas
+            raise SizerError(f"the gate at {gate.bbox()} lies on no poly")
+        if net.cluster_id not in nets:
+            nets[net.cluster_id] = (net, 0)
+        found, area = nets[net.cluster_id]
+        nets[net.cluster_id] = (found, area + gate.area())
+    return list(nets.values())
+
+
+@dataclass(frozen=True)
+class Ratio:
+    layer: str
+    ratio: float
+    limit: float
+    gate_um: tuple              # a corner of one gate of the net, in um
+
+
+def staged_ratios(layout, top, kit, rules):
+    """The ratio of every gate net that reaches no diffusion, at every stage of the kit's rules."""
+    dbu = layout.dbu
+    ratios, order = [], [rule.layer for rule in rules]
+    for k, rule in enumerate(rules):
+        l2n, layers, gates = _staged_nets(layout, top, kit, order[:k + 1])
+        for net, gate_area in _gate_nets(l2n, layers, gates):
+            tied = any(not l2n.shapes_of_net(net, layers[name], True).is_empty() for name in ("source_drain", "tap"))
+            if tied:
+                continue
+            shapes = l2n.shapes_of_net(net, layers[rule.layer], True).merged()
+            if rule.style == "surface":
+                antenna = shapes.area() * dbu * dbu
+            else:
+                antenna = shapes.perimeter() * dbu * rule.thickness_um
+            corner = l2n.shapes_of_net(net, layers["poly"], True).bbox().p1
+            ratios.append(Ratio(rule.layer, antenna / (gate_area * dbu * dbu), rule.ratio,
+                                (round(corner.x * dbu, 3), round(corner.y * dbu, 3))))
+    return ratios
 
 
 # CHECK
@@ -243,76 +240,63 @@ def diode_areas(layout, top, kit, rects_um):
 @dataclass
 class Antenna:
     cell: str
-    nets: int                                   # gate nets that reach no diffusion, with antenna area
-    tied: int = 0                               # gate nets that reach diffusion, which the kit ties down
-    worst: dict = field(default_factory=dict)   # plane -> (ratio, limit) of its least margin
+    nets: int                                   # gate nets that reach no diffusion at the last stage
+    worst: dict = field(default_factory=dict)   # layer -> (ratio, limit) of its least margin
     violations: list = field(default_factory=list)
 
     @property
     def margin(self):
-        """Least limit over ratio on any plane, or None where no gate net has antenna area."""
         margins = [limit / ratio for ratio, limit in self.worst.values() if ratio > 0]
         return min(margins) if margins else None
 
     def summary(self):
-        if not self.worst:
-            return f"antenna: {self.cell}: no violation; every one of {self.tied} gate nets reaches diffusion"
-        plane = min(self.worst, key=lambda name: self.worst[name][1] / self.worst[name][0])
-        ratio, limit = self.worst[plane]
-        return (f"antenna: {self.cell}: no violation; {self.nets} gate nets checked, {self.tied} tied down; "
-                f"worst margin {self.margin:.3g} at {plane} (ratio {ratio:.4g} against {limit:g})")
+        if self.margin is None:
+            return f"antenna: {self.cell}: no violation; no gate net is left without diffusion"
+        layer = min(self.worst, key=lambda name: self.worst[name][1] / max(self.worst[name][0], 1e-30))
+        ratio, limit = self.worst[layer]
+        return (f"antenna: {self.cell}: no violation; {self.nets} gate nets reach no diffusion; worst margin "
+                f"{self.margin:.3g} on {layer} (ratio {ratio:.4g} against {limit:g})")
 
 
 def check(gds, cell, kit, folder, report=None):
-    """The kit's antenna rules on one cell, by Magic's antenna check and by the kit's lines.
+    """The kit's antenna rules on one cell, by Magic's antenna check and by each stage of the kit's lines.
 
-    Magic's own run with the kit's file must report nothing. A second run with every limit
-    divided by SHOWN reports the ratio of every gate net on every plane. A net that reaches
-    diffusion is tied down, as the kit's file declares, and every other must hold the gate ratio
-    of the kit's line for that plane, which Magic itself does not apply on li and contact planes.
+    Magic's run with the kit's file must report nothing. Magic leaves out the poly and licon
+    lines and counts a contact array as one cut, so every gate net is also held to each line
+    stage by stage, where only the layers patterned so far conduct.
     """
     tech = getattr(kit, "magic_tech", None)
-    if tech is None:
-        raise SizerError(f"antenna: {cell}: kit {getattr(kit, 'name', kit)} has no Magic technology file")
+    stages = getattr(kit, "antenna_stages", None)
+    if tech is None or stages is None:
+        raise SizerError(f"antenna: {cell}: kit {getattr(kit, 'name', kit)} has no Magic technology file or stages")
     try:
         layout, top = read_cell(gds, cell)
-        tech_text = Path(tech).read_text()
-        rules = rules_by_plane(rules_of(tech_text, tech), *planes_of(tech_text, tech))
+        rules = rules_of(Path(tech).read_text(), stages, tech)
         if not _has_gate(layout, top, kit):
             raise SizerError("no MOS gate (poly over diff), so no antenna rule applies")
-        folder = Path(folder)
-        _, magic = parse(run_magic(tech, gds, cell, folder / "kit"))
-        shown = folder / "shown"
-        shown.mkdir(parents=True, exist_ok=True)
-        (shown / "shown.tech").write_text(shown_tech(tech_text))
-        scale, figures = parse(run_magic(shown / "shown.tech", gds, cell, shown))
-        for figure in figures:
-            if figure.plane not in rules:
-                raise SizerError(f"Magic reports plane {figure.plane}, which no antenna rule names")
-        rects = [db.DBox(*(value * scale for value in figure.gate)) for figure in figures]
-        diodes = diode_areas(layout, top, kit, rects)
+        magic = parse(run_magic(tech, gds, cell, Path(folder)))
+        ratios = staged_ratios(layout, top, kit, rules)
     except SizerError as error:
         message = f"antenna: {cell}: {error}"
         if report is not None:
             _write(report, [f"antenna check of {cell} in {gds}", "result            fail", f"reason            {message}"])
         raise SizerError(message) from None
 
-    checked = [(figure, rect) for figure, rect, diode in zip(figures, rects, diodes) if diode == 0]
-    result = Antenna(cell, len({figure.gate for figure, _ in checked}),
-                     tied=len({figure.gate for figure, _, diode in zip(figures, rects, diodes) if diode > 0}))
-    result.violations = [f"Magic: {v.plane}, ratio {v.ratio:g} over {v.limit:g}, gate at {v.gate}" for v in magic]
-    for figure, rect in checked:
-        limit = rules[figure.plane].ratio
-        if figure.ratio > limit:
-            result.violations.append(f"kit line: {figure.plane}, ratio {figure.ratio:.4g} over {limit:g}, "
-                                     f"gate at {rect} um")
-        ratio, worst = result.worst.get(figure.plane, (None, None))
-        if ratio is None or limit / figure.ratio < worst / ratio:
-            result.worst[figure.plane] = (figure.ratio, limit)
-    lines = [f"antenna check of {cell} in {gds}", f"gate nets checked {result.nets}",
-             f"gate nets tied down {result.tied}",
-             "plane             least margin: ratio, limit"]
-    lines += [f"{plane:<17} {ratio:.4g}, {limit:.4g}" for plane, (ratio, limit) in sorted(result.worst.items())]
+    last = [ratio for ratio in ratios if ratio.layer == rules[-1].layer]
+    result = Antenna(cell, len(last))
+    result.violations = [f"Magic: {v.plane} at {v.limit / v.ratio:.3g} of its limit, gate at {v.gate}" for v in magic]
+    for ratio in ratios:
+        if ratio.ratio > ratio.limit:
+            result.violations.append(f"{ratio.layer}: ratio {ratio.ratio:.4g} over {ratio.limit:g}, "
+                                     f"gate net at {ratio.gate_um} um")
+        worst = result.worst.get(ratio.layer)
+        if worst is None or ratio.ratio > worst[0]:
+            result.worst[ratio.layer] = (ratio.ratio, ratio.limit)
+    lines = [f"antenna check of {cell} in {gds}",
+             f"gate nets         {result.nets} reach no diffusion once every layer is drawn",
+             "layer             worst ratio of a net without diffusion, limit"]
+    lines += [f"{rule.layer:<17} {result.worst[rule.layer][0]:.4g}, {rule.ratio:g}"
+              for rule in rules if rule.layer in result.worst]
     lines += [f"violation         {violation}" for violation in result.violations]
     lines.append("result            " + ("fail" if result.violations else "pass"))
     if report is not None:
@@ -322,10 +306,14 @@ def check(gds, cell, kit, folder, report=None):
     return result
 
 
-def no_gate(gds, cell, kit):
+def no_gate(gds, cell, kit, report=None):
     """True where the cell holds no MOS gate; a missing or unreadable GDS fails."""
     layout, top = read_cell(gds, cell)
-    return not _has_gate(layout, top, kit)
+    empty = not _has_gate(layout, top, kit)
+    if report is not None:
+        _write(report, [f"antenna check of {cell} in {gds}",
+                        "result            " + ("no MOS gate, so no antenna rule applies" if empty else "holds a gate")])
+    return empty
 
 
 def _has_gate(layout, top, kit):

@@ -24,6 +24,12 @@ DIODE_PLACEMENT = {"rs_int": 0.0}
 
 # LEF VIEW
 # Routing layer of the technology LEF for each metal of the DRC deck, from the bottom up
+# ANTENNA STAGES
+# Our GDS layers in the order the wafer is patterned, each with the type name of the Magic
+# technology file's antenna line that governs it and of its height line.
+ANTENNA_STAGES = (("poly", "poly", "allpoly"), ("licon", "allcont", "alldiffcont"), ("li", "li", "allli"),
+                  ("mcon", "mcon", "mcon"), ("m1", "m1", "allm1"), ("via", "v1", "v1"), ("m2", "m2", "allm2"),
+                  ("via2", "v2", "v2"), ("m3", "m3", "allm3"), ("via3", "v3", "v3"), ("m4", "m4", "allm4"))
 LEF_METALS = {"li": "li1", "m1": "met1", "m2": "met2", "m3": "met3", "m4": "met4", "m5": "met5"}
 TECH_LEF = Path("sky130_fd_sc_hd") / "techlef" / "sky130_fd_sc_hd__nom.tlef"    # under libs.ref
 
@@ -442,6 +448,7 @@ class Sky130:
     mos = MOS
     series_term_rewrite = True      # the project runner places every pd2nw_05v5 with rs_int = 0
     lef_metals = LEF_METALS
+    antenna_stages = ANTENNA_STAGES
 
     def __init__(self, root):
         self.root = Path(root) / "sky130A"

@@ -9,22 +9,16 @@ from ardent_sizer.layout.primitives import Rules, cuts, label, mos_fingers, new_
 
 CELL = "antenna_case"
 FINGER_UM, LENGTH_UM = 0.42, 0.15     # the least nfet_01v8 gate
+GATE_UM2 = FINGER_UM * LENGTH_UM
 
 
 @dataclass
 class Drawn:
     path: Path
-    gate_um2: float
-    metal1_perimeter_um: float
-    thickness_um: float
-
-    @property
-    def ratio(self):
-        """Hand calculation of Magic's sidewall ratio on metal 1: perimeter times thickness over gate area."""
-        return self.metal1_perimeter_um * self.thickness_um / self.gate_um2
+    ratio: float                # by hand, from the drawn shapes
 
 
-def thickness_um(kit, type_name="allm1"):
+def thickness_um(kit, type_name):
     """Thickness of a type from the 'height' lines of the kit's Magic technology file."""
     found = re.search(rf"^\s*height\s+{type_name}\s+[0-9.]+\s+([0-9.]+)\s*$", Path(kit.magic_tech).read_text(), re.M)
     if found is None:
@@ -32,22 +26,45 @@ def thickness_um(kit, type_name="allm1"):
     return float(found.group(1))
 
 
-def gate_wire(kit, path, ratio, tie_um=0.0):
-    """The least gate with its metal 1 bar run on east as one rectangle, long enough for a metal 1
-    ratio of ratio (no other metal 1 is on the net), and with an n+ diffusion tie of tie_um square
-    under the far end where tie_um is given."""
+def _start(kit):
     layout = new_layout()
     rules = Rules(kit, layout)
     top = layout.create_cell(CELL)
     unit = mos_fingers(layout, kit, "nfet", FINGER_UM, LENGTH_UM, 1, tied=True, name="antenna_unit")
     at = place(top, unit, 0, 0)
+    label(top, rules, "m1", at.port("source"), "VSS")
+    return layout, rules, top, at
+
+
+def _region(layout, top, kit, name):
+    return db.Region(top.begin_shapes_rec(layout.layer(*kit.tech.layer(name)))).merged()
+
+
+def _write(layout, top, path):
+    top.flatten(True)
+    path = Path(path)
+    layout.write(str(path))
+    return path
+
+
+def _gate_strap(layout, top, kit, name, bar):
+    """The part of a layer of the gate strap, clear above the diffusion."""
+    middle = (_region(layout, top, kit, "diff").bbox().top + bar.bottom) // 2
+    above = db.Box(-10 ** 7, middle - middle % 5, 10 ** 7, 10 ** 7)
+    pieces = [polygon for polygon in (_region(layout, top, kit, name) & db.Region(above)).each()]
+    if not pieces:
+        raise SizerError(f"the case's gate strap has no {name}")
+    return max(pieces, key=lambda polygon: polygon.bbox().center().y).bbox()
+
+
+def gate_wire(kit, path, ratio, tie_um=0.0):
+    """The least gate with its metal 1 bar run on east as one rectangle, long enough for a metal 1
+    ratio of ratio, and with an n+ diffusion tie of tie_um square under the far end where given."""
+    layout, rules, top, at = _start(kit)
     bar = at.port("gate")
-    gate_um2 = FINGER_UM * LENGTH_UM
-    thickness = thickness_um(kit)
-    perimeter = ratio * gate_um2 / thickness
+    perimeter = ratio * GATE_UM2 / thickness_um(kit, "allm1")
     width = rules.up(rules.dbu(perimeter / 2) - bar.height())
     wire = rect(top, rules, "m1", db.Box(bar.left, bar.bottom, bar.left + width, bar.top))
-    label(top, rules, "m1", at.port("source"), "VSS")
     if tie_um:
         side = rules.up(rules.dbu(tie_um))
         right = wire.right - rules.dbu(1.0)
@@ -61,33 +78,48 @@ def gate_wire(kit, path, ratio, tie_um=0.0):
         contacts = cuts(top, rules, "mcon", li, mcon, mcon_space)
         rect(top, rules, "m1", db.Box(contacts.left - rules("m1.5"), bar.bottom, contacts.right + rules("m1.5"),
                                        contacts.top + rules("m1.5")))
-    top.flatten(True)
-    metal = db.Region(top.begin_shapes_rec(layout.layer(*kit.tech.layer("m1")))).merged()
-    on_gate = metal.interacting(db.Region(wire))
-    path = Path(path)
-    layout.write(str(path))
-    return Drawn(path, gate_um2, on_gate.perimeter() * layout.dbu, thickness)
+    metal = _region(layout, top, kit, "m1").interacting(db.Region(wire))
+    hand = metal.perimeter() * layout.dbu * thickness_um(kit, "allm1") / GATE_UM2
+    return Drawn(_write(layout, top, path), hand)
+
+
+def _strap_wire(kit, path, layer, height, length_um):
+    layout, rules, top, at = _start(kit)
+    strap = _gate_strap(layout, top, kit, layer, at.port("gate"))
+    bottom = strap.bottom if layer == "li" else strap.top - rules("poly.1a")
+    rect(top, rules, layer, db.Box(strap.left, bottom, strap.left + rules.dbu(length_um), strap.top))
+    drawn = _region(layout, top, kit, layer).interacting(db.Region(strap))
+    hand = drawn.perimeter() * layout.dbu * thickness_um(kit, height) / GATE_UM2
+    return Drawn(_write(layout, top, path), hand)
 
 
 def gate_li_wire(kit, path, length_um):
     """The least gate with an li wire of length_um run east from its gate strap."""
-    layout = new_layout()
-    rules = Rules(kit, layout)
-    top = layout.create_cell(CELL)
-    unit = mos_fingers(layout, kit, "nfet", FINGER_UM, LENGTH_UM, 1, tied=True, name="antenna_unit")
-    at = place(top, unit, 0, 0)
+    return _strap_wire(kit, path, "li", "allli", length_um)
+
+
+def gate_poly_wire(kit, path, length_um):
+    """The least gate with a poly wire of length_um run east from its poly strap."""
+    return _strap_wire(kit, path, "poly", "allpoly", length_um)
+
+
+def gate_contacts(kit, path, count):
+    """The least gate with its li strap run east into a pad that holds count mcons in one row,
+    and no metal 1 over them but the gate bar's own."""
+    layout, rules, top, at = _start(kit)
     bar = at.port("gate")
-    strap = [polygon.bbox() for polygon in db.Region(top.begin_shapes_rec(layout.layer(*kit.tech.layer("li")))).each()
-             if polygon.bbox().center().y > bar.bottom]
-    if not strap:
-        raise SizerError("the case's gate strap has no li")
-    li = max(strap, key=lambda box: box.center().y)
-    rect(top, rules, "li", db.Box(li.left, li.bottom, li.left + rules.dbu(length_um), li.top))
-    label(top, rules, "m1", at.port("source"), "VSS")
-    top.flatten(True)
-    path = Path(path)
-    layout.write(str(path))
-    return path
+    strap = _gate_strap(layout, top, kit, "li", bar)
+    mcon, space, _, _ = rules.cut("mcon")
+    pitch = mcon + space
+    left = bar.right + rules.dbu(1.0)
+    pad = rect(top, rules, "li", db.Box(strap.left, strap.bottom, left + count * pitch + rules.dbu(0.2), strap.top))
+    row = db.Box(left, pad.bottom, left + count * pitch - space, pad.top)
+    cuts(top, rules, "mcon", row, mcon, space)
+    rect(top, rules, "m1", row.enlarged(rules("m1.5"), rules("m1.4")))
+    contacts = _region(layout, top, kit, "mcon")
+    on_gate = contacts.interacting(_region(layout, top, kit, "li").interacting(db.Region(strap)))
+    hand = on_gate.area() * layout.dbu ** 2 / GATE_UM2
+    return Drawn(_write(layout, top, path), hand)
 
 
 def wire_alone(kit, path):
@@ -96,6 +128,4 @@ def wire_alone(kit, path):
     rules = Rules(kit, layout)
     top = layout.create_cell(CELL)
     rect(top, rules, "m1", db.Box(0, 0, rules.dbu(10.0), rules.dbu(0.5)))
-    path = Path(path)
-    layout.write(str(path))
-    return path
+    return _write(layout, top, path)

@@ -37,7 +37,7 @@ From `make build` on the commit of the sign-off run below:
 
 ## Antenna rules
 
-`make antenna`, also run by `make test`, holds every gate net of pd_buffer and predistorter to the kit's antenna rules ("Antenna check"). Only VREF (and FB in pd_buffer alone) reaches no diffusion, and its worst margin is 1.05, on its li contacts.
+`make antenna`, also run by `make test`, holds every gate net of pd_buffer and predistorter to the kit's antenna rules ("Antenna check"). No net breaks them, and the worst margin is 54.4, on the poly of the gates of M6.
 
 ## Guard ring check
 
