@@ -20,7 +20,7 @@ Step 3 is needed because Magic's own check leaves two rules out. It starts at th
 
 ## Results
 
-From `make antenna` on the commit of this note:
+From `make antenna` on f4ad221:
 
 | cell | nets without diffusion | worst margin |
 |---|---|---|
