@@ -26,23 +26,25 @@ def deck(header_path, netlist_path, diodes):
             ".endc\n.end\n")
 
 
-def _dc_terminals(fields):
-    """Indices of the terminals of one element that can carry DC, or None for an element unknown here."""
+def _branch(fields):
+    """The kind of one element and the indices of its terminals that can carry DC, or None for a kind unknown here."""
     letter = fields[0][0].lower()
     if letter == "r":
-        return [1, 2]
+        return "other", [1, 2]
     if letter == "c":
-        return []
+        return "other", []
     if letter != "x":
         return None
     model = next((k for k, field in enumerate(fields) if "=" in field), len(fields)) - 1
     name = fields[model].lower()
     if "cap_mim" in name:
-        return []
+        return "other", []
+    if "__res_high_po" in name:
+        return "rb", [1, 2]                # the body is the substrate, which carries no DC
     if "__res_" in name:
-        return [1, 2]                      # the body is the substrate, which carries no DC
+        return "other", [1, 2]
     if "fet_" in name:
-        return [1, 3]                      # drain and source; the gate and body carry no DC
+        return "mos", [1, 3]               # drain and source; the gate and body carry no DC
     return None
 
 
@@ -71,10 +73,10 @@ def probed(netlist_text):
         elif not fields or fields[0].startswith((".", "*")) or not on_anode or spice.DIODE_STATEMENT.match(statement):
             kept += lines[start:end]
         else:
-            terminals = _dc_terminals(fields)
-            if terminals is None:
+            branch = _branch(fields)
+            if branch is None:
                 raise SizerError(f"cannot tell whether {fields[0]} carries DC at the anode net {anode}")
-            kind = "rb" if "__res_high_po" in statement.lower() else "mos" if "fet_" in statement.lower() else "other"
+            kind, terminals = branch
             for k in (k for k in terminals if k in on_anode):
                 probes.append((f"Vprobe{len(probes) + 1}", f"{PROBE}{len(probes) + 1}", kind))
                 fields[k] = probes[-1][1]

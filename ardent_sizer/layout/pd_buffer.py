@@ -7,8 +7,8 @@ import klayout.db as db
 from ardent_sizer import buffer
 from ardent_sizer.errors import SizerError
 from ardent_sizer.layout.primitives import (
-    Rules, cuts, guard_ring, landing_least, mim_cap, mos_fingers, new_layout, place, rect, resistor_string,
-    source_drain_width, write_flat)
+    Rules, centred, cut_at, cuts, guard_ring, landing_least, mim_cap, mos_fingers, new_layout, place, rect,
+    resistor_string, source_drain_width, write_flat)
 
 TOP = "pd_buffer"
 UNIT_UM = 60.0          # widest row of fingers drawn as one unit; a wider device is split
@@ -144,27 +144,18 @@ class Geometry:
         self.track_pitch = self.track + rules.up(max(rules("m2.2"), self.m2_patch - self.track + rules("m2.2")))
 
 
-def _square(x, y, side):
-    half = side // 2
-    return db.Box(x - half, y - half, x - half + side, y - half + side)
-
-
-def _cut(cell, rules, layer, x, y, size):
-    rect(cell, rules, layer, _square(x, y, size))
-
-
 def _landing(cell, geometry, metal, x, y):
     """Vias from a bar on metal 1, 2, 3 or 4 at (x, y) to metal 3, drawing the patches between."""
     rules = geometry.rules
     if metal == "m1":
-        _cut(cell, rules, "via", x, y, geometry.via1[0])
-        rect(cell, rules, "m2", _square(x, y, geometry.m2_patch))
-        _cut(cell, rules, "via2", x, y, geometry.via2[0])
+        cut_at(cell, rules, "via", x, y)
+        rect(cell, rules, "m2", centred(x, y, geometry.m2_patch))
+        cut_at(cell, rules, "via2", x, y)
     elif metal == "m2":
-        _cut(cell, rules, "via2", x, y, geometry.via2[0])
+        cut_at(cell, rules, "via2", x, y)
     elif metal == "m4":
         # The metal 3 patch is drawn tall enough for m3.6.
-        _cut(cell, rules, "via3", x, y, geometry.via3[0])
+        cut_at(cell, rules, "via3", x, y)
         side = geometry.m3_patch
         height = max(side, rules.up(rules.dbu(rules.tech.rule("m3.6") / rules.um(side))) + rules.grid)
         rect(cell, rules, "m3", db.Box(x - side // 2, y - height // 2, x - side // 2 + side, y - height // 2 + height))
@@ -355,7 +346,7 @@ def draw(layout, plan, kit, currents, name=TOP):
     width = geometry.m3_width
     for riser in port_risers:
         _vertical(top, geometry, "m3", riser.x, tracks[riser.net] + geometry.track // 2, port_top)
-        _cut(top, rules, "via2", riser.x, tracks[riser.net] + geometry.track // 2, geometry.via2[0])
+        cut_at(top, rules, "via2", riser.x, tracks[riser.net] + geometry.track // 2)
         port_xs.setdefault(riser.net, []).append(riser.x)
     for port, xs in port_xs.items():
         bar = db.Box(min(xs) - width // 2, port_top - width, max(xs) - width // 2 + width, port_top)
@@ -371,7 +362,7 @@ def draw(layout, plan, kit, currents, name=TOP):
         else:
             _landing(top, geometry, metal, riser.x, y)
             _vertical(top, geometry, "m3", riser.x, y, track_y)
-        _cut(top, rules, "via2", riser.x, track_y, geometry.via2[0])
+        cut_at(top, rules, "via2", riser.x, track_y)
         spans.setdefault(riser.net, []).append(riser.x)
     for port, (_, box) in ports.items():
         spans.setdefault(port, []).append(box.center().x)

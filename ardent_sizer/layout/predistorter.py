@@ -2,17 +2,11 @@ import klayout.db as db
 
 from ardent_sizer.errors import SizerError
 from ardent_sizer.layout import pd_buffer, pd_network
-from ardent_sizer.layout.primitives import Rules, new_layout, rect, write_flat
+from ardent_sizer.layout.primitives import Rules, cut_at, new_layout, rect, write_flat
 
 TOP = "predistorter"
 GAP_UM = 6.0            # between the buffer's port risers and the network
 PLATE_REACH_UM = 3.0    # Cdec's plates reach this far east of the VSS riser
-
-
-def _via3(cell, rules, x, y):
-    size = rules.cut("via3")[0]
-    half = size // 2
-    rect(cell, rules, "via3", db.Box(x - half, y - half, x - half + size, y - half + size))
 
 
 def build(network_plan, buffer_plan, kit, currents, out_gds):
@@ -30,9 +24,9 @@ def build(network_plan, buffer_plan, kit, currents, out_gds):
     top.insert(db.CellInstArray(buffer.cell.cell_index(), db.Trans()))
 
     # NETWORK ABOVE THE PORT RISERS
-    risers = {port: box for port, (_, box) in buffer.ports.items()}
-    port_top = max(box.top for box in risers.values())
-    vss_x, bias_x, fb_x = (risers[port].center().x for port in ("VSS", "BIAS", "FB"))
+    bars = {port: box for port, (_, box) in buffer.ports.items()}
+    port_top = max(box.top for box in bars.values())
+    vss_x, bias_x, fb_x = (bars[port].center().x for port in ("VSS", "BIAS", "FB"))
     _, plate_top = network.plates["BIAS"]
     _, plate_bottom = network.plates["VSS"]
     dx = rules.down(vss_x + rules.dbu(PLATE_REACH_UM) - plate_top.right)
@@ -51,7 +45,7 @@ def build(network_plan, buffer_plan, kit, currents, out_gds):
     joined = buffer.risers["FB"] + buffer.risers["BIAS"]
     rect(top, rules, "m4", db.Box(min(joined) - half, land - half, max(joined) - half + width, land - half + width))
     for x in joined:
-        _via3(top, rules, x, land)
+        cut_at(top, rules, "via3", x, land)
 
     # VSS
     width = rules.up(max(rules("m3.1"), rules.cut("via2")[0] + 2 * rules("m3.4")))

@@ -157,6 +157,16 @@ def cuts(cell, rules, layer, region, size, space):
     return db.Box(xs[0], ys[0], xs[-1] + width, ys[-1] + height)
 
 
+def centred(x, y, side):
+    half = side // 2
+    return db.Box(x - half, y - half, x - half + side, y - half + side)
+
+
+def cut_at(cell, rules, layer, x, y):
+    """One cut of the layer's least size centred on (x, y)."""
+    return rect(cell, rules, layer, centred(x, y, rules.cut(layer)[0]))
+
+
 def via_stack_least(rules):
     """Smallest square that holds one cut of every via with its enclosures and meets each metal's area."""
     sizes = [rules.cut(via) for via in ("via", "via2", "via3")]
