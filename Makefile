@@ -6,7 +6,7 @@ export PYTHON
 
 SOURCES := $(wildcard ardent_sizer/*.py ardent_sizer/*/*.py)
 
-.PHONY: all tables size build signoff guard_ring antenna equation_one test pytest pending variants clean
+.PHONY: all tables size build signoff guard_ring antenna equation_one ripple test pytest pending variants clean
 
 all: signoff
 
@@ -69,6 +69,13 @@ antenna: | $(PYTHON)
 		--report $(BUILD)/antenna_pd_buffer.txt
 	$(PYTHON) -m ardent_sizer antenna $(KIT) $(BUILD)/predistorter.gds --cell predistorter \
 		--report $(BUILD)/antenna_predistorter.txt
+
+# SUPPLY RIPPLE
+# Outside CI: signoff extracts the top cell alone, and the sidebands predicted in sizes.json are
+# held against a .tran of that netlist at tt and ss_hot with VREF 1.5 V, two runs at once.
+ripple: build | $(PYTHON)
+	signoff run signoff/predistorter_$(KIT).toml --only pex
+	$(PYTHON) -m ardent_sizer ripple $(KIT) --check build/signoff/predistorter_$(KIT)/netlists/predistorter.spice
 
 # VARIANTS
 # Outside CI: the default specification and each one in tests/cases/variants, built and signed

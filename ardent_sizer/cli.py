@@ -2,6 +2,7 @@ import argparse
 import json
 import os
 import sys
+import time
 from dataclasses import asdict
 from pathlib import Path
 
@@ -43,7 +44,67 @@ def size(arguments):
     for point, figures in buffer["predicted"].items():
         print(f"predicted at {point}: DC loop gain {figures['dc_gain_db']:.1f} dB, phase margin "
               f"{figures['phase_margin_deg']:.1f} deg, {figures['supply_ma']:.3f} mA")
+    print_ripple(chosen["ripple"])
     print(f"wrote {folder / 'sizes.json'}")
+
+
+def print_ripple(record):
+    from ardent_sizer import ripple
+    from ardent_sizer.report import print_table
+
+    title, header, rows, worst = ripple.summary(record)
+    print_table(title, header, rows)
+    for line in worst:
+        print(line)
+
+
+def ripple(arguments):
+    from ardent_sizer import ripple as sidebands
+    from ardent_sizer.report import print_table
+
+    kit, spec, folder = _kit_and_spec(arguments)
+    path = folder / "sizes.json"
+    try:
+        record = json.loads(path.read_text())["ripple"]
+    except OSError:
+        raise SizerError(f"missing {path}; run 'ardent-sizer size {kit.name}' first") from None
+    except json.JSONDecodeError as error:
+        raise SizerError(f"{path}: not valid JSON ({error.msg}, line {error.lineno})") from None
+    except (KeyError, TypeError):
+        raise SizerError(f"{path}: no ripple prediction; run 'ardent-sizer size {kit.name}' again") from None
+    print_ripple(record)
+    if not arguments.check:
+        return
+
+    from ardent_sizer import sizing
+    limits = sizing.load_limits(f"signoff/predistorter_{kit.name}.limits.toml", "signoff/imd3_study.toml")
+    points = []
+    for text in arguments.points.split():
+        corner, _, vref = text.partition(":")
+        try:
+            points.append((corner, float(vref)))
+        except ValueError:
+            raise SizerError(f"--points: '{text}' is not CORNER:VREF") from None
+    if not points:
+        raise SizerError("--points names no point")
+    started = time.monotonic()
+    rows, held = sidebands.check(kit, limits.corners, record, arguments.check, folder / "ripple", points,
+                                 sizing.point_name, jobs=arguments.jobs)
+    table = []
+    for row in rows:
+        predicted, found = row["predicted"], row["found"]
+        table.append([row["point"], row["drive"], f"{predicted['psrr_db']:.2f}", f"{found['psrr_db']:.2f}",
+                      f"{predicted['db_per_v']:+.3f}", f"{found['db_per_v']:+.3f}",
+                      f"{predicted['sideband_dbc']:.2f}", f"{found['upper_dbc']:.2f}", f"{found['lower_dbc']:.2f}",
+                      f"{row['difference_db']:+.2f}", "yes" if row["agrees"] else "no", f"{row['seconds']:.0f}"])
+    print_table(f"Prediction against ngspice .tran of {arguments.check}, {record['ripple_v'] * 1e3:g} mV at 1 MHz",
+                ["point", "drive", "PSRR dB", "run", "dB/V", "run", "sideband dBc", "run upper", "run lower",
+                 "difference dB", "agrees", "s"], table)
+    print(f"ripple check took {time.monotonic() - started:.0f} s")
+    if not held:
+        raise SizerError(f"at -20 dBm the simulated sideband differs from the prediction by more than "
+                         f"{sidebands.AGREEMENT_DB:g} dB, or its slope against BIAS has the other sign")
+    print(f"ripple check: every -20 dBm run agrees with the prediction within {sidebands.AGREEMENT_DB:g} dB")
 
 
 def build(arguments):
@@ -280,6 +341,17 @@ def main(argv=None):
     command.add_argument("--load", action="append", default=[], metavar="NETLIST",
                          help="append a netlist of other cells, such as build/sky130/pd_network.spice")
     command.set_defaults(run=bench)
+
+    command = commands.add_parser(
+        "ripple", help="the predicted ripple sidebands from sizes.json, and optionally their check by ngspice .tran")
+    command.add_argument("kit")
+    command.add_argument("--spec", help="design specification (default spec/KIT.toml)")
+    command.add_argument("--out", help="build folder (default build/KIT)")
+    command.add_argument("--check", metavar="NETLIST", help="run benches/ripple.sp on this netlist of predistorter")
+    command.add_argument("--points", default="tt:1.5 ss_hot:1.5",
+                         help='corners and VREF of the check, in one argument (default "tt:1.5 ss_hot:1.5")')
+    command.add_argument("--jobs", type=_number(int), default=2, help="runs at once, one thread each (default 2)")
+    command.set_defaults(run=ripple)
 
     command = commands.add_parser(
         "lef", help="LEF abstract of a drawn block: a PIN under each port's label, the rest of its metal as OBS")

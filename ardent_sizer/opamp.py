@@ -256,11 +256,14 @@ def estimate(plan, condition):
 
 NODES = ("FB", "TAIL", "D1", "G3", "D2", "G6", "CZ", "BIAS", "A", "RFIN", "RFOUT")
 
+# The reference and the supply move under ripple on VDDA.
+SUPPLY_NODES = NODES + ("NB", "VDDA")
 
-def _admittance(plan, condition, estimate, frequency_hz):
-    """Nodal admittance matrix of pd_buffer loaded by pd_network, with VDDA, VREF and VSS at AC ground."""
-    index = {node: k for k, node in enumerate(NODES)}
-    size = len(NODES)
+
+def _admittance(plan, condition, estimate, frequency_hz, nodes=NODES):
+    """Nodal admittance matrix of pd_buffer loaded by pd_network, with the nodes not listed at AC ground."""
+    index = {node: k for k, node in enumerate(nodes)}
+    size = len(nodes)
     y = np.zeros((size, size), dtype=complex)
     s = 2j * math.pi * frequency_hz
 
@@ -338,6 +341,30 @@ def loop_gain(plan, condition, estimate, frequencies_hz=FREQUENCIES_HZ):
         ti = (1.0 - into_fb) / into_fb
         gains.append((tv * ti - 1.0) / (tv + ti + 2.0))
     return np.array(gains)
+
+
+def supply_transfer(plan, condition, estimate, frequencies_hz):
+    """v(BIAS)/v(VDDA) and v(A)/v(VDDA) at each frequency, with FB tied to BIAS as the top cell ties it."""
+    bias_gains, anode_gains = [], []
+    for frequency in frequencies_hz:
+        y, index = _admittance(plan, condition, estimate, frequency, SUPPLY_NODES)
+        size = y.shape[0]
+        fb, bias, supply = index["FB"], index["BIAS"], index["VDDA"]
+
+        # A zero-volt source from BIAS to FB, and a 1 V source on VDDA, each with its current as an unknown
+        matrix = np.zeros((size + 2, size + 2), dtype=complex)
+        matrix[:size, :size] = y
+        matrix[fb, size] -= 1.0
+        matrix[bias, size] += 1.0
+        matrix[size, fb], matrix[size, bias] = 1.0, -1.0
+        matrix[supply, size + 1] += 1.0
+        matrix[size + 1, supply] = 1.0
+        excitation = np.zeros(size + 2, dtype=complex)
+        excitation[size + 1] = 1.0
+        solved = np.linalg.solve(matrix, excitation)
+        bias_gains.append(solved[bias])
+        anode_gains.append(solved[index["A"]])
+    return np.array(bias_gains), np.array(anode_gains)
 
 
 @dataclass(frozen=True)

@@ -416,7 +416,9 @@ def size(spec, kit, folder, limits_path=None, study_path="signoff/imd3_study.tom
     judged = search(steps, spec.target_expansion_db, evaluator, limits)
     confirmation = confirm(kit, evaluator, judged, limits, Path(folder) / "sizing")
     chosen = record(steps, judged, confirmation)
-    chosen["buffer"] = opamp(spec, kit, evaluator, judged.choice, limits, folder)
+    conditions = buffer_conditions(spec, kit, evaluator, judged.choice, limits, folder)
+    plan, chosen["buffer"] = _opamp(conditions, kit, limits)
+    chosen["ripple"] = ripple_prediction(plan, conditions, evaluator, judged.choice)
     write_sizes(Path(folder) / "sizes.json", chosen)
     return chosen
 
@@ -453,9 +455,12 @@ def buffer_conditions(spec, kit, evaluator, choice, limits, folder):
 
 def opamp(spec, kit, evaluator, choice, limits, folder):
     """Size pd_buffer from the ss_hot tables and predict it at every corner and VREF."""
+    return _opamp(buffer_conditions(spec, kit, evaluator, choice, limits, folder), kit, limits)[1]
+
+
+def _opamp(conditions, kit, limits):
     from ardent_sizer import buffer, opamp as miller
 
-    conditions = buffer_conditions(spec, kit, evaluator, choice, limits, folder)
     some = next(iter(conditions.values()))
     target = miller.Target(dc_gain_db=limits.dc_gain.bound, phase_margin_deg=limits.phase_margin.bound + 10.0)
     plan = miller.design(conditions, target, kit.mos.finger_um, some.nfet.lengths_um)
@@ -472,4 +477,14 @@ def opamp(spec, kit, evaluator, choice, limits, folder):
             "load_ma": condition.load.quiescent_a * 1e3, "drive_ma": condition.load.drive_a * 1e3,
             "currents_ua": {device: value.current_a * 1e6 for device, value in result.devices.items()},
             "nodes_v": result.nodes, "warnings": result.warnings}
-    return {**buffer.plan_record(plan), "predicted": predicted}
+    return plan, {**buffer.plan_record(plan), "predicted": predicted}
+
+
+# SUPPLY RIPPLE
+
+def ripple_prediction(plan, conditions, evaluator, choice):
+    """The ripple sidebands of the sized block at every corner and VREF point."""
+    from ardent_sizer import ripple
+
+    networks = {point: evaluator.network(choice, *point) for point in conditions}
+    return ripple.prediction(plan, conditions, networks, point_name)

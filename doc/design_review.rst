@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work. The first review found the nine faults below, each with a failing case that its reviewer ran in ngspice, and the plan already carries their fixes. The second review found three cases by reading the plan alone. We ran the shortest simulation for the first, and the other two concern parts not built yet. A third review read the change of plan for the diode's series term and ran scratch decks on the ten-anode network, and its four faults are numbered 10 to 13 as in the plan's review. Further rows are faults found while building.
+The plan was reviewed twice before design work. The first review found the nine faults below, each with a failing case that its reviewer ran in ngspice, and the plan already carries their fixes. The second review found three cases by reading the plan alone. We ran the shortest simulation for the first, and the other two concern parts not built yet. A third review read the change of plan for the diode's series term and ran scratch decks on the ten-anode network, and its four faults are numbered 10 to 13 as in the plan's review. The review of the ripple, shared-sizer and views plan gave rows 14 to 17. Further rows are faults found while building.
 
 Every row names the test or run that covers it. A row that nothing covers yet points at its line in ``signoff/pending``, which CI prints.
 
@@ -123,6 +123,41 @@ Review of the diode series-term change
      - major
      - The comparison is run four ways on the signed-off network at tt and VREF = 1.5 V: pd2nw_05v5 as signed off, nine pnp_05v5_W3p40L3p40 units of the same emitter area, the same with the substrate resistance in their collectors, and the pnp with tf = 0, set by altermod on each unit's copy of the model without a copy of the card. What a difference would mean for the rows was written down before the runs. The difference stays a model uncertainty (row B2), and sign-off stays on pd2nw_05v5.
      - ``python3 studies/pnp_comparison/run.py`` and "Diode card against the vertical PNP card". Its ten-anode runs reproduce the review's losses (2.864, 8.970 and 3.093 dB) and expansions without transit time (1.390 and 1.499 dB). The pnp expansion is 6.248 dB against 6.16 dB, which moves with the step (5.80 dB at 5 ps), and 100 ohm in the collectors moved it by 0.13 dB, not 0.5 dB.
+
+Review of the ripple, shared-sizer and views plan
+-------------------------------------------------
+
+After the buffer landed on its schematic, one fresh reviewer read the plan's supply-ripple study, the shared op-amp sizer, the envelope model and the datasheet, and ran scratch decks on the sized SKY130 schematic. Its four faults are numbered 14 to 17 as in the plan's review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 14
+     - psrr_1mhz is 7.51 dB at ss_hot with VREF = 1.5 V and 7.63 dB at 0.9 V, where M6 has 0.81 V across it, so the voltage across M6 is not the cause. With M6's gate made to follow VDDA ideally it becomes 33.5 dB. A 70 pF capacitor from the gate of M6 to VDDA gives 6.5 dB and 25.6 deg of phase margin at ff_cold with VREF = 0.9 V.
+     - major
+     - The sizer's nodal model predicts the VDDA-to-BIAS transfer with the loop closed, and with it the ripple sidebands at 2.4 GHz, which ``ardent-sizer size`` prints and writes into ``sizes.json`` ("Supply ripple on SKY130"). The PSRR at 1 MHz follows the loop gain, |1 + T| at 1 MHz being 6.8 dB at ss_hot, 10.8 dB at tt and 14.5 dB at ff_cold. The gate capacitor stays a dead end, and the attempts at psrr_1mhz are the next step of the plan.
+     - RIPPLE_CHECK_RUN ``tests/test_ripple.py::test_supply_transfer_meets_the_psrr_bench`` holds the model's 1 MHz PSRR to the psrr bench within 0.5 dB in CI. The stretch row psrr_1mhz stays missed (6.97 dB at ss_hot after extraction, printed by ``signoff run``) until its recorded attempts, step 5 of the plan's order of work.
+   * - 15
+     - A resistor-fed reference gives the SG13G2 class-A source 99.3 uA at ss_hot and 161.8 uA at ff_cold (3.63 V, -40 C), so the 1.5 mA row caps the ss_hot diode current at about 0.86 mA.
+     - major
+     - The shared sizer will hold the total current at every corner and hand the network sizer a ceiling on the diode current.
+     - Not built yet: ``sizer:sizing:opamp`` in ``signoff/pending``.
+   * - 16
+     - The SKY130 top cell's AM/PM from -20 dBm to +10 dBm is +0.31 deg at tt with VREF = 1.5 V, so a Verilog-A model with no AM/PM passes a 0.5 deg test, and -20, 0 and +10 dBm are nodes of the table's grid.
+     - major
+     - The generator will unroll the tables into code, and the test will compare deviations between table points within 0.01 dB and 0.05 deg, with planted patches that reverse, zero or swap the AM/PM.
+     - Not built yet: ``views:*`` in ``signoff/pending``.
+   * - 17
+     - Applying the locked cubic to I and Q apart makes a two-tone envelope's IM3 and compression terms 4/3 too large (+2.5 dB), and the result turns with the carrier's phase.
+     - major
+     - The envelope equivalent of the cubic is y = x (a1 + 3/4 a3 |x|^2), checked once against the RF cubic's IMD3, and the two-tone comparison states the network's memory floor.
+     - Not built yet: ``study:imd3_two_tone`` in ``signoff/pending``.
 
 Found while building
 --------------------

@@ -25,6 +25,24 @@ def schematic_netlist(kit, spec_path, folder, sizes=REFERENCE):
     return schematic.netlist(sch, kit, folder / "pd_network.spice")
 
 
+def drawn_cells(kit, plan, folder):
+    """pd_network at the reference counts, pd_buffer of a plan and predistorter, netlisted by xschem into one folder."""
+    from ardent_sizer import buffer
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    schematic_netlist(kit, ROOT / "spec" / "sky130.toml", folder)
+    cells = buffer.schematic(plan, kit)
+    sch, _ = schematic.write_schematic(
+        cells, {instance.symbol: kit.xschem_lib / instance.symbol for instance in cells.instances}, folder)
+    schematic.netlist(sch, kit, folder / "pd_buffer.spice")
+    top = buffer.top_schematic()
+    sch, _ = schematic.write_schematic(top, {instance.symbol: folder / instance.symbol for instance in top.instances},
+                                       folder)
+    schematic.netlist(sch, kit, folder / "predistorter.spice", ("pd_network", "pd_buffer"))
+    return folder
+
+
 def corner_header(kit, corner_name, vref, path):
     """Model includes and parameters of one locked corner, as signoff's header gives them."""
     path = Path(path)

@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from conftest import CASES, REFERENCE, ROOT, corner_header, schematic_netlist
+from conftest import CASES, REFERENCE, ROOT, corner_header, drawn_cells, schematic_netlist
 from ardent_sizer import SizerError, buffer, schematic, spice
 from ardent_sizer.spec import load_spec
 
@@ -22,16 +22,7 @@ def plan():
 @pytest.fixture(scope="module")
 def netlists(kit, plan, tmp_path_factory):
     """pd_network, pd_buffer and predistorter written into one folder and netlisted by xschem."""
-    folder = tmp_path_factory.mktemp("cells")
-    schematic_netlist(kit, ROOT / "spec" / "sky130.toml", folder)
-    cells = buffer.schematic(plan, kit)
-    sch, _ = schematic.write_schematic(
-        cells, {instance.symbol: kit.xschem_lib / instance.symbol for instance in cells.instances}, folder)
-    schematic.netlist(sch, kit, folder / "pd_buffer.spice")
-    top = buffer.top_schematic()
-    sch, _ = schematic.write_schematic(top, {instance.symbol: folder / instance.symbol for instance in top.instances},
-                                       folder)
-    schematic.netlist(sch, kit, folder / "predistorter.spice", ("pd_network", "pd_buffer"))
+    folder = drawn_cells(kit, plan, tmp_path_factory.mktemp("cells"))
     return {name: (folder / f"{name}.spice").read_text() for name in ("pd_network", "pd_buffer", "predistorter")}
 
 
