@@ -5,7 +5,10 @@
 .param step = 10e-12            ; maximum time step and the saved grid
 .param ripple_hz = 1e6
 .param ripple = 10e-3           ; peak ripple on VDDA
-.param settle = {1/ripple_hz}   ; left out before the first window
+* Under the +10 dBm tone BIAS still recovers from the tone's start after 1 us, through the
+* level shift's bypass (RLS1 with CBYP1, about 2 us), which moved the sideband by 0.1 dB from one
+* window to the next, so 2 us are left out.
+.param settle = {2/ripple_hz}   ; left out before the first window
 .param window = {1/ripple_hz}   ; whole ripple and carrier periods
 .param windows = 2
 .param low_dbm = -20            ; available power of the 50 ohm source
