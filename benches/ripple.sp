@@ -5,9 +5,8 @@
 .param step = 10e-12            ; maximum time step and the saved grid
 .param ripple_hz = 1e6
 .param ripple = 10e-3           ; peak ripple on VDDA
-* Under the +10 dBm tone BIAS still recovers from the tone's start after 1 us, through the
-* level shift's bypass (RLS1 with CBYP1, about 2 us), which moved the sideband by 0.1 dB from one
-* window to the next, so 2 us are left out.
+* Under the +10 dBm tone the mean of BIAS still drifted after 1 us at tt with VREF = 0.9 V, and
+* the sideband moved by 0.1 dB from one window to the next, so 2 us are left out.
 .param settle = {2/ripple_hz}   ; left out before the first window
 .param window = {1/ripple_hz}   ; whole ripple and carrier periods
 .param windows = 2

@@ -142,7 +142,7 @@ After the buffer landed on its schematic, one fresh reviewer read the plan's sup
      - psrr_1mhz is 7.51 dB at ss_hot with VREF = 1.5 V and 7.63 dB at 0.9 V, where M6 has 0.81 V across it, so the voltage across M6 is not the cause. With M6's gate made to follow VDDA ideally it becomes 33.5 dB. A 70 pF capacitor from the gate of M6 to VDDA gives 6.5 dB and 25.6 deg of phase margin at ff_cold with VREF = 0.9 V.
      - major
      - The sizer's nodal model predicts the VDDA-to-BIAS transfer with the loop closed, and with it the ripple sidebands at 2.4 GHz, which ``ardent-sizer size`` prints and writes into ``sizes.json`` ("Supply ripple on SKY130"). The PSRR at 1 MHz follows the loop gain, |1 + T| at 1 MHz being 6.8 dB at ss_hot, 10.8 dB at tt and 14.5 dB at ff_cold. The gate capacitor stays a dead end, and the attempts at psrr_1mhz are the next step of the plan.
-     - RIPPLE_CHECK_RUN ``tests/test_ripple.py::test_supply_transfer_meets_the_psrr_bench`` holds the model's 1 MHz PSRR to the psrr bench within 0.5 dB in CI. The stretch row psrr_1mhz stays missed (6.97 dB at ss_hot after extraction, printed by ``signoff run``) until its recorded attempts, step 5 of the plan's order of work.
+     - ``make ripple KIT=sky130`` on 4774d71, in which the predicted sidebands at 1 MHz meet a .tran of the extracted top cell within 0.60 dB at tt and ss_hot with VREF = 1.5 V, the run's PSRR at 1 MHz being 10.97 dB and 6.96 dB ("Supply ripple on SKY130"). ``tests/test_ripple.py::test_supply_transfer_meets_the_psrr_bench`` holds the model's 1 MHz PSRR to the psrr bench within 0.5 dB in CI. The stretch row psrr_1mhz stays missed (6.97 dB at ss_hot after extraction, printed by ``signoff run``) until its recorded attempts, step 5 of the plan's order of work.
    * - 15
      - A resistor-fed reference gives the SG13G2 class-A source 99.3 uA at ss_hot and 161.8 uA at ff_cold (3.63 V, -40 C), so the 1.5 mA row caps the ss_hot diode current at about 0.86 mA.
      - major
