@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from ardent_sizer.errors import SizerError
-from ardent_sizer.layout.primitives import mim_side_um, segment_length_um
+from ardent_sizer.kits import mim_side_um, segment_length_um
 from ardent_sizer.schematic import Instance, Schematic
 
 PORTS = [("RFIN", "in"), ("RFOUT", "out"), ("BIAS", "in"), ("VSS", "inout")]

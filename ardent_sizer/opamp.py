@@ -6,32 +6,6 @@ import numpy as np
 from ardent_sizer import buffer, model
 from ardent_sizer.errors import SizerError
 
-# DESIGN CHOICES
-MIRROR_LENGTH_UM = 8.0          # the reference and every NMOS current source
-SINK_CURRENT_A = 2e-6           # one mirror finger, which is each level-shift sink, at ss_hot
-REFERENCE_FINGERS = 5
-OUTPUT_SINK_A = 80e-6
-OUTPUT_LENGTH_UM = 0.5
-OUTPUT_HEADROOM_V = 0.05        # M6's VSD above its saturation voltage at the largest drive
-DC_GAIN_MARGIN_DB = 3.0
-FIRST_STAGE_LEAST_DB = 40.0    # a floor only; the sum of both stages is what is held
-PHASE_MARGIN_TARGET_DEG = 65.0  # the row's 55 deg and 10 deg for what the model leaves out
-GAIN_MARGIN_LEAST_DB = 10.0
-BYPASS_RATIO = 3.0              # each bypass capacitor against the gate capacitance it drives
-
-# DRAWN STEPS
-SHORTEST_SEGMENT_UM = 2.0
-RESISTOR_SEGMENT_OHM = 30e3     # most per res_high_po segment
-MIM_SIDE_UM = 30.0
-MOST_CC_UNITS = 8
-TAIL_FINGERS = 8
-PAIR_GM_ID = (10.0, 12.0, 15.0, 18.0, 21.0)
-MOST_LOAD_FINGERS = 64
-LEVEL_SHIFTS_V = (0.40, 0.45, 0.50, 0.55, 0.60, 0.65)
-LEAST_FIRST_STAGE_LENGTH_UM = 2.0
-SATURATION_MARGIN_V = 0.05
-SINK_EARLY_V = 40.0             # Early voltage of a level-shift sink, whose resistor adds to it
-
 # SMALL-SIGNAL SWEEP
 FREQUENCIES_HZ = np.logspace(-1, 10, 441)
 
@@ -118,6 +92,7 @@ class Condition:
     mim_grow_um: float
     load: Load
     grid_um: float              # the kit's drawing grid, which a segment length keeps to
+    choices: object             # the kit's BufferChoices
 
     def ohms(self, resistor):
         return resistor.segments * self.resistor.ohms(resistor.width_um, resistor.segment_length_um, self.temp_c)
@@ -172,23 +147,26 @@ def _mirror_copy(table, reference, mos, vds, what):
     return _from_point(table, table.at_vgs(reference.vgs, mos.length_um, vds, 0.0), mos, vds, 0.0)
 
 
+def _reference(condition, mos, rref_ohm):
+    """MB, fed from VDDA through rref_ohm."""
+    c, vgs = condition, 0.6
+    for _ in range(60):
+        reference = _device(c.nfet, mos, (c.vdd - vgs) / rref_ohm, vgs, 0.0, "MB")
+        if abs(reference.vgs - vgs) < 1e-7:
+            break
+        vgs = 0.5 * (vgs + reference.vgs)
+    else:
+        raise SizerError(f"the reference's gate voltage does not settle at {c.name}, VREF {c.vref:g} V")
+    return _device(c.nfet, mos, (c.vdd - vgs) / rref_ohm, vgs, 0.0, "MB")
+
+
 def estimate(plan, condition):
     """DC operating point by table lookups, with BIAS at VREF as the closed loop holds it."""
     d, c = plan.devices, condition
     resistors = {name: c.ohms(resistor) for name, resistor in plan.resistors.items()}
     capacitors = {name: c.farads(capacitor) for name, capacitor in plan.capacitors.items()}
 
-    # REFERENCE
-    vgs = 0.6
-    for _ in range(60):
-        current = (c.vdd - vgs) / resistors["RREF"]
-        reference = _device(c.nfet, d["MB"], current, vgs, 0.0, "MB")
-        if abs(reference.vgs - vgs) < 1e-7:
-            break
-        vgs = 0.5 * (vgs + reference.vgs)
-    else:
-        raise SizerError(f"the reference's gate voltage does not settle at {c.name}, VREF {c.vref:g} V")
-    reference = _device(c.nfet, d["MB"], (c.vdd - vgs) / resistors["RREF"], vgs, 0.0, "MB")
+    reference = _reference(c, d["MB"], resistors["RREF"])
 
     # MIRRORED CURRENTS, VDS REFINED BY FIXED POINT
     nodes = {"NB": reference.vgs, "BIAS": c.vref, "TAIL": c.vref - 0.6, "G3": c.vdd - 1.0, "G6": c.vdd - 1.0}
@@ -407,11 +385,22 @@ def predict(plan, condition):
 
 def least(values):
     """The (key, value) with the lowest value; the first listed wins a tie."""
+    return _extreme(values, lambda value, chosen: value < chosen)
+
+
+def greatest(values):
+    """The (key, value) with the highest value; the first listed wins a tie."""
+    return _extreme(values, lambda value, chosen: value > chosen)
+
+
+def _extreme(values, better):
     if not values:
         raise SizerError("nothing to judge")
     chosen = None
     for key, value in values.items():
-        if chosen is None or value < chosen[1]:
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or value != value:
+            raise SizerError(f"{key}: {value!r} is not a number")
+        if chosen is None or better(value, chosen[1]):
             chosen = (key, value)
     return chosen
 
@@ -419,29 +408,38 @@ def least(values):
 @dataclass(frozen=True)
 class Target:
     dc_gain_db: float           # the row's limit
-    phase_margin_deg: float = PHASE_MARGIN_TARGET_DEG
-    first_stage_least_db: float = FIRST_STAGE_LEAST_DB
-    margin_db: float = DC_GAIN_MARGIN_DB
+    phase_margin_deg: float     # the row's limit and the choices' extra
+    first_stage_least_db: float
+    margin_db: float
+    current_a: float            # the current row's limit, held at every condition
+
+
+def target(choices, dc_gain_db, phase_margin_deg, current_a):
+    """The sizer's targets from the rows' limits and the kit's choices."""
+    return Target(dc_gain_db=dc_gain_db, phase_margin_deg=phase_margin_deg + choices.phase_margin_extra_deg,
+                  first_stage_least_db=choices.first_stage_least_db, margin_db=choices.dc_gain_margin_db,
+                  current_a=current_a)
 
 
 def _segments(condition, ohms):
     """A res_high_po string of ohms at the condition's corner, in equal segments.
 
-    The narrowest width whose segment is at least SHORTEST_SEGMENT_UM long is taken.
+    The narrowest width whose segment is at least the choices' shortest segment is taken.
     """
-    count = max(1, math.ceil(ohms / RESISTOR_SEGMENT_OHM))
+    choices = condition.choices
+    count = max(1, math.ceil(ohms / choices.resistor_segment_ohm))
     figures, temp = condition.resistor, condition.temp_c
     for width in condition.resistor_widths_um:
         short, long = figures.ohms(width, 1.0, temp), figures.ohms(width, 2.0, temp)
         length = 1.0 + (ohms / count - short) / (long - short)
-        if length >= SHORTEST_SEGMENT_UM:
+        if length >= choices.shortest_segment_um:
             steps = round(length / condition.grid_um)
             return buffer.Resistor(width, count, round(steps * condition.grid_um, 6))
     raise SizerError(f"a res_high_po segment of {ohms / count:.4g} ohm is too short to draw at any width")
 
 
 def _units(farads, condition):
-    unit = condition.farads(buffer.Capacitor(1, MIM_SIDE_UM))
+    unit = condition.farads(buffer.Capacitor(1, condition.choices.mim_side_um))
     return max(1, math.ceil(farads / unit - 1e-9))
 
 
@@ -458,14 +456,14 @@ def second_stage_db(result, condition):
 
 
 def _second_stage_db(condition, output, sink_fingers, finger_um):
-    c = condition
+    c, unit = condition, condition.choices.unit_current_a
     across = c.vdd - c.vref
-    sink = at_current(c.nfet, SINK_CURRENT_A / finger_um, MIRROR_LENGTH_UM, c.vref, 0.0, "M7")
-    drive = at_current(c.pfet, (c.load.quiescent_a + sink_fingers * SINK_CURRENT_A) / output.width_um,
+    sink = at_current(c.nfet, unit / finger_um, c.choices.mirror_length_um, c.vref, 0.0, "M7")
+    drive = at_current(c.pfet, (c.load.quiescent_a + sink_fingers * unit) / output.width_um,
                        output.length_um, across, 0.0, "M6")
-    current = c.load.quiescent_a + sink_fingers * SINK_CURRENT_A
+    current = c.load.quiescent_a + sink_fingers * unit
     network = 1.0 / (c.load.rb_ohm + 1.0 / c.load.diode_s)
-    conductance = (current * drive.gm_id / drive.gm_gds + sink_fingers * SINK_CURRENT_A * sink.gm_id / sink.gm_gds
+    conductance = (current * drive.gm_id / drive.gm_gds + sink_fingers * unit * sink.gm_id / sink.gm_gds
                    + network)
     return 20 * math.log10(current * drive.gm_id / conductance)
 
@@ -492,10 +490,10 @@ def first_stage(condition, half, sink, output_vsg, finger_um, lengths_um, need_d
     see one VDS. A supply step then moves both pair currents alike and the mirror cancels it,
     where a pair drain near its knee would leave the difference as offset.
     """
-    c = condition
+    c, choices = condition, condition.choices
     best, reached = None, -math.inf
     g6 = c.vdd - output_vsg
-    for level_shift in LEVEL_SHIFTS_V:
+    for level_shift in choices.level_shifts_v:
         d2 = g6 + level_shift
         for load_length in lengths_um:
             try:
@@ -504,12 +502,12 @@ def first_stage(condition, half, sink, output_vsg, finger_um, lengths_um, need_d
                 continue
             load_gm_id = load_point.gm_id
             load_fingers = _fingers(half + sink, load_point, finger_um)
-            if load_fingers > MOST_LOAD_FINGERS:
+            if load_fingers > choices.most_load_fingers:
                 continue
-            if c.vdd - d2 < load_point.vdsat_v + SATURATION_MARGIN_V:
+            if c.vdd - d2 < load_point.vdsat_v + choices.saturation_margin_v:
                 continue
             for pair_length in lengths_um:
-                for pair_gm_id in PAIR_GM_ID:
+                for pair_gm_id in choices.pair_gm_id:
                     try:
                         tail = c.vref - c.nfet.lookup(pair_gm_id, pair_length, 0.4, max(c.vref - 0.7, 0)).vgs
                         pair_point = c.nfet.lookup(pair_gm_id, pair_length, d2 - tail, tail)
@@ -517,11 +515,11 @@ def first_stage(condition, half, sink, output_vsg, finger_um, lengths_um, need_d
                         pair_point = c.nfet.lookup(pair_gm_id, pair_length, d2 - tail, tail)
                     except SizerError:
                         continue
-                    if d2 - tail < pair_point.vdsat_v + SATURATION_MARGIN_V:
+                    if d2 - tail < pair_point.vdsat_v + choices.saturation_margin_v:
                         continue
                     conductance = (pair_gm_id / pair_point.gm_gds
                                    + (half + sink) / half * load_gm_id / load_point.gm_gds
-                                   + sink / half / SINK_EARLY_V)
+                                   + sink / half / choices.sink_early_v)
                     gain = 20 * math.log10(pair_gm_id / conductance)
                     reached = max(reached, gain)
                     if gain < need_db:
@@ -547,6 +545,10 @@ def _checked(plan, predicted, target, sizing_corner):
     for (corner, vref), (result, _) in predicted.items():
         if result.warnings:
             raise SizerError(f"the sized buffer leaves a device out of saturation: {result.warnings[0]}")
+    (corner, vref), current = greatest({key: result.supply_a for key, (result, _) in predicted.items()})
+    if current > target.current_a:
+        raise SizerError(f"the sized block draws {current * 1e3:.3f} mA from VDDA at {corner}, VREF {vref:g} V, "
+                         f"over the {target.current_a * 1e3:g} mA row")
     (corner, vref), gain = least({key: loop.dc_gain_db for key, (_, loop) in predicted.items() if key[0] == sizing_corner})
     if gain < target.dc_gain_db + target.margin_db:
         raise SizerError(f"the sized buffer gives {gain:.2f} dB of loop gain at {corner}, VREF {vref:g} V, "
@@ -554,57 +556,91 @@ def _checked(plan, predicted, target, sizing_corner):
     return plan
 
 
-def design(conditions, target, finger_um, lengths_um, sizing_corner="ss_hot"):
-    """pd_buffer sized from the tables of sizing_corner, its compensation checked at every condition.
-
-    conditions maps (corner, vref) to a Condition. The headroom case is the sizing corner at
-    the highest VREF, where the output device has least voltage across it.
-    """
-    vrefs = sorted({vref for corner, vref in conditions if corner == sizing_corner})
+def _headroom(conditions):
+    """The choices' sizing corner at its highest VREF, where the output device has least voltage across it."""
+    choices = next(iter(conditions.values())).choices
+    vrefs = sorted({vref for corner, vref in conditions if corner == choices.sizing_corner})
     if not vrefs:
-        raise SizerError(f"no condition at the sizing corner {sizing_corner}")
-    headroom = conditions[(sizing_corner, vrefs[-1])]
-    nfet, pfet = headroom.nfet, headroom.pfet
+        raise SizerError(f"no condition at the sizing corner {choices.sizing_corner}")
+    return conditions[(choices.sizing_corner, vrefs[-1])], vrefs
 
-    def mirror(fingers):
-        return buffer.Mos("nfet", MIRROR_LENGTH_UM, finger_um, fingers)
 
-    # REFERENCE AND SINKS
+def _reference_design(headroom, finger_um):
+    """RREF's value, which sets one unit current per mirror finger at the sizing corner, and M7's fingers."""
+    choices = headroom.choices
     vgs = 0.6
     for _ in range(60):
-        point = at_current(nfet, SINK_CURRENT_A / finger_um, MIRROR_LENGTH_UM, vgs, 0.0, "mirror unit")
+        point = at_current(headroom.nfet, choices.unit_current_a / finger_um, choices.mirror_length_um, vgs, 0.0,
+                           "mirror unit")
         if abs(point.vgs - vgs) < 1e-7:
             break
         vgs = point.vgs
     else:
-        raise SizerError(f"the mirror unit's gate voltage does not settle at {sizing_corner}")
-    reference_ohm = (headroom.vdd - vgs) / (REFERENCE_FINGERS * SINK_CURRENT_A)
-    sink_fingers = round(OUTPUT_SINK_A / SINK_CURRENT_A)
-    half = TAIL_FINGERS * SINK_CURRENT_A / 2
+        raise SizerError(f"the mirror unit's gate voltage does not settle at {headroom.name}")
+    reference_ohm = (headroom.vdd - vgs) / (choices.reference_fingers * choices.unit_current_a)
+    return reference_ohm, round(choices.output_sink_a / choices.unit_current_a)
+
+
+def diode_ceiling(conditions, finger_um, current_a):
+    """The most quiescent diode current that the current row leaves the network, and where it is least.
+
+    M6 carries M7's current and the load, so the block draws the load besides MB's current
+    times the fingers of MB, M5, MS1, MS2 and M7, every one a copy of MB. The mirrors' VDS is
+    left out here, and the sized block is held to the row itself.
+    """
+    headroom, _ = _headroom(conditions)
+    choices = headroom.choices
+    reference_ohm, sink_fingers = _reference_design(headroom, finger_um)
+    rref = _segments(headroom, reference_ohm)
+    mos = buffer.Mos("nfet", choices.mirror_length_um, finger_um, choices.reference_fingers)
+    fingers = choices.reference_fingers + choices.tail_fingers + 2 + sink_fingers
+    overheads = {key: _reference(condition, mos, condition.ohms(rref)).current_a * fingers / choices.reference_fingers
+                 for key, condition in conditions.items()}
+    point, overhead = greatest(overheads)
+    return current_a - overhead, point
+
+
+def design(conditions, target, finger_um, lengths_um):
+    """pd_buffer sized from the tables of the choices' sizing corner, its compensation checked at every condition.
+
+    conditions maps (corner, vref) to a Condition. The headroom case is the sizing corner at
+    the highest VREF, where the output device has least voltage across it.
+    """
+    headroom, vrefs = _headroom(conditions)
+    choices = headroom.choices
+    sizing_corner, unit = choices.sizing_corner, choices.unit_current_a
+    pfet = headroom.pfet
+
+    def mirror(fingers):
+        return buffer.Mos("nfet", choices.mirror_length_um, finger_um, fingers)
+
+    reference_ohm, sink_fingers = _reference_design(headroom, finger_um)
+    half = choices.tail_fingers * unit / 2
 
     # OUTPUT STAGE
-    largest = headroom.load.drive_a + OUTPUT_SINK_A
+    largest = headroom.load.drive_a + choices.output_sink_a
     across = headroom.vdd - headroom.vref
-    low, high = pfet.gm_id_range(OUTPUT_LENGTH_UM, across)
-    output_gm_id = _bisect(lambda g: pfet.lookup(g, OUTPUT_LENGTH_UM, across).vdsat_v, low, high,
-                           across - OUTPUT_HEADROOM_V, rising=False, what="M6 saturation voltage")
-    output_point = pfet.lookup(output_gm_id, OUTPUT_LENGTH_UM, across)
-    output = buffer.Mos("pfet", OUTPUT_LENGTH_UM, finger_um, _fingers(largest, output_point, finger_um))
-    quiescent = at_current(pfet, (headroom.load.quiescent_a + OUTPUT_SINK_A) / output.width_um,
-                           OUTPUT_LENGTH_UM, across, 0.0, "M6")
+    length = choices.output_length_um
+    low, high = pfet.gm_id_range(length, across)
+    output_gm_id = _bisect(lambda g: pfet.lookup(g, length, across).vdsat_v, low, high,
+                           across - choices.output_headroom_v, rising=False, what="M6 saturation voltage")
+    output_point = pfet.lookup(output_gm_id, length, across)
+    output = buffer.Mos("pfet", length, finger_um, _fingers(largest, output_point, finger_um))
+    quiescent = at_current(pfet, (headroom.load.quiescent_a + choices.output_sink_a) / output.width_um,
+                           length, across, 0.0, "M6")
 
     # FIRST STAGE
     # The second stage is taken at the sizing corner's lowest gain of the VREF points.
-    lengths = [length for length in lengths_um if length >= LEAST_FIRST_STAGE_LENGTH_UM]
-    devices = {"MB": mirror(REFERENCE_FINGERS), "M5": mirror(TAIL_FINGERS), "MS1": mirror(1), "MS2": mirror(1),
-               "M6": output, "M7": mirror(sink_fingers)}
-    placeholder = {name: buffer.Capacitor(1, MIM_SIDE_UM) for name in buffer.CAPACITORS}
+    lengths = [length for length in lengths_um if length >= choices.least_first_stage_length_um]
+    devices = {"MB": mirror(choices.reference_fingers), "M5": mirror(choices.tail_fingers), "MS1": mirror(1),
+               "MS2": mirror(1), "M6": output, "M7": mirror(sink_fingers)}
+    placeholder = {name: buffer.Capacitor(1, choices.mim_side_um) for name in buffer.CAPACITORS}
     resistors = {"RREF": _segments(headroom, reference_ohm), "RZ": _segments(headroom, 3e3)}
     _, second = least({vref: _second_stage_db(conditions[(sizing_corner, vref)], output, sink_fingers, finger_um)
                        for vref in vrefs})
     need = max(target.first_stage_least_db, target.dc_gain_db + target.margin_db - second)
-    stage = first_stage(headroom, half, SINK_CURRENT_A, quiescent.vgs, finger_um, lengths, need)
-    level_shift = _segments(headroom, stage.level_shift_v / SINK_CURRENT_A)
+    stage = first_stage(headroom, half, unit, quiescent.vgs, finger_um, lengths, need)
+    level_shift = _segments(headroom, stage.level_shift_v / unit)
     devices.update(M1=stage.pair, M2=stage.pair, M3=stage.load, M4=stage.load)
     resistors.update(RLS1=level_shift, RLS2=level_shift)
     plan = buffer.Plan(devices, resistors, placeholder)
@@ -613,15 +649,15 @@ def design(conditions, target, finger_um, lengths_um, sizing_corner="ss_hot"):
         raise SizerError(f"the sized buffer leaves a device out of saturation: {result.warnings[0]}")
 
     # BYPASS
-    d = result.devices
-    capacitors = {"CBYP1": buffer.Capacitor(_units(BYPASS_RATIO * (d["M3"].cgg + d["M4"].cgg), headroom),
-                                            MIM_SIDE_UM),
-                  "CBYP2": buffer.Capacitor(_units(BYPASS_RATIO * d["M6"].cgg, headroom), MIM_SIDE_UM)}
+    d, side = result.devices, choices.mim_side_um
+    capacitors = {"CBYP1": buffer.Capacitor(_units(choices.bypass_ratio * (d["M3"].cgg + d["M4"].cgg), headroom),
+                                            side),
+                  "CBYP2": buffer.Capacitor(_units(choices.bypass_ratio * d["M6"].cgg, headroom), side)}
 
     # COMPENSATION
     # The nulling resistor puts the zero on the output pole, gm6 / (Cdec + Cc), for each Cc tried.
-    for cc_units in range(1, MOST_CC_UNITS + 1):
-        miller = buffer.Capacitor(cc_units, MIM_SIDE_UM)
+    for cc_units in range(1, choices.most_cc_units + 1):
+        miller = buffer.Capacitor(cc_units, side)
         rz = _segments(headroom, (1.0 + headroom.load.cdec_f / headroom.farads(miller)) / d["M6"].gm)
         candidate = buffer.Plan(plan.devices, {**plan.resistors, "RZ": rz}, {**capacitors, "CC": miller})
         try:
@@ -630,7 +666,7 @@ def design(conditions, target, finger_um, lengths_um, sizing_corner="ss_hot"):
             continue
         _, worst = least({key: loop.phase_margin_deg for key, (_, loop) in predicted.items()})
         _, least_gain_margin = least({key: loop.gain_margin_db for key, (_, loop) in predicted.items()})
-        if worst >= target.phase_margin_deg and least_gain_margin >= GAIN_MARGIN_LEAST_DB:
+        if worst >= target.phase_margin_deg and least_gain_margin >= choices.gain_margin_least_db:
             return _checked(candidate, predicted, target, sizing_corner)
-    raise SizerError(f"no Miller capacitor of up to {MOST_CC_UNITS} units holds {target.phase_margin_deg:g} deg "
-                     f"of phase margin and {GAIN_MARGIN_LEAST_DB:g} dB of gain margin at every corner")
+    raise SizerError(f"no Miller capacitor of up to {choices.most_cc_units} units holds {target.phase_margin_deg:g} "
+                     f"deg of phase margin and {choices.gain_margin_least_db:g} dB of gain margin at every corner")

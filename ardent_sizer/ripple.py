@@ -86,19 +86,6 @@ def point(plan, condition, network, ripple_v=RIPPLE_V, frequencies_hz=RIPPLE_HZ,
     return figures
 
 
-def greatest(values):
-    """The (key, value) with the highest value; the first listed wins a tie."""
-    if not values:
-        raise SizerError("nothing to judge")
-    chosen = None
-    for key, value in values.items():
-        if not isinstance(value, (int, float)) or isinstance(value, bool) or value != value:
-            raise SizerError(f"{key}: {value!r} is not a number")
-        if chosen is None or value > chosen[1]:
-            chosen = (key, value)
-    return chosen
-
-
 def worst(points):
     """The greatest sideband and its point, for each drive and ripple frequency."""
     if not points:
@@ -118,7 +105,7 @@ def worst(points):
                     values[name] = figures["sideband_dbc"][drive][frequency]
                 except (KeyError, TypeError):
                     raise SizerError(f"{name}: no sideband at {drive} and {frequency}") from None
-            name, value = greatest(values)
+            name, value = opamp.greatest(values)
             found[drive][frequency] = {"point": name, "sideband_dbc": value}
     return found
 

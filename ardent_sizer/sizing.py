@@ -46,6 +46,7 @@ class Limits:
     tone_spacing_hz: float
     dc_gain: Row | None = None
     phase_margin: Row | None = None
+    current: Row | None = None
 
 
 def _row(rows, name, where):
@@ -83,12 +84,16 @@ def load_limits(limits_path, study_path):
     low, high = study.get("tone_low_ghz"), study.get("tone_high_ghz")
     if not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in (low, high)) or not high > low:
         raise SizerError(f"{study_path}: tone_low_ghz and tone_high_ghz must be two rising numbers")
+    currents = [row for row in rows if row.get("name") == "bias_current"]
+    if currents and currents[0].get("unit") != "mA":
+        raise SizerError(f"{limits_path}: row bias_current is in '{currents[0].get('unit')}', not mA")
     return Limits(corners={c["name"]: c for c in corners},
                   loss=_row(rows, "insertion_loss", limits_path),
                   expansion=_row(rows, "gain_expansion", limits_path),
                   tone_spacing_hz=(high - low) * 1e9,
                   dc_gain=_row(rows, "buffer_dc_gain", limits_path),
-                  phase_margin=_row(rows, "phase_margin", limits_path))
+                  phase_margin=_row(rows, "phase_margin", limits_path),
+                  current=_row(rows, "bias_current", limits_path))
 
 
 # WORST CORNER
@@ -167,18 +172,20 @@ class Steps:
     max_cb_units: int
 
 
-def search(steps, target_db, evaluator, limits):
+def search(steps, target_db, evaluator, limits, diode_ceiling_a=None):
     """The drawable network that reaches target_db of expansion at its worst point with the largest loss margin.
 
     For each array and Cb the expansion falls and the loss falls as Rb grows, so the largest Rb
     that still reaches the target is the best of that pair, and it is found by bisection over
     the segment count. Margins within LOSS_RESOLUTION_DB of the largest count as equal, and
-    among them the smaller array, then the fewer Cb units, wins.
+    among them the smaller array, then the fewer Cb units, wins. Where the buffer hands down a
+    ceiling on the quiescent diode current, a network over it at any point is refused; the
+    largest Rb of a pair also draws the least current, so the pick alone is held to it.
     """
     if target_db < limits.expansion.bound:
         raise SizerError(f"the target expansion {target_db:g} dB lies below the row's "
                          f"{limits.expansion.bound:g} dB")
-    feasible, closest = [], None
+    feasible, closest, over = [], None, None
     for anode_count in range(1, steps.max_anodes + 1):
         for cb_units in range(1, steps.max_cb_units + 1):
             judged = {}
@@ -207,11 +214,20 @@ def search(steps, target_db, evaluator, limits):
                 if closest is None or _shortfall(candidate, target_db, limits) < _shortfall(closest, target_db, limits):
                     closest = candidate
             if pick.expansion_db >= target_db and limits.loss.margin(pick.loss_db) >= 0:
-                feasible.append(pick)
+                if diode_ceiling_a is None or _diode_current(pick.choice, evaluator, limits)[1] <= diode_ceiling_a:
+                    feasible.append(pick)
+                else:
+                    over = pick
     if not feasible:
         if closest is None:
             raise SizerError("no drawable network keeps Rb x 2Cb x tone spacing at or below "
                              f"{RECOVERY_LIMIT:g}")
+        if over is not None:
+            point, current = _diode_current(over.choice, evaluator, limits)
+            raise SizerError(
+                f"no drawable network reaches {target_db:g} dB of expansion within the buffer's ceiling of "
+                f"{diode_ceiling_a * 1e6:.1f} uA of quiescent diode current; {_describe(over)} reaches it and "
+                f"draws {current * 1e6:.1f} uA at {point_name(point)}")
         raise SizerError(
             f"no drawable network reaches {target_db:g} dB of expansion with the loss at or below "
             f"{limits.loss.bound:g} dB; the closest ({_describe(closest)}) gives {closest.expansion_db:.3f} dB "
@@ -219,6 +235,13 @@ def search(steps, target_db, evaluator, limits):
             f"{point_name(closest.loss_point)}")
     largest = max(limits.loss.margin(pick.loss_db) for pick in feasible)
     return next(pick for pick in feasible if limits.loss.margin(pick.loss_db) >= largest - LOSS_RESOLUTION_DB)
+
+
+def _diode_current(choice, evaluator, limits):
+    """(point, current) at the largest quiescent diode current over every corner and the loss row's VREF."""
+    currents = {(corner, vref): evaluator.quiescent_a(choice, corner, vref)
+                for corner in limits.corners for vref in limits.loss.vref}
+    return max(currents.items(), key=lambda item: item[1])
 
 
 def _recovery(choice, evaluator, limits):
@@ -306,9 +329,16 @@ class ModelEvaluator:
         return self.made[key]
 
     def loss(self, choice, corner, vref):
-        key = ("loss", choice, corner, vref)
+        return -self._small(choice, corner, vref).s21_db
+
+    def quiescent_a(self, choice, corner, vref):
+        """Diode current with no RF, which the buffer's M6 carries."""
+        return self._small(choice, corner, vref).diode_dc_a
+
+    def _small(self, choice, corner, vref):
+        key = ("small", choice, corner, vref)
         if key not in self.made:
-            self.made[key] = -model.solve(self.network(choice, corner, vref)).s21_db
+            self.made[key] = model.solve(self.network(choice, corner, vref))
         return self.made[key]
 
 
@@ -411,11 +441,18 @@ def size(spec, kit, folder, limits_path=None, study_path="signoff/imd3_study.tom
     An earlier sizes.json is removed first, so a failed run never leaves the build on old counts.
     """
     (Path(folder) / "sizes.json").unlink(missing_ok=True)
+    from ardent_sizer import opamp as miller
+
     limits, evaluator = model_of(spec, kit, limits_path, study_path)
     steps = evaluator.steps
-    judged = search(steps, spec.target_expansion_db, evaluator, limits)
+    bare = buffer_conditions(spec, kit, evaluator, None, limits, folder)
+    ceiling, ceiling_point = miller.diode_ceiling(bare, kit.mos.finger_um, limits.current.bound * 1e-3)
+    judged = search(steps, spec.target_expansion_db, evaluator, limits, ceiling)
     confirmation = confirm(kit, evaluator, judged, limits, Path(folder) / "sizing")
     chosen = record(steps, judged, confirmation)
+    point, current = _diode_current(judged.choice, evaluator, limits)
+    chosen["predicted"].update(diode_ma=current * 1e3, diode_point=point_name(point),
+                               diode_ceiling_ma=ceiling * 1e3, diode_ceiling_point=point_name(ceiling_point))
     conditions = buffer_conditions(spec, kit, evaluator, judged.choice, limits, folder)
     plan, chosen["buffer"] = _opamp(conditions, kit, limits)
     chosen["ripple"] = ripple_prediction(plan, conditions, evaluator, judged.choice)
@@ -433,23 +470,27 @@ def _tables(kit, corner_name, folder):
 
 
 def buffer_conditions(spec, kit, evaluator, choice, limits, folder):
-    """A Condition at every corner and VREF point, with the chosen network as load."""
+    """A Condition at every corner and VREF point, with the chosen network as load, or none where choice is None."""
     from ardent_sizer import opamp
     from ardent_sizer.network import drawn
 
-    cdec_side = drawn(spec, Sizes(choice.anode_count, choice.rb_segments, choice.cb_units), kit).cdec_side_um
+    if kit.buffer is None:
+        raise SizerError(f"{kit.name} has no choices for the bias buffer yet, so pd_buffer can't be sized")
+
+    cdec_side = drawn(spec, Sizes(1, 1, 1), kit).cdec_side_um
     conditions = {}
     for name, corner in limits.corners.items():
         tables = _tables(kit, name, folder)
         mim = kit.mim_at(corner.get("cap"))
         cdec = kit.cb_f(spec.network.cdec_units, cdec_side, corner)
         for vref in spec.vref_v:
-            load = opamp.network_load(evaluator.network(choice, name, vref), cdec)
+            load = None if choice is None else opamp.network_load(evaluator.network(choice, name, vref), cdec)
             conditions[(name, vref)] = opamp.Condition(
                 name=name, vdd=corner["vdd"], vref=vref, nfet=tables["nfet"], pfet=tables["pfet"],
                 resistor=kit.res_high_po_at(corner.get("res"), corner["process"]), temp_c=corner["temp"],
                 resistor_widths_um=kit.res_high_po_widths_um,
-                farad_per_um2=mim.farad_per_um2, mim_grow_um=mim.grow_um, load=load, grid_um=kit.tech.grid_um)
+                farad_per_um2=mim.farad_per_um2, mim_grow_um=mim.grow_um, load=load, grid_um=kit.tech.grid_um,
+                choices=kit.buffer)
     return conditions
 
 
@@ -462,7 +503,7 @@ def _opamp(conditions, kit, limits):
     from ardent_sizer import buffer, opamp as miller
 
     some = next(iter(conditions.values()))
-    target = miller.Target(dc_gain_db=limits.dc_gain.bound, phase_margin_deg=limits.phase_margin.bound + 10.0)
+    target = miller.target(kit.buffer, limits.dc_gain.bound, limits.phase_margin.bound, limits.current.bound * 1e-3)
     plan = miller.design(conditions, target, kit.mos.finger_um, some.nfet.lengths_um)
 
     predicted = {}

@@ -146,8 +146,8 @@ After the buffer landed on its schematic, one fresh reviewer read the plan's sup
    * - 15
      - A resistor-fed reference gives the SG13G2 class-A source 99.3 uA at ss_hot and 161.8 uA at ff_cold (3.63 V, -40 C), so the 1.5 mA row caps the ss_hot diode current at about 0.86 mA.
      - major
-     - The shared sizer will hold the total current at every corner and hand the network sizer a ceiling on the diode current.
-     - Not built yet: ``sizer:sizing:opamp`` in ``signoff/pending``.
+     - The op-amp sizer holds the block's quiescent current against the row at every corner and VREF point, and before the network is sized it hands the network sizer the rest of the row as a ceiling on the quiescent diode current (1.333 mA on SKY130, least at ff_cold). The SG13G2 class-A source, its reference and its ceiling on the +10 dBm current come with the SG13G2 buffer.
+     - ``tests/test_opamp.py::test_current_row_just_past_the_block_fails_the_sizer``, ``::test_diode_ceiling_leaves_the_row_less_the_sized_block``, ``tests/test_sizing.py::test_diode_ceiling_moves_the_pick_to_another_array`` and ``::test_diode_ceiling_under_every_network_that_reaches_the_target_fails``. The SG13G2 part stays open under ``sizer:sizing:opamp`` in ``signoff/pending``.
    * - 16
      - The SKY130 top cell's AM/PM from -20 dBm to +10 dBm is +0.31 deg at tt with VREF = 1.5 V, so a Verilog-A model with no AM/PM passes a 0.5 deg test, and -20, 0 and +10 dBm are nodes of the table's grid.
      - major

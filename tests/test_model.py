@@ -232,7 +232,7 @@ print cb_f
 def test_rb_and_cb_at_each_corner_meet_ngspice(kit, corner, tmp_path):
     # The resistor body at the corner goes to VSS, so its parasitic capacitance stays out of Cb.
     from conftest import corner_header
-    from ardent_sizer.layout.primitives import mim_side_um, segment_length_um
+    from ardent_sizer.kits import mim_side_um, segment_length_um
 
     length, side = segment_length_um(kit, 2000.0, 0.69), mim_side_um(kit, 1.85e-12)
     header = corner_header(kit, corner, 1.5, tmp_path / "header.spice")

@@ -8,11 +8,18 @@ import pytest
 
 from ardent_sizer import buffer, opamp, sizing
 from ardent_sizer.errors import SizerError
+from ardent_sizer.kits import sky130
 from ardent_sizer.spec import load_spec
 from conftest import LIMITS, ROOT
 
 STUDY = ROOT / "signoff" / "imd3_study.toml"
 CHOICE = sizing.Choice(anode_count=1, rb_segments=2, cb_units=5)
+BUFFER = sky130.BUFFER
+LENGTHS_UM = (0.5, 1.0, 2.0, 3.0, 4.0, 6.0, 8.0)
+
+
+def target(dc_gain_db, phase_margin_deg=55.0, current_a=1.5e-3):
+    return opamp.target(BUFFER, dc_gain_db, phase_margin_deg, current_a)
 
 
 @pytest.fixture(scope="module")
@@ -91,7 +98,7 @@ def test_sized_buffer_holds_its_targets_at_every_point(record):
     assert set(predicted) == {sizing.point_name((corner, vref)) for corner in ("tt", "ss_hot", "ff_cold")
                               for vref in (0.9, 1.5)}
     for figures in predicted.values():
-        assert figures["dc_gain_db"] >= 60 + opamp.DC_GAIN_MARGIN_DB
+        assert figures["dc_gain_db"] >= 60 + BUFFER.dc_gain_margin_db
         assert figures["phase_margin_deg"] >= 55 + 10
         assert figures["supply_ma"] < 1.5
         assert not figures["warnings"]
@@ -104,15 +111,15 @@ def test_output_device_sources_the_largest_drive_at_ss_hot(conditions, record):
     condition = conditions[("ss_hot", 1.5)]
     output = plan.devices["M6"]
     across = condition.vdd - condition.vref
-    largest = condition.load.drive_a + opamp.OUTPUT_SINK_A
+    largest = condition.load.drive_a + BUFFER.output_sink_a
     point = opamp.at_current(condition.pfet, largest / output.width_um, output.length_um, across)
-    assert point.vdsat_v <= across - opamp.OUTPUT_HEADROOM_V + 1e-3
+    assert point.vdsat_v <= across - BUFFER.output_headroom_v + 1e-3
 
 
 def test_first_stage_just_past_the_tables_fails(conditions):
     condition = conditions[("ss_hot", 1.5)]
-    half = opamp.TAIL_FINGERS * opamp.SINK_CURRENT_A / 2
-    arguments = (condition, half, opamp.SINK_CURRENT_A, 0.9, 4.0, [2.0, 3.0, 4.0, 6.0, 8.0])
+    half = BUFFER.tail_fingers * BUFFER.unit_current_a / 2
+    arguments = (condition, half, BUFFER.unit_current_a, 0.9, 4.0, [2.0, 3.0, 4.0, 6.0, 8.0])
     with pytest.raises(SizerError) as caught:
         opamp.first_stage(*arguments, 80.0)
     best = float(re.search(r"the best gives ([\d.]+) dB", str(caught.value)).group(1))
@@ -124,7 +131,7 @@ def test_first_stage_just_past_the_tables_fails(conditions):
 
 def test_gain_row_past_reach_fails_the_sizer(conditions):
     with pytest.raises(SizerError, match="no first stage in the ss_hot tables reaches"):
-        opamp.design(conditions, opamp.Target(dc_gain_db=80.0), 4.0, (0.5, 1.0, 2.0, 4.0, 8.0))
+        opamp.design(conditions, target(80.0), 4.0, (0.5, 1.0, 2.0, 4.0, 8.0))
 
 
 def test_missing_table_fails(kit, setting, sky130_tables, tmp_path):
@@ -159,14 +166,14 @@ def test_gain_margin_of_a_two_pole_loop_is_unbounded():
 @pytest.mark.parametrize("row_db", [60.9, 61.5])
 def test_gain_row_just_past_reach_fails_the_sizer(conditions, row_db):
     with pytest.raises(SizerError, match=rf"under the {row_db:g} dB row|no first stage in the ss_hot tables reaches"):
-        opamp.design(conditions, opamp.Target(dc_gain_db=row_db), 4.0, (0.5, 1.0, 2.0, 3.0, 4.0, 6.0, 8.0))
+        opamp.design(conditions, target(row_db), 4.0, (0.5, 1.0, 2.0, 3.0, 4.0, 6.0, 8.0))
 
 
 def test_a_vref_that_starves_the_tail_fails_the_sizer(kit, setting, sky130_tables):
     spec, limits, evaluator = setting
     low = sizing.buffer_conditions(replace(spec, vref_v=(0.8, 1.5)), kit, evaluator, CHOICE, limits, sky130_tables)
     with pytest.raises(SizerError, match="leaves a device out of saturation: M5"):
-        opamp.design(low, opamp.Target(dc_gain_db=60.0), 4.0, (0.5, 1.0, 2.0, 3.0, 4.0, 6.0, 8.0))
+        opamp.design(low, target(60.0), 4.0, (0.5, 1.0, 2.0, 3.0, 4.0, 6.0, 8.0))
 
 
 def test_resistor_widths_come_from_the_kit(kit):
@@ -185,3 +192,108 @@ def test_an_estimate_that_does_not_settle_fails(conditions, record, monkeypatch)
     monkeypatch.setattr(opamp, "_device", drifting)
     with pytest.raises(SizerError, match="reference's gate voltage does not settle at tt, VREF 1.5 V"):
         opamp.estimate(plan, conditions[("tt", 1.5)])
+
+
+# LEAST AND GREATEST
+
+@pytest.mark.parametrize("values, chosen", [({"a": 1.2, "b": 1.7}, ("b", 1.7)), ({"b": 1.7, "a": 1.2}, ("b", 1.7)),
+                                            ({"a": 1.7, "b": 1.7}, ("a", 1.7))])
+def test_greatest_picks_the_highest_in_either_order(values, chosen):
+    assert opamp.greatest(values) == chosen
+
+
+@pytest.mark.parametrize("values", [{"a": 1.0, "b": math.nan}, {"a": "1.0"}, {"a": True}])
+def test_least_and_greatest_of_a_garbled_value_fail(values):
+    for pick in (opamp.least, opamp.greatest):
+        with pytest.raises(SizerError, match="not a number"):
+            pick(values)
+
+
+# LIMITS THE SIZER HOLDS
+
+def designed(conditions, chosen=None, **changes):
+    if changes:
+        conditions = {key: replace(condition, choices=replace(BUFFER, **changes))
+                      for key, condition in conditions.items()}
+    return opamp.design(conditions, chosen or target(60.0), 4.0, LENGTHS_UM)
+
+
+def test_current_row_just_past_the_block_fails_the_sizer(conditions, record):
+    largest = max(figures["supply_ma"] for figures in record["predicted"].values()) * 1e-3
+    assert designed(conditions, target(60.0, current_a=largest * 1.001)) is not None
+    with pytest.raises(SizerError, match=r"draws 0\.\d+ mA from VDDA at ff_cold, VREF 1.5 V, over the"):
+        designed(conditions, target(60.0, current_a=largest * 0.999))
+
+
+def test_phase_margin_just_past_the_design_takes_more_miller_capacitance(conditions, record):
+    least_margin = min(figures["phase_margin_deg"] for figures in record["predicted"].values())
+    units = record["capacitors"]["CC"]["units"]
+    assert designed(conditions, target(60.0, least_margin - 10.0 - 0.01)).capacitors["CC"].units == units
+    try:
+        moved = designed(conditions, target(60.0, least_margin - 10.0 + 0.01)).capacitors["CC"].units
+    except SizerError as error:
+        assert "no Miller capacitor" in str(error)
+    else:
+        assert moved > units
+
+
+def test_gain_margin_just_past_the_design_takes_more_miller_capacitance(conditions, record):
+    least_margin = min(figures["gain_margin_db"] for figures in record["predicted"].values())
+    units = record["capacitors"]["CC"]["units"]
+    assert designed(conditions, gain_margin_least_db=least_margin - 0.01).capacitors["CC"].units == units
+    try:
+        moved = designed(conditions, gain_margin_least_db=least_margin + 0.01).capacitors["CC"].units
+    except SizerError as error:
+        assert "no Miller capacitor" in str(error)
+    else:
+        assert moved > units
+
+
+def test_saturation_margin_past_every_first_stage_fails_the_sizer(conditions):
+    with pytest.raises(SizerError, match="holds every device in saturation"):
+        designed(conditions, saturation_margin_v=0.6)
+
+
+def test_diode_ceiling_leaves_the_row_less_the_sized_block(kit, setting, sky130_tables, conditions, record):
+    spec, limits, evaluator = setting
+    bare = sizing.buffer_conditions(spec, kit, evaluator, None, limits, sky130_tables)
+    ceiling, point = opamp.diode_ceiling(bare, 4.0, 1.5e-3)
+    worst = record["predicted"][sizing.point_name(point)]
+    overhead = (worst["supply_ma"] - worst["load_ma"]) * 1e-3
+    assert 1.5e-3 - ceiling == pytest.approx(overhead, rel=0.03)
+
+
+# CHOICES
+
+@pytest.mark.parametrize("change, message", [
+    ({"pair": "xfet"}, "pair 'xfet'"),
+    ({"output": "push_pull"}, "output 'push_pull'"),
+    ({"pair": "pfet"}, "only an NMOS pair"),
+    ({"level_shift": False}, "only an NMOS pair"),
+    ({"unit_current_a": -2e-6}, "unit_current_a must be positive"),
+    ({"pair_gm_id": ()}, "pair_gm_id must be positive"),
+    ({"most_cc_units": None}, "most_cc_units must be positive"),
+    ({"sizing_corner": ""}, "no sizing corner"),
+])
+def test_garbled_choices_fail(change, message):
+    with pytest.raises(SizerError, match=message):
+        replace(BUFFER, **change)
+
+
+def test_a_kit_without_buffer_choices_cannot_size_the_buffer(setting, sky130_tables):
+    from ardent_sizer.kits import get_kit
+
+    spec, limits, evaluator = setting
+    with pytest.raises(SizerError, match="sg13g2 has no choices for the bias buffer"):
+        sizing.buffer_conditions(spec, get_kit("sg13g2"), evaluator, CHOICE, limits, sky130_tables)
+
+
+def test_the_sizer_does_not_import_the_layout():
+    import subprocess
+    import sys
+
+    code = ("import sys; import ardent_sizer.sizing, ardent_sizer.opamp, ardent_sizer.ripple; "
+            "print(sorted(m for m in sys.modules if 'layout' in m))")
+    done = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip() == "[]"

@@ -25,8 +25,8 @@ STEPS = Steps(anode_um=10.0, max_anodes=1, rb_segment_ohm=2000.0, max_rb_segment
 class Table:
     """An evaluator that looks figures up by (segments, corner, vref), so the search sees known values."""
 
-    def __init__(self, expansion, loss, steps=None, stretch=None):
-        self.expansion_table, self.loss_table = expansion, loss
+    def __init__(self, expansion, loss, steps=None, stretch=None, quiescent=None):
+        self.expansion_table, self.loss_table, self.quiescent_table = expansion, loss, quiescent
         self.steps, self.stretch = steps or STEPS, stretch or {}
 
     def recharge_s(self, choice, corner):
@@ -39,6 +39,9 @@ class Table:
 
     def loss(self, choice, corner, vref):
         return self.loss_table(choice, corner, vref)
+
+    def quiescent_a(self, choice, corner, vref):
+        return self.quiescent_table(choice, corner, vref)
 
 
 def by_corner(values):
@@ -92,6 +95,42 @@ def test_search_takes_the_largest_rb_that_reaches_the_target():
     best = search(STEPS, 0.7, table, LIMITS)
     assert best.choice == Choice(1, 2, 1)
     assert best.expansion_db == 0.9 and best.loss_db == 1.7
+
+
+# Quiescent diode current that falls as Rb grows, highest at ss_hot with VREF 1.5 V
+def quiescent(choice, corner, vref):
+    return 1e-3 / choice.rb_segments * (1.2 if corner == "ss_hot" else 1.0) * vref / 1.5
+
+
+def test_diode_ceiling_just_above_the_pick_keeps_it():
+    # The pick is the largest Rb that reaches 0.7 dB (three segments, 0.4 mA at ss_hot), which draws least.
+    table = Table(falling([1.2, 0.9, 0.75, 0.4]), falling([2.5, 1.7, 1.3, 1.0]), quiescent=quiescent)
+    assert search(STEPS, 0.7, table, LIMITS, 0.4001e-3).choice.rb_segments == 3
+
+
+def test_diode_ceiling_moves_the_pick_to_another_array():
+    # Two anodes would win on loss, but draw twice the current of one.
+    steps = replace(STEPS, max_anodes=2)
+    table = Table(falling([1.2, 0.9, 0.75, 0.4]),
+                  lambda choice, corner, vref: (1.7 if choice.anode_count == 1 else 1.2) + 0.1 * choice.rb_segments,
+                  steps=steps, quiescent=lambda choice, corner, vref: choice.anode_count * quiescent(choice, corner, vref))
+    assert search(steps, 0.7, table, LIMITS, 0.8001e-3).choice.anode_count == 2
+    assert search(steps, 0.7, table, LIMITS, 0.7999e-3).choice.anode_count == 1
+
+
+def test_diode_ceiling_under_every_network_that_reaches_the_target_fails():
+    table = Table(falling([1.2, 0.9, 0.75, 0.4]), falling([2.5, 1.7, 1.3, 1.0]), quiescent=quiescent)
+    with pytest.raises(SizerError, match=r"within the buffer's ceiling of 399\.9 uA.*draws 400\.0 uA at ss_hot at VREF 1\.5 V"):
+        search(STEPS, 0.7, table, LIMITS, 0.3999e-3)
+
+
+@pytest.mark.parametrize("order", [("ss_hot", "tt"), ("tt", "ss_hot")])
+def test_diode_current_is_the_greatest_in_either_order(order):
+    from ardent_sizer.sizing import _diode_current
+
+    limits = replace(LIMITS, corners={name: {} for name in order})
+    table = Table(falling([1, 1, 1, 1]), falling([1, 1, 1, 1]), quiescent=quiescent)
+    assert _diode_current(Choice(1, 2, 1), table, limits) == (("ss_hot", 1.5), pytest.approx(0.6e-3))
 
 
 def test_loss_just_past_the_limit_is_infeasible():
@@ -220,19 +259,26 @@ def test_sizes_are_written_whole(tmp_path):
 
 # SIZER ON THE KIT
 
-@pytest.fixture(scope="module")
-def kit():
-    from ardent_sizer.kits import get_kit
-    return get_kit("sky130")
+@pytest.fixture
+def build_folder(tmp_path, sky130_tables):
+    """An empty build folder but for the gm/ID tables, which the buffer's ceiling on the diode current needs first."""
+    (tmp_path / "gmid").symlink_to(sky130_tables / "gmid")
+    return tmp_path
 
 
-def test_infeasible_target_fails_and_writes_nothing(kit, spec, tmp_path):
+def test_infeasible_target_fails_and_writes_nothing(kit, spec, build_folder):
     with pytest.raises(SizerError, match="no drawable network reaches 3 dB of expansion"):
-        size(replace(spec, target_expansion_db=3.0), kit, tmp_path, LOCKED, STUDY)
+        size(replace(spec, target_expansion_db=3.0), kit, build_folder, LOCKED, STUDY)
+    assert [path.name for path in build_folder.iterdir()] == ["gmid"]
+
+
+def test_sizing_without_tables_fails_and_writes_nothing(kit, spec, tmp_path):
+    with pytest.raises(SizerError, match="missing gm/ID table"):
+        size(spec, kit, tmp_path, LOCKED, STUDY)
     assert list(tmp_path.iterdir()) == []
 
 
-def test_failed_confirmation_writes_no_sizes(kit, spec, tmp_path, monkeypatch):
+def test_failed_confirmation_writes_no_sizes(kit, spec, build_folder, monkeypatch):
     import ardent_sizer.sizing as sizing
 
     def no_bench(*arguments, **keywords):
@@ -240,8 +286,8 @@ def test_failed_confirmation_writes_no_sizes(kit, spec, tmp_path, monkeypatch):
 
     monkeypatch.setattr(sizing.spice, "run_bench", no_bench)
     with pytest.raises(SizerError, match="missing bench"):
-        size(spec, kit, tmp_path, LOCKED, STUDY)
-    assert not (tmp_path / "sizes.json").exists()
+        size(spec, kit, build_folder, LOCKED, STUDY)
+    assert not (build_folder / "sizes.json").exists()
 
 
 # CONFIRMATION
@@ -290,7 +336,8 @@ def test_model_phase_deviation_meets_ngspice_where_it_is_large(kit, spec, kit_li
     assert confirmed["phase_dev_deg"] == pytest.approx(phase, abs=0.5)
 
 
-def test_failed_size_removes_earlier_sizes(kit, spec, tmp_path):
+def test_failed_size_removes_earlier_sizes(kit, spec, build_folder):
+    tmp_path = build_folder
     old = sizes_file(tmp_path, spec)
     with pytest.raises(SizerError, match="no drawable network"):
         size(replace(spec, target_expansion_db=3.0), kit, tmp_path, LOCKED, STUDY)

@@ -31,6 +31,7 @@ class Sg13g2:
     """
     name = "sg13g2"
     mos = MOS
+    buffer = None                   # its choices come with the SG13G2 buffer
     series_term_rewrite = False     # dpantenna's series resistance is large and real, so it stays
 
     def __init__(self, root):

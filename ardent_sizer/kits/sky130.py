@@ -7,7 +7,7 @@ from pathlib import Path
 from ardent_sizer.diode import (Scope, card_branch, check_array, check_branches, corner_condition, place,
                                 read_library, spice_number)
 from ardent_sizer.errors import SizerError
-from ardent_sizer.kits import MosDevice, MosTable, mos_polarity, single_element
+from ardent_sizer.kits import BufferChoices, MosDevice, MosTable, mos_polarity, single_element
 
 DIODE = "sky130_fd_pr__diode_pd2nw_05v5"
 CAP_MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -42,6 +42,20 @@ MOS = MosTable(devices={"sky130_fd_pr__nfet_01v8": 1, "sky130_fd_pr__pfet_01v8":
                gate_step_v=0.01, drain_step_v=0.05, body_bias_v=1.0, body_step_v=0.25,
                figures={"gm": "gm", "gds": "gds", "cgg": "cgg", "vdsat": "vdsat", "cdg": "cdg"})
 MOS_CLASS = re.compile(r"_(\d\d)v(\d)$")       # 01v8 is a 1.8 V device
+
+# BIAS BUFFER
+# The input common mode reaches 1.5 V from a 1.71 V supply, so the pair is NMOS, and
+# pfet_01v8 needs 1.0 V to 1.27 V of source-gate voltage, so each pair drain is lifted above the
+# mirror gate that it drives. M6 sources the diode current on demand.
+BUFFER = BufferChoices(
+    pair="nfet", level_shift=True, output="sourcing",
+    mirror_length_um=8.0, unit_current_a=2e-6, reference_fingers=5, tail_fingers=8,
+    output_sink_a=80e-6, output_length_um=0.5, output_headroom_v=0.05,
+    pair_gm_id=(10.0, 12.0, 15.0, 18.0, 21.0), level_shifts_v=(0.40, 0.45, 0.50, 0.55, 0.60, 0.65),
+    least_first_stage_length_um=2.0, most_load_fingers=64, saturation_margin_v=0.05, sink_early_v=40.0,
+    bypass_ratio=3.0, dc_gain_margin_db=3.0, first_stage_least_db=40.0, phase_margin_extra_deg=10.0,
+    gain_margin_least_db=10.0, resistor_segment_ohm=30e3, shortest_segment_um=2.0, mim_side_um=30.0,
+    most_cc_units=8, sizing_corner="ss_hot")
 
 
 def _need(path, what):
@@ -446,6 +460,7 @@ def check_finger(subckt, model, finger_um):
 class Sky130:
     name = "sky130"
     mos = MOS
+    buffer = BUFFER
     series_term_rewrite = True      # the project runner places every pd2nw_05v5 with rs_int = 0
     lef_metals = LEF_METALS
     antenna_stages = ANTENNA_STAGES

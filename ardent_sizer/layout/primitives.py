@@ -6,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ardent_sizer.errors import SizerError
+from ardent_sizer.kits import segment_length_um
 from ardent_sizer.kits.sky130 import CAP_MIM, DIODE, RES_HIGH_PO
 
 DBU_UM = 0.001
@@ -312,13 +313,6 @@ def res_high_po_device(kit, width_um):
     return devices[round(width_um, 3)]
 
 
-def segment_length_um(kit, ohms, width_um):
-    """Drawn length (the poly_rs length, Magic's l) of one res_high_po segment for its target ohms."""
-    length = kit.res_high_po.length(ohms, width_um)
-    grid = kit.tech.grid_um
-    return round(round(length / grid) * grid, 6)
-
-
 def resistor_string(layout, kit, total_ohm, segments, width_um, name="pd_rb", length_um=None):
     """res_high_po segments standing side by side, joined head to head in metal 1 as a meander.
 
@@ -389,14 +383,6 @@ def resistor_string(layout, kit, total_ohm, segments, width_um, name="pd_rb", le
 
 
 # MIM CAPACITOR
-
-def mim_side_um(kit, farads):
-    """Side of a square MIM unit of the given capacitance, floored to the grid."""
-    mim = kit.mim
-    side = math.sqrt(farads / mim.farad_per_um2) - mim.grow_um
-    grid = kit.tech.grid_um
-    return round(math.floor(side / grid + 1e-6) * grid, 6)
-
 
 def mim_cap(layout, kit, side_um, units, columns=None, landing="west", landing_um=2.0, name="pd_mim"):
     """Square MIM units on one metal 3 bottom plate, each with a via3 array up to one metal 4 top plate.

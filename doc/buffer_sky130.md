@@ -24,14 +24,14 @@ The mirror is sized for the source-gate voltage of M6, so D1 and D2 sit at the s
 
 ## Sizing
 
-`ardent-sizer size sky130` sizes pd_buffer after the network, from the gm/ID tables of `ardent-sizer gmid sky130` (`make tables`). The steps are:
+`ardent-sizer size sky130` sizes pd_buffer from the gm/ID tables of `ardent-sizer gmid sky130` (`make tables`). The kit's choices for the buffer (the pair's polarity, the level shifts, the output stage, the lengths, currents, margins and drawn steps below) are data beside the kit table (`BUFFER` in `ardent_sizer/kits/sky130.py`), and the op-amp sizer reads them. The reference is sized first, before the network, so that the network sizer gets a ceiling on the quiescent diode current from the bias_current row. The steps are:
 
 1. Every NMOS current source is L = 8 um, and one finger carries 2 uA at ss_hot. RREF sets 10 uA at ss_hot.
 2. M6 is L = 0.5 um, and its width makes its saturation voltage 50 mV under the 0.21 V across it at ss_hot with VREF = 1.5 V, while it sources the network's +10 dBm current (0.38 mA, from the paper's model) and the 80 uA of M7.
 3. The second stage's gain is taken from the tables at ss_hot (20 dB at both VREF points). The first stage must make up the rest of 63 dB, which is the gain row's 60 dB with 3 dB of margin. The sizer tries level shifts of 0.4 V to 0.65 V and lengths of 2 um to 8 um for the pair and the mirror, holds every device 50 mV above its saturation voltage, and keeps the least gate area that reaches the gain.
 4. CBYP1 and CBYP2 are three times the gate capacitance that each drives.
 5. CC grows by units of 30 um MIM until the small-signal model holds 65 deg of phase margin and 10 dB of gain margin at every corner and both VREF points. RZ puts the zero on the output pole, gm6 / (Cdec + CC).
-6. Before it writes `sizes.json`, the sizer checks every device against its saturation voltage at every corner and VREF point, and the least loop gain at ss_hot against the row and its margin.
+6. Before it writes `sizes.json`, the sizer checks every device against its saturation voltage at every corner and VREF point, the least loop gain at ss_hot against the row and its margin, and the block's quiescent current against the 1.5 mA row at every corner and VREF point.
 
 The small-signal model is a nodal analysis of pd_buffer with pd_network and Cdec as load, with gm, gds, gmb, cgg and the drain-gate transcapacitance of each device from the tables at the operating point that the sizer estimates. It opens the loop where the bench does and combines voltage and current injection as the bench's Tian probe does.
 
@@ -76,6 +76,8 @@ From the same run, in one .op of predistorter at ss_hot, VREF = 1.5 V, with no R
 | total from VDDA | 316.2 |
 
 The row's limit is 1.5 mA. At +10 dBm the network draws about 0.38 mA from BIAS, which M6 sources with M7 still conducting.
+
+Every current source but M6 copies MB, so the block draws MB's current times the fingers of MB, M5, MS1, MS2 and M7 besides the network's own current, which M6 carries. Before the network is sized, the sizer takes that copy at every corner with RREF drawn at the corner's resistance, and hands the network sizer the rest of the row as a ceiling on the quiescent diode current: 1.333 mA, least at ff_cold, where the reference runs fastest. The chosen network draws at most 0.205 mA (ss_hot, VREF 1.5 V). Both figures are in `sizes.json` under `predicted` (`ardent-sizer size sky130` on CEILING_COMMIT). The ceiling leaves out the mirrors' VDS, so the sized block is held to the row itself as well.
 
 ## Predicted against ngspice
 
