@@ -77,7 +77,7 @@ From the same run, in one .op of predistorter at ss_hot, VREF = 1.5 V, with no R
 
 The row's limit is 1.5 mA. At +10 dBm the network draws about 0.38 mA from BIAS, which M6 sources with M7 still conducting.
 
-Every current source but M6 copies MB, so the block draws MB's current times the fingers of MB, M5, MS1, MS2 and M7 besides the network's own current, which M6 carries. Before the network is sized, the sizer takes that copy at every corner with RREF drawn at the corner's resistance, and hands the network sizer the rest of the row as a ceiling on the quiescent diode current: 1.333 mA, least at ff_cold, where the reference runs fastest. The chosen network draws at most 0.205 mA (ss_hot, VREF 1.5 V). Both figures are in `sizes.json` under `predicted` (`ardent-sizer size sky130` on CEILING_COMMIT). The ceiling leaves out the mirrors' VDS, so the sized block is held to the row itself as well.
+Every current source but M6 copies MB, so the block draws MB's current times the fingers of MB, M5, MS1, MS2 and M7 besides the network's own current, which M6 carries. Before the network is sized, the sizer takes that copy at every corner with RREF drawn at the corner's resistance, and hands the network sizer the rest of the row as a ceiling on the quiescent diode current: 1.333 mA, least at ff_cold, where the reference runs fastest. The chosen network draws at most 0.205 mA (ss_hot, VREF 1.5 V). Both figures are in `sizes.json` under `predicted` (`ardent-sizer size sky130` on e0f63e1). The ceiling leaves out the mirrors' VDS, so the sized block is held to the row itself as well.
 
 ## Predicted against ngspice
 
