@@ -34,6 +34,40 @@ CAPACITORS = {                                      # top plate, bottom plate
     "CBYP2": ("D2", "G6"),
     "CC": ("CZ", "BIAS"),
 }
+LEVEL_SHIFT = {"MS1", "MS2", "RLS1", "RLS2", "CBYP1", "CBYP2"}
+
+
+@dataclass(frozen=True)
+class Topology:
+    mos: dict
+    resistors: dict
+    capacitors: dict
+
+
+def topology(pair="nfet", level_shift=True):
+    """pd_buffer's devices and their nets for a pair polarity.
+
+    A PMOS pair is the mirror image of the NMOS pair above: every MOS takes the other polarity
+    and VDDA and VSS trade places. Without the level shift the pair drains drive the mirror
+    gates directly, so G3 is D1 and G6 is D2.
+    """
+    if pair not in ("nfet", "pfet"):
+        raise SizerError(f"unknown pair polarity '{pair}'")
+    nets = {}
+    if pair == "pfet":
+        nets.update(VDDA="VSS", VSS="VDDA")
+    if not level_shift:
+        nets.update(G3="D1", G6="D2")
+    kinds = {"nfet": "pfet", "pfet": "nfet"} if pair == "pfet" else {}
+
+    def kept(table):
+        return {name: entry for name, entry in table.items() if level_shift or name not in LEVEL_SHIFT}
+
+    mos = {name: (kinds.get(kind, kind), *(nets.get(net, net) for net in terminals))
+           for name, (kind, *terminals) in kept(MOS).items()}
+    resistors = {name: tuple(nets.get(net, net) for net in ends) for name, ends in kept(RESISTORS).items()}
+    capacitors = {name: tuple(nets.get(net, net) for net in plates) for name, plates in kept(CAPACITORS).items()}
+    return Topology(mos, resistors, capacitors)
 
 
 @dataclass(frozen=True)

@@ -35,8 +35,8 @@ def size(arguments):
           f"at {predicted['expansion_point']}")
     print(f"ngspice .tran at {confirmed['point']}: expansion {confirmed['expansion_db']:.3f} dB, "
           f"phase deviation {confirmed['phase_dev_deg']:+.3f} deg")
-    print(f"quiescent diode current {predicted['diode_ma']:.3f} mA at {predicted['diode_point']}, under the "
-          f"buffer's ceiling of {predicted['diode_ceiling_ma']:.3f} mA at {predicted['diode_ceiling_point']}")
+    print(f"diode current {predicted['diode_drive']} {predicted['diode_ma']:.3f} mA at {predicted['diode_point']}, "
+          f"under the buffer's ceiling of {predicted['diode_ceiling_ma']:.3f} mA at {predicted['diode_ceiling_point']}")
     buffer = chosen["buffer"]
     devices = buffer["devices"]
     print(f"sized pd_buffer: pair {devices['M1']['fingers']} x {devices['M1']['finger_um']:g}/{devices['M1']['length_um']:g} um, "

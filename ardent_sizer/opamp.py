@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -160,9 +160,34 @@ def _reference(condition, mos, rref_ohm):
     return _device(c.nfet, mos, (c.vdd - vgs) / rref_ohm, vgs, 0.0, "MB")
 
 
+def _railed(condition):
+    """The condition seen from the input pair's rail.
+
+    For a PMOS pair every voltage becomes a height under VDDA, and the tables trade places, so
+    that nfet holds the pair's polarity and pfet the mirror's, as they do for an NMOS pair.
+    """
+    if condition.choices.pair == "nfet":
+        return condition
+    return replace(condition, nfet=condition.pfet, pfet=condition.nfet, vref=condition.vdd - condition.vref)
+
+
+def _output_current(choices, load_a, sink_a, where):
+    """M6's current: M7's and the load's where M6 sources the load, M7's less the load's where M7 is a class-A source."""
+    if choices.output == "sourcing":
+        return load_a + sink_a
+    if sink_a <= load_a:
+        raise SizerError(f"M7 carries {sink_a * 1e6:.1f} uA, no more than the load's {load_a * 1e6:.1f} uA at {where}")
+    return sink_a - load_a
+
+
 def estimate(plan, condition):
-    """DC operating point by table lookups, with BIAS at VREF as the closed loop holds it."""
-    d, c = plan.devices, condition
+    """DC operating point by table lookups, with BIAS at VREF as the closed loop holds it.
+
+    The arithmetic runs from the pair's rail (see _railed), and the nodes are given as voltages.
+    """
+    d, c = plan.devices, _railed(condition)
+    where = f"{c.name}, VREF {condition.vref:g} V"
+    shifted = c.choices.level_shift
     resistors = {name: c.ohms(resistor) for name, resistor in plan.resistors.items()}
     capacitors = {name: c.farads(capacitor) for name, capacitor in plan.capacitors.items()}
 
@@ -170,11 +195,15 @@ def estimate(plan, condition):
 
     # MIRRORED CURRENTS, VDS REFINED BY FIXED POINT
     nodes = {"NB": reference.vgs, "BIAS": c.vref, "TAIL": c.vref - 0.6, "G3": c.vdd - 1.0, "G6": c.vdd - 1.0}
-    devices = {}
+    devices, sinks, shifts = {}, {}, {"RLS1": 0.0, "RLS2": 0.0}
     for _ in range(40):
         tail = _mirror_copy(c.nfet, reference, d["M5"], max(nodes["TAIL"], 0.05), "M5")
-        sink1 = _mirror_copy(c.nfet, reference, d["MS1"], max(nodes["G3"], 0.05), "MS1")
-        sink2 = _mirror_copy(c.nfet, reference, d["MS2"], max(nodes["G6"], 0.05), "MS2")
+        if shifted:
+            sinks = {"MS1": _mirror_copy(c.nfet, reference, d["MS1"], max(nodes["G3"], 0.05), "MS1"),
+                     "MS2": _mirror_copy(c.nfet, reference, d["MS2"], max(nodes["G6"], 0.05), "MS2")}
+            shifts = {"RLS1": resistors["RLS1"], "RLS2": resistors["RLS2"]}
+        sink1 = sinks["MS1"].current_a if shifted else 0.0
+        sink2 = sinks["MS2"].current_a if shifted else 0.0
         sink7 = _mirror_copy(c.nfet, reference, d["M7"], c.vref, "M7")
         half = tail.current_a / 2
 
@@ -187,21 +216,21 @@ def estimate(plan, condition):
         # MIRROR
         vsg3 = 1.0
         for _ in range(40):
-            vsd3 = max(vsg3 - sink1.current_a * resistors["RLS1"], 0.05)
-            mirror = _device(c.pfet, d["M3"], half + sink1.current_a, vsd3, 0.0, "M3")
+            vsd3 = max(vsg3 - sink1 * shifts["RLS1"], 0.05)
+            mirror = _device(c.pfet, d["M3"], half + sink1, vsd3, 0.0, "M3")
             if abs(mirror.vgs - vsg3) < 1e-7:
                 break
             vsg3 = mirror.vgs
         else:
-            raise SizerError(f"the mirror's gate voltage does not settle at {c.name}, VREF {c.vref:g} V")
+            raise SizerError(f"the mirror's gate voltage does not settle at {where}")
         g3 = c.vdd - mirror.vgs
-        d1 = g3 + sink1.current_a * resistors["RLS1"]
+        d1 = g3 + sink1 * shifts["RLS1"]
 
         # OUTPUT
-        output_current = c.load.quiescent_a + sink7.current_a
+        output_current = _output_current(c.choices, c.load.quiescent_a, sink7.current_a, where)
         output = _device(c.pfet, d["M6"], output_current, c.vdd - c.vref, 0.0, "M6")
         g6 = c.vdd - output.vgs
-        d2 = g6 + sink2.current_a * resistors["RLS2"]
+        d2 = g6 + sink2 * shifts["RLS2"]
 
         moved = max(abs(tail_v - nodes["TAIL"]), abs(g3 - nodes["G3"]), abs(g6 - nodes["G6"]),
                     abs(d1 - nodes.get("D1", 0.0)))
@@ -209,24 +238,28 @@ def estimate(plan, condition):
         if moved < 1e-6:
             break
     else:
-        raise SizerError(f"the operating point estimate does not settle at {c.name}, VREF {c.vref:g} V")
+        raise SizerError(f"the operating point estimate does not settle at {where}")
 
     devices["MB"] = reference
     devices["M5"] = tail
-    devices["MS1"], devices["MS2"], devices["M7"] = sink1, sink2, sink7
+    devices.update(sinks)
+    devices["M7"] = sink7
     devices["M1"] = pair
     devices["M2"] = _device(c.nfet, d["M2"], half, max(nodes["D2"] - nodes["TAIL"], 0.05), vsb, "M2")
     devices["M3"] = mirror
-    devices["M4"] = _device(c.pfet, d["M4"], half + sink2.current_a, max(c.vdd - nodes["D2"], 0.05), 0.0, "M4")
+    devices["M4"] = _device(c.pfet, d["M4"], half + sink2, max(c.vdd - nodes["D2"], 0.05), 0.0, "M4")
     devices["M6"] = output
-    nodes["VDDA"], nodes["VREF"], nodes["FB"] = c.vdd, c.vref, c.vref
+    if c.choices.pair == "pfet":
+        nodes = {name: c.vdd - height for name, height in nodes.items()}
+    nodes["VDDA"], nodes["VREF"], nodes["FB"] = c.vdd, condition.vref, condition.vref
 
-    supply = (reference.current_a + tail.current_a + sink1.current_a + sink2.current_a + output_current)
+    sourced = output_current if c.choices.output == "sourcing" else sink7.current_a
+    supply = reference.current_a + tail.current_a + sink1 + sink2 + sourced
     result = Estimate(devices, nodes, resistors, capacitors, supply)
     for name, device in devices.items():
         if device.vds < device.vdsat:
             result.warnings.append(f"{name} has {device.vds:.3f} V across it, under its {device.vdsat:.3f} V "
-                                   f"saturation voltage at {c.name}, VREF {c.vref:g} V")
+                                   f"saturation voltage at {where}")
     return result
 
 
@@ -239,7 +272,16 @@ SUPPLY_NODES = NODES + ("NB", "VDDA")
 
 
 def _admittance(plan, condition, estimate, frequency_hz, nodes=NODES):
-    """Nodal admittance matrix of pd_buffer loaded by pd_network, with the nodes not listed at AC ground."""
+    """Nodal admittance matrix of pd_buffer loaded by pd_network, with the nodes not listed at AC ground.
+
+    A node that the topology merges away, such as G3 without the level shift, is left out.
+    """
+    choices = condition.choices
+    shape = buffer.topology(choices.pair, choices.level_shift)
+    used = {net for _, *nets in shape.mos.values() for net in nets}
+    used |= {net for ends in (*shape.resistors.values(), *shape.capacitors.values()) for net in ends}
+    used |= {"A", "RFIN", "RFOUT", "VDDA"}
+    nodes = [node for node in nodes if node in used]
     index = {node: k for k, node in enumerate(nodes)}
     size = len(nodes)
     y = np.zeros((size, size), dtype=complex)
@@ -262,7 +304,7 @@ def _admittance(plan, condition, estimate, frequency_hz, nodes=NODES):
             if src in index:
                 y[index[node], index[src]] -= sign * gm
 
-    for name, (kind, drain, gate, src, body) in buffer.MOS.items():
+    for name, (kind, drain, gate, src, body) in shape.mos.items():
         device = estimate.devices[name]
         source(drain, gate, src, device.gm)
         source(drain, body, src, device.gmb)
@@ -272,9 +314,9 @@ def _admittance(plan, condition, estimate, frequency_hz, nodes=NODES):
         branch(drain, src, device.gds)
         branch(gate, src, s * device.cgg)
 
-    for name, (a, b) in buffer.RESISTORS.items():
+    for name, (a, b) in shape.resistors.items():
         branch(a, b, 1.0 / estimate.resistors[name])
-    for name, (a, b) in buffer.CAPACITORS.items():
+    for name, (a, b) in shape.capacitors.items():
         branch(a, b, s * estimate.capacitors[name])
 
     load = condition.load
@@ -445,7 +487,7 @@ def _units(farads, condition):
 
 def first_stage_db(result):
     d = result.devices
-    sink = 1.0 / (1.0 / d["MS2"].gds + result.resistors["RLS2"])
+    sink = 1.0 / (1.0 / d["MS2"].gds + result.resistors["RLS2"]) if "MS2" in d else 0.0
     return 20 * math.log10(d["M2"].gm / (d["M2"].gds + d["M4"].gds + sink))
 
 
@@ -456,12 +498,12 @@ def second_stage_db(result, condition):
 
 
 def _second_stage_db(condition, output, sink_fingers, finger_um):
-    c, unit = condition, condition.choices.unit_current_a
+    c = _railed(condition)
+    unit = c.choices.unit_current_a
     across = c.vdd - c.vref
     sink = at_current(c.nfet, unit / finger_um, c.choices.mirror_length_um, c.vref, 0.0, "M7")
-    drive = at_current(c.pfet, (c.load.quiescent_a + sink_fingers * unit) / output.width_um,
-                       output.length_um, across, 0.0, "M6")
-    current = c.load.quiescent_a + sink_fingers * unit
+    current = _output_current(c.choices, c.load.quiescent_a, sink_fingers * unit, c.name)
+    drive = at_current(c.pfet, current / output.width_um, output.length_um, across, 0.0, "M6")
     network = 1.0 / (c.load.rb_ohm + 1.0 / c.load.diode_s)
     conductance = (current * drive.gm_id / drive.gm_gds + sink_fingers * unit * sink.gm_id / sink.gm_gds
                    + network)
@@ -490,10 +532,11 @@ def first_stage(condition, half, sink, output_vsg, finger_um, lengths_um, need_d
     see one VDS. A supply step then moves both pair currents alike and the mirror cancels it,
     where a pair drain near its knee would leave the difference as offset.
     """
-    c, choices = condition, condition.choices
+    c = _railed(condition)
+    choices = c.choices
     best, reached = None, -math.inf
     g6 = c.vdd - output_vsg
-    for level_shift in choices.level_shifts_v:
+    for level_shift in choices.level_shifts_v if choices.level_shift else (0.0,):
         d2 = g6 + level_shift
         for load_length in lengths_um:
             try:
@@ -528,8 +571,8 @@ def first_stage(condition, half, sink, output_vsg, finger_um, lengths_um, need_d
                     area = 2 * finger_um * (pair_fingers * pair_length + load_fingers * load_length)
                     if best is None or area < best.area_um2:
                         best = FirstStage(gain, area, level_shift,
-                                          buffer.Mos("nfet", pair_length, finger_um, pair_fingers),
-                                          buffer.Mos("pfet", load_length, finger_um, load_fingers))
+                                          buffer.Mos(choices.pair, pair_length, finger_um, pair_fingers),
+                                          buffer.Mos(choices.mirror, load_length, finger_um, load_fingers))
     if best is None:
         raise SizerError(f"no first stage in the {c.name} tables reaches {need_db:.1f} dB; the best gives "
                          f"{reached:.1f} dB" if reached > -math.inf else
@@ -557,92 +600,129 @@ def _checked(plan, predicted, target, sizing_corner):
 
 
 def _headroom(conditions):
-    """The choices' sizing corner at its highest VREF, where the output device has least voltage across it."""
+    """The choices' sizing corner at the VREF point farthest from the pair's rail, where the output device has
+    least voltage across it, and the sizing corner's VREF points."""
     choices = next(iter(conditions.values())).choices
     vrefs = sorted({vref for corner, vref in conditions if corner == choices.sizing_corner})
     if not vrefs:
         raise SizerError(f"no condition at the sizing corner {choices.sizing_corner}")
-    return conditions[(choices.sizing_corner, vrefs[-1])], vrefs
+    heights = {vref: _railed(conditions[(choices.sizing_corner, vref)]).vref for vref in vrefs}
+    return conditions[(choices.sizing_corner, max(vrefs, key=heights.get))], vrefs
 
 
 def _reference_design(headroom, finger_um):
-    """RREF's value, which sets one unit current per mirror finger at the sizing corner, and M7's fingers."""
-    choices = headroom.choices
+    """RREF's value, which sets one unit current per finger of the pair's polarity at the sizing corner."""
+    c = _railed(headroom)
+    choices = c.choices
     vgs = 0.6
     for _ in range(60):
-        point = at_current(headroom.nfet, choices.unit_current_a / finger_um, choices.mirror_length_um, vgs, 0.0,
+        point = at_current(c.nfet, choices.unit_current_a / finger_um, choices.mirror_length_um, vgs, 0.0,
                            "mirror unit")
         if abs(point.vgs - vgs) < 1e-7:
             break
         vgs = point.vgs
     else:
-        raise SizerError(f"the mirror unit's gate voltage does not settle at {headroom.name}")
-    reference_ohm = (headroom.vdd - vgs) / (choices.reference_fingers * choices.unit_current_a)
-    return reference_ohm, round(choices.output_sink_a / choices.unit_current_a)
+        raise SizerError(f"the mirror unit's gate voltage does not settle at {c.name}")
+    return (c.vdd - vgs) / (choices.reference_fingers * choices.unit_current_a)
+
+
+def _sink_fingers(conditions):
+    """M7's fingers: the output sink where M6 sources the load, else the largest drive and M6's least current."""
+    choices = next(iter(conditions.values())).choices
+    if choices.output == "sourcing":
+        return round(choices.output_sink_a / choices.unit_current_a)
+    drive = max(condition.load.drive_a for (corner, _), condition in conditions.items()
+                if corner == choices.sizing_corner)
+    return math.ceil((drive + choices.output_sink_a) / choices.unit_current_a - 1e-9)
+
+
+@dataclass(frozen=True)
+class Ceiling:
+    """The most diode current that the current row leaves the network, at drive_dbm (None: no RF)."""
+    current_a: float
+    point: tuple                # (corner, vref) where the reference makes it least
+    drive_dbm: float | None
 
 
 def diode_ceiling(conditions, finger_um, current_a):
-    """The most quiescent diode current that the current row leaves the network, and where it is least.
+    """The network's share of the current row, found before the network is sized.
 
-    M6 carries M7's current and the load, so the block draws the load besides MB's current
-    times the fingers of MB, M5, MS1, MS2 and M7, every one a copy of MB. The mirrors' VDS is
-    left out here, and the sized block is held to the row itself.
+    Every current source of the pair's polarity copies MB, so the block draws MB's current times
+    the fingers of MB, M5, MS1, MS2 and M7. Where M6 sources the load, it carries the
+    quiescent diode current on top of M7's, so the ceiling is on that current. Where M7 is a
+    class-A source, M7 carries the load whatever it is, so the most fingers that the row allows
+    M7 at its worst corner, less M6's least current, bound the +10 dBm current at the sizing
+    corner. The mirrors' VDS is left out here, and the sized block is held to the row itself.
     """
     headroom, _ = _headroom(conditions)
     choices = headroom.choices
-    reference_ohm, sink_fingers = _reference_design(headroom, finger_um)
-    rref = _segments(headroom, reference_ohm)
-    mos = buffer.Mos("nfet", choices.mirror_length_um, finger_um, choices.reference_fingers)
-    fingers = choices.reference_fingers + choices.tail_fingers + 2 + sink_fingers
-    overheads = {key: _reference(condition, mos, condition.ohms(rref)).current_a * fingers / choices.reference_fingers
-                 for key, condition in conditions.items()}
-    point, overhead = greatest(overheads)
-    return current_a - overhead, point
+    rref = _segments(headroom, _reference_design(headroom, finger_um))
+    mos = buffer.Mos(choices.pair, choices.mirror_length_um, finger_um, choices.reference_fingers)
+    per_finger = {key: _reference(_railed(condition), mos, condition.ohms(rref)).current_a / choices.reference_fingers
+                  for key, condition in conditions.items()}
+    fixed = choices.reference_fingers + choices.tail_fingers + (2 if choices.level_shift else 0)
+    if choices.output == "sourcing":
+        fingers = fixed + round(choices.output_sink_a / choices.unit_current_a)
+        point, overhead = greatest({key: current * fingers for key, current in per_finger.items()})
+        return Ceiling(current_a - overhead, point, None)
+    point, most = least({key: current_a / current - fixed for key, current in per_finger.items()})
+    return Ceiling(math.floor(most) * choices.unit_current_a - choices.output_sink_a, point, model.HIGH_DBM)
 
 
 def design(conditions, target, finger_um, lengths_um):
     """pd_buffer sized from the tables of the choices' sizing corner, its compensation checked at every condition.
 
-    conditions maps (corner, vref) to a Condition. The headroom case is the sizing corner at
-    the highest VREF, where the output device has least voltage across it.
+    conditions maps (corner, vref) to a Condition. The headroom case is the sizing corner at the
+    VREF point farthest from the pair's rail, where the output device has least voltage across it.
     """
     headroom, vrefs = _headroom(conditions)
     choices = headroom.choices
-    sizing_corner, unit = choices.sizing_corner, choices.unit_current_a
-    pfet = headroom.pfet
+    sizing_corner, unit, shifted = choices.sizing_corner, choices.unit_current_a, choices.level_shift
+    railed = _railed(headroom)
+    mirror_table = railed.pfet
 
     def mirror(fingers):
-        return buffer.Mos("nfet", choices.mirror_length_um, finger_um, fingers)
+        return buffer.Mos(choices.pair, choices.mirror_length_um, finger_um, fingers)
 
-    reference_ohm, sink_fingers = _reference_design(headroom, finger_um)
+    reference_ohm = _reference_design(headroom, finger_um)
+    sink_fingers = _sink_fingers(conditions)
     half = choices.tail_fingers * unit / 2
 
     # OUTPUT STAGE
-    largest = headroom.load.drive_a + choices.output_sink_a
-    across = headroom.vdd - headroom.vref
+    # M6 carries most at +10 dBm where it sources the load, and with no RF under a class-A M7.
+    if choices.output == "sourcing":
+        largest = headroom.load.drive_a + choices.output_sink_a
+        resting = headroom.load.quiescent_a + choices.output_sink_a
+    else:
+        largest = resting = _output_current(choices, headroom.load.quiescent_a, sink_fingers * unit,
+                                            f"{headroom.name}, VREF {headroom.vref:g} V")
+    across = railed.vdd - railed.vref
     length = choices.output_length_um
-    low, high = pfet.gm_id_range(length, across)
-    output_gm_id = _bisect(lambda g: pfet.lookup(g, length, across).vdsat_v, low, high,
+    low, high = mirror_table.gm_id_range(length, across)
+    output_gm_id = _bisect(lambda g: mirror_table.lookup(g, length, across).vdsat_v, low, high,
                            across - choices.output_headroom_v, rising=False, what="M6 saturation voltage")
-    output_point = pfet.lookup(output_gm_id, length, across)
-    output = buffer.Mos("pfet", length, finger_um, _fingers(largest, output_point, finger_um))
-    quiescent = at_current(pfet, (headroom.load.quiescent_a + choices.output_sink_a) / output.width_um,
-                           length, across, 0.0, "M6")
+    output_point = mirror_table.lookup(output_gm_id, length, across)
+    output = buffer.Mos(choices.mirror, length, finger_um, _fingers(largest, output_point, finger_um))
+    quiescent = at_current(mirror_table, resting / output.width_um, length, across, 0.0, "M6")
 
     # FIRST STAGE
     # The second stage is taken at the sizing corner's lowest gain of the VREF points.
+    shape = buffer.topology(choices.pair, shifted)
     lengths = [length for length in lengths_um if length >= choices.least_first_stage_length_um]
-    devices = {"MB": mirror(choices.reference_fingers), "M5": mirror(choices.tail_fingers), "MS1": mirror(1),
-               "MS2": mirror(1), "M6": output, "M7": mirror(sink_fingers)}
-    placeholder = {name: buffer.Capacitor(1, choices.mim_side_um) for name in buffer.CAPACITORS}
+    devices = {"MB": mirror(choices.reference_fingers), "M5": mirror(choices.tail_fingers)}
+    if shifted:
+        devices.update(MS1=mirror(1), MS2=mirror(1))
+    devices.update(M6=output, M7=mirror(sink_fingers))
+    placeholder = {name: buffer.Capacitor(1, choices.mim_side_um) for name in shape.capacitors}
     resistors = {"RREF": _segments(headroom, reference_ohm), "RZ": _segments(headroom, 3e3)}
     _, second = least({vref: _second_stage_db(conditions[(sizing_corner, vref)], output, sink_fingers, finger_um)
                        for vref in vrefs})
     need = max(target.first_stage_least_db, target.dc_gain_db + target.margin_db - second)
-    stage = first_stage(headroom, half, unit, quiescent.vgs, finger_um, lengths, need)
-    level_shift = _segments(headroom, stage.level_shift_v / unit)
+    stage = first_stage(headroom, half, unit if shifted else 0.0, quiescent.vgs, finger_um, lengths, need)
     devices.update(M1=stage.pair, M2=stage.pair, M3=stage.load, M4=stage.load)
-    resistors.update(RLS1=level_shift, RLS2=level_shift)
+    if shifted:
+        level_shift = _segments(headroom, stage.level_shift_v / unit)
+        resistors.update(RLS1=level_shift, RLS2=level_shift)
     plan = buffer.Plan(devices, resistors, placeholder)
     result = estimate(plan, headroom)
     if result.warnings:
@@ -650,9 +730,11 @@ def design(conditions, target, finger_um, lengths_um):
 
     # BYPASS
     d, side = result.devices, choices.mim_side_um
-    capacitors = {"CBYP1": buffer.Capacitor(_units(choices.bypass_ratio * (d["M3"].cgg + d["M4"].cgg), headroom),
-                                            side),
-                  "CBYP2": buffer.Capacitor(_units(choices.bypass_ratio * d["M6"].cgg, headroom), side)}
+    capacitors = {}
+    if shifted:
+        capacitors = {"CBYP1": buffer.Capacitor(_units(choices.bypass_ratio * (d["M3"].cgg + d["M4"].cgg), headroom),
+                                                side),
+                      "CBYP2": buffer.Capacitor(_units(choices.bypass_ratio * d["M6"].cgg, headroom), side)}
 
     # COMPENSATION
     # The nulling resistor puts the zero on the output pole, gm6 / (Cdec + Cc), for each Cc tried.

@@ -172,15 +172,15 @@ class Steps:
     max_cb_units: int
 
 
-def search(steps, target_db, evaluator, limits, diode_ceiling_a=None):
+def search(steps, target_db, evaluator, limits, ceiling=None):
     """The drawable network that reaches target_db of expansion at its worst point with the largest loss margin.
 
     For each array and Cb the expansion falls and the loss falls as Rb grows, so the largest Rb
     that still reaches the target is the best of that pair, and it is found by bisection over
     the segment count. Margins within LOSS_RESOLUTION_DB of the largest count as equal, and
     among them the smaller array, then the fewer Cb units, wins. Where the buffer hands down a
-    ceiling on the quiescent diode current, a network over it at any point is refused; the
-    largest Rb of a pair also draws the least current, so the pick alone is held to it.
+    ceiling on the diode current, a network over it at any point is refused; the largest Rb of
+    a pair also draws the least current, so the pick alone is held to it.
     """
     if target_db < limits.expansion.bound:
         raise SizerError(f"the target expansion {target_db:g} dB lies below the row's "
@@ -214,7 +214,7 @@ def search(steps, target_db, evaluator, limits, diode_ceiling_a=None):
                 if closest is None or _shortfall(candidate, target_db, limits) < _shortfall(closest, target_db, limits):
                     closest = candidate
             if pick.expansion_db >= target_db and limits.loss.margin(pick.loss_db) >= 0:
-                if diode_ceiling_a is None or _diode_current(pick.choice, evaluator, limits)[1] <= diode_ceiling_a:
+                if ceiling is None or _diode_current(pick.choice, evaluator, limits, ceiling)[1] <= ceiling.current_a:
                     feasible.append(pick)
                 else:
                     over = pick
@@ -223,11 +223,11 @@ def search(steps, target_db, evaluator, limits, diode_ceiling_a=None):
             raise SizerError("no drawable network keeps Rb x 2Cb x tone spacing at or below "
                              f"{RECOVERY_LIMIT:g}")
         if over is not None:
-            point, current = _diode_current(over.choice, evaluator, limits)
+            point, current = _diode_current(over.choice, evaluator, limits, ceiling)
             raise SizerError(
                 f"no drawable network reaches {target_db:g} dB of expansion within the buffer's ceiling of "
-                f"{diode_ceiling_a * 1e6:.1f} uA of quiescent diode current; {_describe(over)} reaches it and "
-                f"draws {current * 1e6:.1f} uA at {point_name(point)}")
+                f"{ceiling.current_a * 1e6:.1f} uA of diode current {_drive_name(ceiling)}; {_describe(over)} "
+                f"reaches it and draws {current * 1e6:.1f} uA at {point_name(point)}")
         raise SizerError(
             f"no drawable network reaches {target_db:g} dB of expansion with the loss at or below "
             f"{limits.loss.bound:g} dB; the closest ({_describe(closest)}) gives {closest.expansion_db:.3f} dB "
@@ -237,11 +237,16 @@ def search(steps, target_db, evaluator, limits, diode_ceiling_a=None):
     return next(pick for pick in feasible if limits.loss.margin(pick.loss_db) >= largest - LOSS_RESOLUTION_DB)
 
 
-def _diode_current(choice, evaluator, limits):
-    """(point, current) at the largest quiescent diode current over every corner and the loss row's VREF."""
-    currents = {(corner, vref): evaluator.quiescent_a(choice, corner, vref)
-                for corner in limits.corners for vref in limits.loss.vref}
-    return max(currents.items(), key=lambda item: item[1])
+def _diode_current(choice, evaluator, limits, ceiling):
+    """(point, current) at the largest diode current of the ceiling's kind over every corner and the loss row's VREF."""
+    from ardent_sizer.opamp import greatest
+
+    return greatest({(corner, vref): evaluator.diode_a(choice, corner, vref, ceiling.drive_dbm)
+                     for corner in limits.corners for vref in limits.loss.vref})
+
+
+def _drive_name(ceiling):
+    return "with no RF" if ceiling.drive_dbm is None else f"at {ceiling.drive_dbm:+g} dBm"
 
 
 def _recovery(choice, evaluator, limits):
@@ -331,9 +336,14 @@ class ModelEvaluator:
     def loss(self, choice, corner, vref):
         return -self._small(choice, corner, vref).s21_db
 
-    def quiescent_a(self, choice, corner, vref):
-        """Diode current with no RF, which the buffer's M6 carries."""
-        return self._small(choice, corner, vref).diode_dc_a
+    def diode_a(self, choice, corner, vref, drive_dbm=None):
+        """Diode current with no RF (drive_dbm None) or at a drive, which the buffer's output stage carries."""
+        if drive_dbm is None:
+            return self._small(choice, corner, vref).diode_dc_a
+        key = ("drive", choice, corner, vref, drive_dbm)
+        if key not in self.made:
+            self.made[key] = model.solve(self.network(choice, corner, vref), drive_dbm).diode_dc_a
+        return self.made[key]
 
     def _small(self, choice, corner, vref):
         key = ("small", choice, corner, vref)
@@ -446,13 +456,14 @@ def size(spec, kit, folder, limits_path=None, study_path="signoff/imd3_study.tom
     limits, evaluator = model_of(spec, kit, limits_path, study_path)
     steps = evaluator.steps
     bare = buffer_conditions(spec, kit, evaluator, None, limits, folder)
-    ceiling, ceiling_point = miller.diode_ceiling(bare, kit.mos.finger_um, limits.current.bound * 1e-3)
+    ceiling = miller.diode_ceiling(bare, kit.mos.finger_um, limits.current.bound * 1e-3)
     judged = search(steps, spec.target_expansion_db, evaluator, limits, ceiling)
     confirmation = confirm(kit, evaluator, judged, limits, Path(folder) / "sizing")
     chosen = record(steps, judged, confirmation)
-    point, current = _diode_current(judged.choice, evaluator, limits)
+    point, current = _diode_current(judged.choice, evaluator, limits, ceiling)
     chosen["predicted"].update(diode_ma=current * 1e3, diode_point=point_name(point),
-                               diode_ceiling_ma=ceiling * 1e3, diode_ceiling_point=point_name(ceiling_point))
+                               diode_ceiling_ma=ceiling.current_a * 1e3,
+                               diode_ceiling_point=point_name(ceiling.point), diode_drive=_drive_name(ceiling))
     conditions = buffer_conditions(spec, kit, evaluator, judged.choice, limits, folder)
     plan, chosen["buffer"] = _opamp(conditions, kit, limits)
     chosen["ripple"] = ripple_prediction(plan, conditions, evaluator, judged.choice)

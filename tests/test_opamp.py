@@ -257,10 +257,11 @@ def test_saturation_margin_past_every_first_stage_fails_the_sizer(conditions):
 def test_diode_ceiling_leaves_the_row_less_the_sized_block(kit, setting, sky130_tables, conditions, record):
     spec, limits, evaluator = setting
     bare = sizing.buffer_conditions(spec, kit, evaluator, None, limits, sky130_tables)
-    ceiling, point = opamp.diode_ceiling(bare, 4.0, 1.5e-3)
-    worst = record["predicted"][sizing.point_name(point)]
+    ceiling = opamp.diode_ceiling(bare, 4.0, 1.5e-3)
+    assert ceiling.drive_dbm is None
+    worst = record["predicted"][sizing.point_name(ceiling.point)]
     overhead = (worst["supply_ma"] - worst["load_ma"]) * 1e-3
-    assert 1.5e-3 - ceiling == pytest.approx(overhead, rel=0.03)
+    assert 1.5e-3 - ceiling.current_a == pytest.approx(overhead, rel=0.03)
 
 
 # CHOICES
@@ -268,8 +269,8 @@ def test_diode_ceiling_leaves_the_row_less_the_sized_block(kit, setting, sky130_
 @pytest.mark.parametrize("change, message", [
     ({"pair": "xfet"}, "pair 'xfet'"),
     ({"output": "push_pull"}, "output 'push_pull'"),
-    ({"pair": "pfet"}, "only an NMOS pair"),
-    ({"level_shift": False}, "only an NMOS pair"),
+    ({"pair": "pfet"}, "a PMOS pair puts M6 on VSS, so its output stage must be class_a"),
+    ({"output": "class_a"}, "an NMOS pair puts M6 on VDDA, so its output stage must be sourcing"),
     ({"unit_current_a": -2e-6}, "unit_current_a must be positive"),
     ({"pair_gm_id": ()}, "pair_gm_id must be positive"),
     ({"most_cc_units": None}, "most_cc_units must be positive"),
@@ -297,3 +298,105 @@ def test_the_sizer_does_not_import_the_layout():
     done = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stderr
     assert done.stdout.strip() == "[]"
+
+
+# A PMOS PAIR, THE MIRROR IMAGE
+
+MIRRORED = replace(BUFFER, pair="pfet", output="class_a")
+
+
+def mirror_world(condition, load=None):
+    """The condition of a made-up kit whose NMOS is SKY130's PMOS and back, so that a PMOS-pair buffer in it
+    is the mirror image of the NMOS-pair one, with VREF as far under VDDA as it was over VSS."""
+    return replace(condition, nfet=condition.pfet, pfet=condition.nfet, vref=condition.vdd - condition.vref,
+                   choices=MIRRORED, load=load or condition.load)
+
+
+def mirrored_plan(plan):
+    other = {"nfet": "pfet", "pfet": "nfet"}
+    return buffer.Plan({name: replace(mos, kind=other[mos.kind]) for name, mos in plan.devices.items()},
+                       plan.resistors, plan.capacitors)
+
+
+def test_the_pmos_pair_topology_is_the_mirror_image():
+    nmos, pmos = buffer.topology("nfet"), buffer.topology("pfet")
+    rails = {"VDDA": "VSS", "VSS": "VDDA"}
+    for name, (kind, *nets) in nmos.mos.items():
+        assert pmos.mos[name] == ({"nfet": "pfet", "pfet": "nfet"}[kind], *(rails.get(net, net) for net in nets))
+    assert pmos.resistors["RREF"] == ("VSS", "NB")
+    assert pmos.capacitors == nmos.capacitors
+
+
+def test_without_the_level_shift_the_pair_drains_drive_the_mirror():
+    plain = buffer.topology("pfet", level_shift=False)
+    assert not {"MS1", "MS2", "RLS1", "RLS2", "CBYP1", "CBYP2"} & {*plain.mos, *plain.resistors, *plain.capacitors}
+    assert plain.mos["M3"] == ("nfet", "D1", "D1", "VSS", "VSS")
+    assert plain.mos["M6"] == ("nfet", "BIAS", "D2", "VSS", "VSS")
+    assert plain.mos["M7"] == ("pfet", "BIAS", "NB", "VDDA", "VDDA")
+
+
+def test_the_mirror_image_estimate_mirrors_every_node(conditions, record):
+    # With no load, a class-A M7 carries what a sink M7 does, so the two estimates must agree.
+    plan = buffer.plan_from({key: record[key] for key in ("devices", "resistors", "capacitors")})
+    condition = conditions[("ss_hot", 1.5)]
+    idle = replace(condition.load, quiescent_a=0.0, drive_a=0.0)
+    nmos = opamp.estimate(plan, replace(condition, load=idle))
+    pmos = opamp.estimate(mirrored_plan(plan), mirror_world(condition, idle))
+    for name, device in nmos.devices.items():
+        assert pmos.devices[name].current_a == pytest.approx(device.current_a, rel=1e-6), name
+        assert pmos.devices[name].gm == pytest.approx(device.gm, rel=1e-6), name
+    for node in ("NB", "TAIL", "D1", "G3", "D2", "G6", "BIAS"):
+        assert pmos.nodes[node] == pytest.approx(condition.vdd - nmos.nodes[node], abs=1e-6), node
+    assert pmos.supply_a == pytest.approx(nmos.supply_a, rel=1e-6)
+
+
+def test_the_mirror_image_loop_is_the_same_loop(conditions, record):
+    plan = buffer.plan_from({key: record[key] for key in ("devices", "resistors", "capacitors")})
+    condition = conditions[("ff_cold", 0.9)]
+    idle = replace(condition.load, quiescent_a=0.0, drive_a=0.0)
+    _, nmos = opamp.predict(plan, replace(condition, load=idle))
+    _, pmos = opamp.predict(mirrored_plan(plan), mirror_world(condition, idle))
+    assert pmos.dc_gain_db == pytest.approx(nmos.dc_gain_db, abs=1e-6)
+    assert pmos.phase_margin_deg == pytest.approx(nmos.phase_margin_deg, abs=1e-6)
+
+
+def test_a_class_a_source_under_the_load_fails(conditions, record):
+    plan = buffer.plan_from({key: record[key] for key in ("devices", "resistors", "capacitors")})
+    condition = conditions[("ss_hot", 1.5)]
+    heavy = replace(condition.load, quiescent_a=1e-3)
+    with pytest.raises(SizerError, match=r"M7 carries [\d.]+ uA, no more than the load's 1000\.0 uA"):
+        opamp.estimate(mirrored_plan(plan), mirror_world(condition, heavy))
+
+
+@pytest.fixture(scope="module")
+def mirrored(conditions):
+    # In this made-up kit the first stage reaches 45.2 dB where a 60 dB row would need 45.6 dB, so the
+    # row is set at 55 dB.
+    world = {key: mirror_world(condition) for key, condition in conditions.items()}
+    return world, opamp.design(world, target(55.0), 4.0, LENGTHS_UM)
+
+
+def test_a_pmos_pair_with_a_class_a_source_is_sized(mirrored):
+    world, plan = mirrored
+    assert plan.devices["M1"].kind == "pfet" and plan.devices["M3"].kind == "nfet"
+    assert plan.devices["M6"].kind == "nfet" and plan.devices["M7"].kind == "pfet"
+
+    # M7 carries the largest drive at the sizing corner and M6's least current
+    drive = max(condition.load.drive_a for (corner, _), condition in world.items() if corner == "ss_hot")
+    assert plan.devices["M7"].fingers * BUFFER.unit_current_a >= drive + BUFFER.output_sink_a
+    assert (plan.devices["M7"].fingers - 1) * BUFFER.unit_current_a < drive + BUFFER.output_sink_a
+    for condition in world.values():
+        result, loop = opamp.predict(plan, condition)
+        assert not result.warnings
+        assert loop.phase_margin_deg >= 65.0
+        assert result.supply_a < 1.5e-3
+
+
+def test_a_class_a_ceiling_bounds_the_drive_current(mirrored):
+    world, plan = mirrored
+    bare = {key: replace(condition, load=None) for key, condition in world.items()}
+    ceiling = opamp.diode_ceiling(bare, 4.0, 1.5e-3)
+    assert ceiling.drive_dbm == 10.0
+    assert ceiling.point[0] == "ff_cold"
+    # The most fingers the row allows M7 at ff_cold, less M6's least current, at the ss_hot unit current
+    assert 0.5e-3 < ceiling.current_a < 1.5e-3

@@ -8,6 +8,7 @@ from ardent_sizer import SizerError
 from ardent_sizer.sizing import (
     LOSS_RESOLUTION_DB, RECOVERY_LIMIT, Choice, Judged, Limits, Row, Sizes, Steps, judge, load_limits, load_sizes, search, size, worst,
     write_sizes)
+from ardent_sizer.opamp import Ceiling
 from ardent_sizer.spec import load_spec
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -40,8 +41,8 @@ class Table:
     def loss(self, choice, corner, vref):
         return self.loss_table(choice, corner, vref)
 
-    def quiescent_a(self, choice, corner, vref):
-        return self.quiescent_table(choice, corner, vref)
+    def diode_a(self, choice, corner, vref, drive_dbm=None):
+        return self.quiescent_table(choice, corner, vref) * (1.0 if drive_dbm is None else 2.0)
 
 
 def by_corner(values):
@@ -97,6 +98,10 @@ def test_search_takes_the_largest_rb_that_reaches_the_target():
     assert best.expansion_db == 0.9 and best.loss_db == 1.7
 
 
+def quiet(current_a):
+    return Ceiling(current_a, ("ff_cold", 0.9), None)
+
+
 # Quiescent diode current that falls as Rb grows, highest at ss_hot with VREF 1.5 V
 def quiescent(choice, corner, vref):
     return 1e-3 / choice.rb_segments * (1.2 if corner == "ss_hot" else 1.0) * vref / 1.5
@@ -105,7 +110,7 @@ def quiescent(choice, corner, vref):
 def test_diode_ceiling_just_above_the_pick_keeps_it():
     # The pick is the largest Rb that reaches 0.7 dB (three segments, 0.4 mA at ss_hot), which draws least.
     table = Table(falling([1.2, 0.9, 0.75, 0.4]), falling([2.5, 1.7, 1.3, 1.0]), quiescent=quiescent)
-    assert search(STEPS, 0.7, table, LIMITS, 0.4001e-3).choice.rb_segments == 3
+    assert search(STEPS, 0.7, table, LIMITS, quiet(0.4001e-3)).choice.rb_segments == 3
 
 
 def test_diode_ceiling_moves_the_pick_to_another_array():
@@ -114,14 +119,26 @@ def test_diode_ceiling_moves_the_pick_to_another_array():
     table = Table(falling([1.2, 0.9, 0.75, 0.4]),
                   lambda choice, corner, vref: (1.7 if choice.anode_count == 1 else 1.2) + 0.1 * choice.rb_segments,
                   steps=steps, quiescent=lambda choice, corner, vref: choice.anode_count * quiescent(choice, corner, vref))
-    assert search(steps, 0.7, table, LIMITS, 0.8001e-3).choice.anode_count == 2
-    assert search(steps, 0.7, table, LIMITS, 0.7999e-3).choice.anode_count == 1
+    assert search(steps, 0.7, table, LIMITS, quiet(0.8001e-3)).choice.anode_count == 2
+    assert search(steps, 0.7, table, LIMITS, quiet(0.7999e-3)).choice.anode_count == 1
 
 
 def test_diode_ceiling_under_every_network_that_reaches_the_target_fails():
     table = Table(falling([1.2, 0.9, 0.75, 0.4]), falling([2.5, 1.7, 1.3, 1.0]), quiescent=quiescent)
-    with pytest.raises(SizerError, match=r"within the buffer's ceiling of 399\.9 uA.*draws 400\.0 uA at ss_hot at VREF 1\.5 V"):
-        search(STEPS, 0.7, table, LIMITS, 0.3999e-3)
+    with pytest.raises(SizerError, match=r"ceiling of 399\.9 uA of diode current with no RF.*draws 400\.0 uA at ss_hot at VREF 1\.5 V"):
+        search(STEPS, 0.7, table, LIMITS, quiet(0.3999e-3))
+
+
+@pytest.mark.parametrize("ceiling_a, held", [(0.8001e-3, True), (0.7999e-3, False)])
+def test_a_ceiling_at_full_drive_holds_the_drive_current(ceiling_a, held):
+    # The table's evaluator doubles the current at a drive: three segments draw 0.8 mA at ss_hot.
+    table = Table(falling([1.2, 0.9, 0.75, 0.4]), falling([2.5, 1.7, 1.3, 1.0]), quiescent=quiescent)
+    ceiling = Ceiling(ceiling_a, ("ff_cold", 1.5), 10.0)
+    if held:
+        assert search(STEPS, 0.7, table, LIMITS, ceiling).choice.rb_segments == 3
+    else:
+        with pytest.raises(SizerError, match=r"diode current at \+10 dBm.*draws 800\.0 uA"):
+            search(STEPS, 0.7, table, LIMITS, ceiling)
 
 
 @pytest.mark.parametrize("order", [("ss_hot", "tt"), ("tt", "ss_hot")])
@@ -130,7 +147,7 @@ def test_diode_current_is_the_greatest_in_either_order(order):
 
     limits = replace(LIMITS, corners={name: {} for name in order})
     table = Table(falling([1, 1, 1, 1]), falling([1, 1, 1, 1]), quiescent=quiescent)
-    assert _diode_current(Choice(1, 2, 1), table, limits) == (("ss_hot", 1.5), pytest.approx(0.6e-3))
+    assert _diode_current(Choice(1, 2, 1), table, limits, quiet(1.0)) == (("ss_hot", 1.5), pytest.approx(0.6e-3))
 
 
 def test_loss_just_past_the_limit_is_infeasible():

@@ -41,12 +41,12 @@ class BufferChoices:
     """A kit's choices for the two-stage Miller bias buffer, which the shared op-amp sizer reads."""
     pair: str                       # polarity of the input pair; the mirror takes the other one
     level_shift: bool               # each pair drain lifted above the mirror gate that it drives
-    output: str                     # "sourcing": M6 sources the load on demand over a fixed sink M7
+    output: str                     # "sourcing": M6 sources the load over a fixed sink M7; "class_a": M7 sources it
     mirror_length_um: float         # the reference and every current source of the pair's polarity
     unit_current_a: float           # one finger of those sources at the sizing corner
     reference_fingers: int
     tail_fingers: int
-    output_sink_a: float            # M7
+    output_sink_a: float            # M7 where M6 sources the load; M6's least current under a class-A M7
     output_length_um: float
     output_headroom_v: float        # M6's voltage above its saturation voltage at the largest drive
     pair_gm_id: tuple
@@ -71,9 +71,11 @@ class BufferChoices:
             raise SizerError(f"buffer choices: pair '{self.pair}' is not one of {', '.join(PAIRS)}")
         if self.output not in OUTPUT_STAGES:
             raise SizerError(f"buffer choices: output '{self.output}' is not one of {', '.join(OUTPUT_STAGES)}")
-        if self.pair != "nfet" or self.output != "sourcing" or not self.level_shift:
-            raise SizerError("buffer choices: the shared sizer draws only an NMOS pair with level shifts and a "
-                             "sourcing output so far")
+        # The network draws from BIAS to VSS, so only an output device on VDDA can source it.
+        if (self.pair == "nfet") != (self.output == "sourcing"):
+            raise SizerError(f"buffer choices: {'an NMOS' if self.pair == 'nfet' else 'a PMOS'} pair puts M6 on "
+                             f"{'VDDA' if self.pair == 'nfet' else 'VSS'}, so its output stage must be "
+                             f"{'sourcing' if self.pair == 'nfet' else 'class_a'}, not {self.output}")
         for name, value in vars(self).items():
             if name in ("pair", "output", "level_shift", "sizing_corner"):
                 continue

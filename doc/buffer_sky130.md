@@ -24,7 +24,11 @@ The mirror is sized for the source-gate voltage of M6, so D1 and D2 sit at the s
 
 ## Sizing
 
-`ardent-sizer size sky130` sizes pd_buffer from the gm/ID tables of `ardent-sizer gmid sky130` (`make tables`). The kit's choices for the buffer (the pair's polarity, the level shifts, the output stage, the lengths, currents, margins and drawn steps below) are data beside the kit table (`BUFFER` in `ardent_sizer/kits/sky130.py`), and the op-amp sizer reads them. The reference is sized first, before the network, so that the network sizer gets a ceiling on the quiescent diode current from the bias_current row. The steps are:
+`ardent-sizer size sky130` sizes pd_buffer from the gm/ID tables of `ardent-sizer gmid sky130` (`make tables`). The kit's choices for the buffer (the pair's polarity, the level shifts, the output stage, the lengths, currents, margins and drawn steps below) are data beside the kit table (`BUFFER` in `ardent_sizer/kits/sky130.py`), and the op-amp sizer reads them. The reference is sized first, before the network, so that the network sizer gets a ceiling on the quiescent diode current from the bias_current row.
+
+The same sizer serves a PMOS pair on an NMOS mirror, the plan for SG13G2. It works from the pair's rail, so a PMOS pair is the mirror image of the NMOS pair with VDDA and VSS traded, and its output stage is an NMOS M6 under a class-A PMOS M7 that carries the largest +10 dBm current at the sizing corner and M6's least current. The level shifts are a choice too. `tests/test_opamp.py` holds the mirror image of this buffer, in a made-up kit whose devices trade polarity, to this buffer's operating point and loop node by node, and sizes a PMOS pair with a class-A M7 there. SG13G2's own choices come with its buffer.
+
+For SKY130 the steps are:
 
 1. Every NMOS current source is L = 8 um, and one finger carries 2 uA at ss_hot. RREF sets 10 uA at ss_hot.
 2. M6 is L = 0.5 um, and its width makes its saturation voltage 50 mV under the 0.21 V across it at ss_hot with VREF = 1.5 V, while it sources the network's +10 dBm current (0.38 mA, from the paper's model) and the 80 uA of M7.
