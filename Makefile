@@ -13,7 +13,7 @@ all: signoff
 # ENVIRONMENT
 $(VENV)/.installed: pyproject.toml
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet "klayout>=0.28" "numpy>=1.24" "pytest>=7"
+	$(VENV)/bin/pip install --quiet "klayout>=0.28" "numpy>=1.24" "scipy>=1.10" "pytest>=7"
 	touch $@
 
 # GM/ID TABLES

@@ -3,12 +3,13 @@ from collections import Counter
 from dataclasses import dataclass
 
 import numpy
+from scipy.optimize import brentq
 
 from ardent_sizer.errors import SizerError
 
 Z0_OHM = 50.0
 QUADRATURE_POINTS = 512       # per carrier period; exact for exp(x cos t) up to x = 128
-BISECTION_STEPS = 80
+ROOT_STEPS = 80
 ANGLES = 2 * numpy.pi * numpy.arange(QUADRATURE_POINTS) / QUADRATURE_POINTS
 COSINES = numpy.cos(ANGLES)
 SINES = numpy.sin(ANGLES)
@@ -126,31 +127,20 @@ def _junction_dc(branch, terminal_v0, swing):
 # ROOTS
 
 def root(function, low, high, tolerance=1e-12):
-    """Zero of a rising function between low and high, by regula falsi with the Illinois step."""
+    """Zero of a rising function between low and high, by Brent's method."""
     f_low, f_high = function(low), function(high)
     if f_low == 0.0 or f_high == 0.0:
         return low if f_low == 0.0 else high
     if not f_low < 0.0 < f_high:
         raise SizerError(f"no root between {low:.4g} and {high:.4g}")
-    side = 0
-    for _ in range(BISECTION_STEPS):
-        middle = (low * f_high - high * f_low) / (f_high - f_low)
-        if not low < middle < high or high - low > 0.25:
-            middle = 0.5 * (low + high)
-        value = function(middle)
-        if value > 0.0:
-            high, f_high = middle, value
-            if side == 1:
-                f_low *= 0.5
-            side = 1
-        else:
-            low, f_low = middle, value
-            if side == -1:
-                f_high *= 0.5
-            side = -1
-        if high - low < tolerance or value == 0.0:
-            return middle
-    raise SizerError(f"no root found between {low:.6g} and {high:.6g} in {BISECTION_STEPS} steps")
+
+    # Reuse the ends, because brentq evaluates them again and one evaluation can solve roots of its own
+    ends = {low: f_low, high: f_high}
+    zero, result = brentq(lambda x: ends[x] if x in ends else function(x), low, high, xtol=tolerance,
+                          maxiter=ROOT_STEPS, full_output=True, disp=False)
+    if not result.converged:
+        raise SizerError(f"no root found between {low:.6g} and {high:.6g} in {ROOT_STEPS} steps")
+    return zero
 
 
 # EQUATION (1)

@@ -15,7 +15,7 @@ make test       # builds, runs the tests and signoff, and prints signoff/pending
 
 `make ripple`, outside CI, holds the ripple sidebands that the sizer predicts for 10 mV on VDDA against a .tran of the extracted top cell at tt and ss_hot ("Supply ripple on SKY130"). `make variants`, outside CI, signs off the default specification and each variant in `tests/cases/variants/` in a copy of its own and prints which faults each run caught ("Network faults on variant specifications").
 
-`make` runs `ardent-sizer gmid sky130`, `ardent-sizer size sky130` and `ardent-sizer build sky130` before signoff, and `make test` also sweeps the SG13G2 tables. Both make a virtual environment in `.venv` with the Python packages the project imports (klayout, numpy, pytest) on first use. `.ci/run` also installs the Debian packages it needs and prints the time of every stage.
+`make` runs `ardent-sizer gmid sky130`, `ardent-sizer size sky130` and `ardent-sizer build sky130` before signoff, and `make test` also sweeps the SG13G2 tables. Both make a virtual environment in `.venv` with the Python packages the project imports (klayout, numpy, scipy, pytest) on first use. `.ci/run` also installs the Debian packages it needs and prints the time of every stage.
 
 ## Tools the project needs
 
