@@ -2,6 +2,7 @@ import math
 from dataclasses import dataclass, field, replace
 
 import numpy as np
+from scipy.optimize import brentq
 
 from ardent_sizer import buffer, model
 from ardent_sizer.errors import SizerError
@@ -31,19 +32,14 @@ BODY_STEP_V = 0.05              # for gmb by difference across VSB
 
 
 def at_current(table, id_per_um, length_um, vds, vsb=0.0, what="current density"):
-    """Lookup point at a given drain current per um of width, by bisection on VGS."""
+    """Lookup point at a given drain current per um of width, by Brent's method on VGS."""
     low, high = float(table.vgs[1]), float(table.vgs[-1])
     reach = (table.at_vgs(low, length_um, vds, vsb).id_per_um, table.at_vgs(high, length_um, vds, vsb).id_per_um)
     if not reach[0] <= id_per_um <= reach[1]:
         raise SizerError(f"{what}: {id_per_um:.4g} A/um lies outside the {reach[0]:.4g} to {reach[1]:.4g} A/um "
                          f"that {table.device} reaches at L = {length_um:g} um, VDS = {vds:.3g} V ({table.corner})")
-    for _ in range(BISECTION_STEPS):
-        middle = 0.5 * (low + high)
-        if table.at_vgs(middle, length_um, vds, vsb).id_per_um < id_per_um:
-            low = middle
-        else:
-            high = middle
-    return table.at_vgs(0.5 * (low + high), length_um, vds, vsb)
+    vgs = brentq(lambda vgs: table.at_vgs(vgs, length_um, vds, vsb).id_per_um - id_per_um, low, high, xtol=1e-14)
+    return table.at_vgs(vgs, length_um, vds, vsb)
 
 
 def body_transconductance(table, point, length_um, vds, vsb, width_um):
