@@ -13,21 +13,16 @@ FREQUENCIES_HZ = np.logspace(-1, 10, 441)
 
 # TABLE LOOKUPS
 
-BISECTION_STEPS = 48
-
-
-def _bisect(function, low, high, target, rising, what, steps=BISECTION_STEPS):
+def _meet(function, low, high, target, what):
     """The argument at which a monotonic function meets target."""
     ends = (function(low), function(high))
     if not min(ends) <= target <= max(ends):
         raise SizerError(f"{what}: {target:.4g} lies outside the table's {min(ends):.4g} to {max(ends):.4g}")
-    for _ in range(steps):
-        middle = 0.5 * (low + high)
-        if (function(middle) < target) == rising:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
+    if target in ends:
+        return low if ends[0] == target else high
+    return brentq(lambda x: function(x) - target, low, high, xtol=1e-14)
+
+
 BODY_STEP_V = 0.05              # for gmb by difference across VSB
 
 
@@ -695,8 +690,8 @@ def design(conditions, target, finger_um, lengths_um):
     across = railed.vdd - railed.vref
     length = choices.output_length_um
     low, high = mirror_table.gm_id_range(length, across)
-    output_gm_id = _bisect(lambda g: mirror_table.lookup(g, length, across).vdsat_v, low, high,
-                           across - choices.output_headroom_v, rising=False, what="M6 saturation voltage")
+    output_gm_id = _meet(lambda g: mirror_table.lookup(g, length, across).vdsat_v, low, high,
+                         across - choices.output_headroom_v, "M6 saturation voltage")
     output_point = mirror_table.lookup(output_gm_id, length, across)
     output = buffer.Mos(choices.mirror, length, finger_um, _fingers(largest, output_point, finger_um))
     quiescent = at_current(mirror_table, resting / output.width_um, length, across, 0.0, "M6")

@@ -28,6 +28,8 @@ The mirror is sized for the source-gate voltage of M6, so D1 and D2 sit at the s
 
 The same sizer serves a PMOS pair on an NMOS mirror, the plan for SG13G2. It works from the pair's rail, so a PMOS pair is the mirror image of the NMOS pair with VDDA and VSS traded, and its output stage is an NMOS M6 under a class-A PMOS M7 that carries the largest +10 dBm current at the sizing corner and M6's least current. The level shifts are a choice too. `tests/test_opamp.py` holds the mirror image of this buffer, in a made-up kit whose devices trade polarity, to this buffer's operating point and loop node by node, and sizes a PMOS pair with a class-A M7 there. SG13G2's own choices come with its buffer.
 
+The sizer finds its roots (the network model's anode voltage and swing, VGS at a current density, M6's gm/ID) with scipy's brentq. The gm/ID tables keep their own interpolation, because scipy's RegularGridInterpolator took 160 us per lookup against 29 us and could not replace the blend between gm/ID curves. `ardent-sizer size sky130` took 12.1 s to 12.4 s before and 9.3 s to 9.4 s after, with the same drawn sizes.
+
 For SKY130 the steps are:
 
 1. Every NMOS current source is L = 8 um, and one finger carries 2 uA at ss_hot. RREF sets 10 uA at ss_hot.
