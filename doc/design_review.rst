@@ -257,6 +257,11 @@ Found while building
      - minor
      - The fault runs ``make equation_one``, which takes the Python of the build.
      - The fault cj_cb_swap in ``signoff run``.
+   * - B18
+     - "predistorter on SKY130" gave the mismatch rows three corners and the PNP card's uncertainty to expansion alone.
+     - minor
+     - The note names tt for them, and the loss under that card.
+     - The note's sections "Sign-off after extraction" and "Not checked".
 
 Review of the model and the network sizer
 -----------------------------------------

@@ -45,7 +45,7 @@ From `make build` on the commit of the sign-off run below:
 
 ## Sign-off after extraction
 
-`signoff run signoff/predistorter_sky130.toml` on 7115cce ended SIGNOFF PASS. drc (KLayout and Magic's full rules), lvs (pins and sizes of all three cells, the top cell flattened with no black box), pex ("c") and lef pass. Every binding row is judged on extracted netlists at tt, ss_hot and ff_cold:
+`signoff run signoff/predistorter_sky130.toml` on 7115cce ended SIGNOFF PASS. drc (KLayout and Magic's full rules), lvs (pins and sizes of all three cells, the top cell flattened with no black box), pex ("c") and lef pass. Every binding row is judged on extracted netlists at tt, ss_hot and ff_cold, and the two mismatch rows (psrr_dc_mismatch and bias_error_mismatch) at tt alone, where signoff draws its ten samples:
 
 - insertion_loss, gain_expansion, psrr_dc, bias_current and bias_error on the whole predistorter, with its own buffer driving BIAS (benches `sparam_top.sp`, `tran_top.sp`, `psrr.sp` and `op.sp`);
 - buffer_dc_gain and phase_margin on the extracted pd_buffer, with the network's schematic netlist as load in `loop.sp`, because signoff hands a command bench one cell. The review of the buffer found that the extracted pd_network in its place moves the margin by at most 0.12 deg.
@@ -64,6 +64,8 @@ From `make build` on the commit of the sign-off run below:
 | phase_deviation (stretch) | +0.51 deg at ss_hot, VREF 1.5 V, missed | at most -2 deg |
 | psrr_1mhz (stretch) | 6.97 dB at ss_hot, VREF 1.5 V, missed | at least 30 dB |
 | bias_sag (goal) | -0.80 mV at ss_hot, VREF 1.5 V | -20 mV to 20 mV |
+
+Every row is signed off on the pd2nw_05v5 card that the specification names. The kit's vertical PNP card of the same junction carries a 615 ps transit time that the diode card lacks. On the extracted pd_network at tt, with BIAS held by an ideal source, that card gives 7.078 dB of loss at VREF = 1.5 V, where the diode card gives 1.363 dB, and 2.180 dB at 0.9 V. Both are past the 2 dB limit ("Diode card against the vertical PNP card", section "Model uncertainty on the rows").
 
 Magic extracts 1343 fF of wiring capacitance in pd_network, 2799 fF in pd_buffer and 4141 fF in predistorter. The two stretch rows are missed as on the schematic. The ripple path behind psrr_1mhz is the subject of the supply-ripple step.
 
@@ -147,6 +149,6 @@ The extracted top cell holds every finger as a transistor of its own, 274 in all
 
 ## Not checked
 
-- Wire resistance. signoff extracts capacitance only ("c"). In one "rc" extraction of the review, Magic put 35.8 ohm between the diode's cathode terminal and VSS, and with that resistor in the "c" netlist the expansion at ss_hot with VREF = 1.5 V fell to 0.631 dB and the loss at ff_cold to 1.332 dB (design review, row L3). The row still holds there, and how much of the anode current crosses the well rather than leaving through the substrate is the card uncertainty of row B2, so we carry it as a model uncertainty of the expansion. An "rc" run of the tran bench ran past its 400 s guard.
+- Wire resistance. signoff extracts capacitance only ("c"). In one "rc" extraction of the review, Magic put 35.8 ohm between the diode's cathode terminal and VSS, and with that resistor in the "c" netlist the expansion at ss_hot with VREF = 1.5 V fell to 0.631 dB and the loss at ff_cold to 1.332 dB (design review, row L3). The row still holds there. How much of the anode current crosses the well rather than leaving through the substrate is part of the card uncertainty of row B2, so we carry this figure with that uncertainty, which lies on the insertion loss as well as on the expansion (above). An "rc" run of the tran bench ran past its 400 s guard.
 - Matching by placement. M1 and M2 stand side by side, and M3 and M4 in different rows, with no common centroid and no dummies, so gradients across the die are not covered by the mismatch rows (design review, row L6).
 - IR drop, which needs the wire resistance above.
